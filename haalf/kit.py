@@ -29,8 +29,8 @@ def model_header(corner_name, seed=None):
         ".param MC_PR_SWITCH=0",
         ".param corner_factor=1 process_mc_factor=1 mismatch_factor=1",
         f".include {combined}/continuous/parameters_fet_{fet}.spice",
-        f".include {combined}/continuous/parameters_res_nom.spice",
-        f".include {combined}/continuous/parameters_cap_nom.spice",
+        f".include {combined}/continuous/parameters_res_{corner.get('res', 'nom')}.spice",
+        f".include {combined}/continuous/parameters_cap_{corner.get('cap', 'nom')}.spice",
     ]
     for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
         lines.append(f".include {combined}/continuous/models_{part}.spice")

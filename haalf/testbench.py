@@ -1,0 +1,111 @@
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from haalf import measure, raw, tuning
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL_FILES = ["tgate", "rangebuf", "erramp", "lpf_core", "tunereg", "haalf"]
+TARGET_CUTOFF = 100e6
+
+
+class SimulationError(Exception):
+    pass
+
+
+class Testbench:
+    """The filter between the mixer model and the next-stage cell, simulated through the sign-off header."""
+
+    def __init__(self, slow=0):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise SimulationError(f"{missing} is not set: run this bench through signoff") from None
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} does not exist")
+        self.slow = slow
+        self.runs = 0
+
+    # DECK
+    def circuit(self, vtune, sources, supply=None):
+        includes = [f".include {self.header}", f".include {self.netlist}"]
+        includes += [f".include {ROOT / 'cells' / name}.spice" for name in CELL_FILES]
+        supply = supply or f"dc {self.vdd}"
+        return "\n".join(includes + [
+            f"vsupply supply 0 {supply}",
+            "rsupply supply vdd 0.5",
+            f"vtunesource tunesource 0 dc {vtune:.6f}",
+            "rtune tunesource vtune 1k",
+            f"vslowsource slowsource 0 dc {self.slow * self.vdd}",
+            "rslow slowsource slow 1k",
+
+            "* MIXER MODEL",
+            *[f"iinp{index} 0 iinp {positive}\niinn{index} 0 iinn {negative}"
+              for index, (positive, negative) in enumerate(sources)],
+            "rsource iinp iinn 100k",
+            "csourcep iinp 0 0.1p",
+            "csourcen iinn 0 0.1p",
+
+            "xdut iinp iinn ioutp ioutn slow vtune vreg vdd 0 haalf",
+
+            "* NEXT STAGE",
+            "vloadp ioutp loadp 0",
+            "vloadn ioutn loadn 0",
+            "xload loadp loadn loadp loadn vreg 0 ota",
+        ])
+
+    def simulate(self, name, circuit, analysis, vectors):
+        """Runs one deck and returns its raw file; a failed run raises."""
+        self.runs += 1
+        deck = self.folder / f"{name}.sp"
+        raw_path = self.folder / f"{name}.raw"
+        if raw_path.exists():
+            raw_path.unlink()
+        deck.write_text("\n".join([
+            f"haalf {name}", circuit,
+            ".control", "set num_threads=1", "set filetype=binary",
+            analysis,
+            f"write {raw_path.name} {' '.join(vectors)}",
+            ".endc", ".end", "",
+        ]))
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
+                                capture_output=True, text=True, timeout=1800)
+        log = result.stdout + result.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        errors = [line for line in log.splitlines() if line.lower().startswith("error")]
+        if result.returncode != 0 or errors or not raw_path.exists():
+            raise SimulationError(f"{deck} failed (exit {result.returncode}): {errors[:3]}")
+        return raw.read_raw(raw_path)
+
+    # AC RESPONSE
+    def response(self, vtune, start=1e6, stop=1e9, points=40, name="ac"):
+        circuit = self.circuit(vtune, [("dc 0 ac 0.5", "dc 0 ac -0.5")])
+        data = self.simulate(name, circuit, f"ac dec {points} {start} {stop}",
+                             ["i(vloadp)", "i(vloadn)"]).plot("ac analysis")
+        return data["frequency"].real, data["i(vloadp)"] - data["i(vloadn)"]
+
+    def tune(self, target=TARGET_CUTOFF):
+        """Tune voltage for the target cutoff, found by a counted search of AC runs."""
+        def cutoff_of(vtune):
+            frequency, gain = self.response(vtune, name="tune")
+            return measure.cutoff_frequency(frequency, gain)
+        return tuning.tune(cutoff_of, target=target)
+
+
+def tone(amplitude, frequency):
+    """Sine sources for the two input pins, for a differential peak amplitude."""
+    half = amplitude / 2
+    return (f"dc 0 sin(0 {half:g} {frequency:g})", f"dc 0 sin(0 {-half:g} {frequency:g})")
+
+
+def report(**figures):
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise SimulationError(f"{name} is {value}")
+        print(f"{name} = {value:.6g}")
