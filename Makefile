@@ -1,0 +1,22 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all setup test signoff sweeps clean
+
+all: signoff
+
+setup:
+	$(PYTHON) -m pip install --no-cache-dir -r requirements.txt
+
+test:
+	$(PYTHON) -m pytest -p no:cacheprovider tests
+
+signoff:
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+sweeps:
+	$(PYTHON) sweeps/device_table.py
+	$(PYTHON) sweeps/switch.py
+
+clean:
+	rm -rf build

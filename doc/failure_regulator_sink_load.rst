@@ -1,0 +1,29 @@
+Regulator margin with a current-sink load
+=========================================
+
+What was seen
+-------------
+
+After the pass device was doubled, a 4 mA ideal current sink at vtune = 0.55 V with 0.5 pF on vreg gave 11.8 degrees of phase margin and 1.6 dB of gain margin at tt, with the crossover at 209 MHz.
+At slow_cold and fast_hot the margins were 27 and 35 degrees.
+The filter cells as the load still gave more than 90 degrees.
+
+Cause
+-----
+
+Above the Miller zero the error amplifier has a flat gain of about gm1 times the nulling resistor.
+Above the decoupling zero, vreg sees the 1.25 kohm zero resistor.
+A sink adds no conductance, and with little capacitance on vreg the loop gain stays above 1 until the parasitic poles of the amplifier, where the phase is gone.
+The filter cells are safe only because their own conductance (8 mS to 42 mS at 1.485 V) loads vreg.
+
+Fix
+---
+
+The nulling resistor went from 12.1 kohm to 8.2 kohm, which lowers the flat gain.
+An 11 pF bypass capacitor straight on vreg rolls the loop off above 20 MHz.
+With a 4 mA sink and 0.5 pF the smallest margins are now 84 degrees and 7.8 dB (tt), and the divider-only load keeps at least 70.6 degrees.
+
+Runs
+----
+
+- ``python3 sweeps/regulator_loop.py --cload 0.5p`` and ``--cload 30p``, all four corners, schematics cells/erramp.spice and cells/tunereg.spice, before and after the change.

@@ -1,0 +1,182 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from haalf import kit  # noqa: E402
+
+FOLDER = ROOT / "build" / "regulator" / "sweep"
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
+VALUE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
+
+# Nine self-biased cells stand for the eight filter cells and the next-stage load.
+CELLS = "\n".join(f"xcell{k} o{k}p o{k}n o{k}p o{k}n lload 0 ota" for k in range(9))
+
+LOADS = {
+    "divider": "",
+    "sink": "iload lload 0 4m",
+    "cells": CELLS,
+}
+
+CIRCUIT = """
+.include {root}/cells/erramp.spice
+.include {root}/cells/tunereg.spice
+.include {root}/cells/ota.spice
+vsupply vdd_source 0 {{vdd}}
+rsupply vdd_source vdd_pin 0.5
+vtune_source vtune_drive 0 {vtune}
+rtune vtune_drive vtune_pin 1k
+xreg vtune_pin vreg vreg_sense vdd_pin 0 tunereg
+vprobe vreg_sense vreg dc 0 ac 1
+iprobe 0 vreg dc 0 ac 0
+vload vreg lload dc 0
+cload lload 0 {cload}
+{load}
+"""
+
+LOOP = """
+.control
+set num_threads=1
+save vreg vreg_sense vprobe#branch xreg.gate vsupply#branch vload#branch
+op
+let erramp_out_v = v(xreg.gate)
+let vreg_v = v(vreg)
+let iq_ua = (-i(vsupply) - i(vload))*1e6
+let load_ma = i(vload)*1e3
+print erramp_out_v vreg_v iq_ua load_ma
+ac dec 40 10 1g
+let tv = -v(vreg)/v(vreg_sense)
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 10 1g
+let iy = -i(vprobe)
+let ti = (1 - iy)/iy
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tmag = mag(t)
+let pmvec = 180 + cph(t)*180/pi
+let tvmag = mag(ac1.tv)
+let pmvvec = 180 + cph(ac1.tv)*180/pi
+let phdeg = cph(t)*180/pi
+let zout = mag(v(vreg))
+meas ac pm_first find pmvec when tmag=1 fall=1
+meas ac pm_last find pmvec when tmag=1 fall=last
+meas ac fc_hz when tmag=1 fall=1
+meas ac pm_voltage_deg find pmvvec when tvmag=1 fall=last
+meas ac gain_margin_db find vdb(t) when phdeg=-180 cross=1
+meas ac zout_20meg find zout at=20e6
+.endc
+.end
+"""
+
+DROPOUT = """
+.control
+set num_threads=1
+save vreg vdd_pin xreg.gate vload#branch
+op
+let load_ma = i(vload)*1e3
+let gate_v = v(xreg.gate)
+print load_ma gate_v
+dc vsupply 1.95 1.40 -0.0025
+let sag = v(vreg)[0] - v(vreg)
+let drop = v(vdd_pin) - v(vreg)
+meas dc dropout_v find drop when sag=0.015 cross=1
+.endc
+.end
+"""
+
+PROBE = """probe check on a loop of known return ratio
+eamp amp 0 y 0 -1000
+rsource amp x 2k
+csource x 0 100p
+vprobe y x dc 0 ac 1
+iprobe 0 x dc 0 ac 0
+rreturn y 0 5k
+creturn y 0 10p
+.control
+set num_threads=1
+ac dec 20 1 1g
+let tv = -v(x)/v(y)
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 20 1 1g
+let iy = -i(vprobe)
+let ti = (1 - iy)/iy
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let s = 2*pi*frequency*j(1)
+let zsource = 2k/(1 + s*2k*100p)
+let zreturn = 5k/(1 + s*5k*10p)
+let exact = 1000/(1 + s*2k*100p)*zreturn/(zsource + zreturn)
+let error_double = mag(t/exact - 1)
+let error_voltage = mag(ac1.tv/exact - 1)
+meas ac double_error max error_double
+meas ac voltage_error max error_voltage
+.endc
+.end
+"""
+
+
+def header(corner):
+    """The kit header with the corner's passive models, as the sign-off tool loads them."""
+    text = kit.model_header(corner)
+    entry = kit.corners()[corner]
+    if "res" in entry:
+        text = text.replace("parameters_res_nom", f"parameters_res_{entry['res']}")
+        text = text.replace("parameters_cap_nom", f"parameters_cap_{entry['cap']}")
+    return text
+
+
+def simulate(name, text):
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    (FOLDER / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    deck = FOLDER / f"{name}.sp"
+    deck.write_text(text)
+    log = kit.run_ngspice(deck)
+    if re.search(r"failed!|no such vector", log):
+        raise RuntimeError(f"a measure failed in {deck}")
+    return {key: float(value) for key, value in VALUE.findall(log)}
+
+
+def circuit(corner, vtune, load, cload):
+    return header(corner) + CIRCUIT.format(root=ROOT, vtune=vtune, cload=cload, load=LOADS[load])
+
+
+def loop(corner, vtune, load, cload="30p"):
+    return simulate(f"loop_{corner}_{vtune}_{load}_{cload}", f"* loop {corner}\n" + circuit(corner, vtune, load, cload) + LOOP)
+
+
+def dropout(corner, load):
+    return simulate(f"dropout_{corner}_{load}", f"* dropout {corner}\n" + circuit(corner, 0.55, load, "30p") + DROPOUT)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--cload", default="30p", help="cell capacitance on vreg")
+    options = parser.parse_args()
+    corners = options.corners.split(",")
+
+    probe = simulate("probe", PROBE)
+    print(f"probe check: double injection error {probe['double_error']:.1e}, voltage injection error {probe['voltage_error']:.2f}")
+
+    print(f"\nloop, cell capacitance {options.cload}")
+    print(f"{'corner':10} {'vtune':>5} {'load':8} {'i_load':>7} {'pm':>6} {'pm_v':>6} {'gm_db':>6} {'fc_MHz':>7} "
+          f"{'out_V':>6} {'vreg_V':>6} {'iq_uA':>6} {'z20_ohm':>7}")
+    for corner in corners:
+        for vtune, load in ((0.25, "divider"), (0.55, "divider"), (0.55, "sink"), (0.55, "cells")):
+            r = loop(corner, vtune, load, options.cload)
+            r["pm_deg"] = min(r["pm_first"], r["pm_last"])
+            print(f"{corner:10} {vtune:5.2f} {load:8} {r['load_ma']:7.2f} {r['pm_deg']:6.1f} {r['pm_voltage_deg']:6.1f} "
+                  f"{r['gain_margin_db']:6.1f} {r['fc_hz'] / 1e6:7.2f} {r['erramp_out_v']:6.3f} {r['vreg_v']:6.3f} "
+                  f"{r['iq_ua']:6.1f} {r['zout_20meg']:7.1f}")
+
+    print("\ndropout at vtune = 0.55 V, vdd_pin minus vreg where vreg has fallen 15 mV")
+    for corner in [corner for corner in corners if corner.startswith("slow")]:
+        for load in ("sink", "cells"):
+            r = dropout(corner, load)
+            print(f"{corner:10} {load:6} {r['load_ma']:5.2f} mA  gate at 1.71 V {r['gate_v']:.3f} V  dropout {r['dropout_v'] * 1e3:.0f} mV")
+
+
+if __name__ == "__main__":
+    main()
