@@ -1,7 +1,8 @@
-"""Threshold sum, headroom and capacitance per g of one inverter, over device lengths."""
+"""Threshold sum, headroom and capacitance per g of the ota cell, over device lengths."""
 import itertools
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -10,48 +11,59 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from haalf import kit
 
 RUN = kit.ROOT / "build" / "sweeps" / "device_table"
-NMOS_LENGTHS = [0.15, 0.25, 0.35, 0.5, 0.75]
+NMOS_LENGTHS = [0.15, 0.25, 0.35, 0.5]
 PMOS_LENGTHS = [0.15, 0.25, 0.35, 0.5]
-RAILS = np.round(np.arange(0.9, 1.501, 0.015), 3)
-TARGET_G = 0.6e-3
-HEADROOM = 1.3
-TOP_RAIL = 1.485
+CORNERS = ("slow_cold", "tt", "fast_hot")
+TT_RAIL = 1.25  # tt 100 MHz point of the chosen cell
+TOP_RAIL = 1.485  # 2.7 x 0.55 V
+TARGET_G = 1.17e-3
 FREQUENCY = 100e6
-NMOS_WIDTH = 4.0
+RAILS = np.unique(np.round(np.concatenate([np.arange(0.9, 1.5001, 0.015), [TT_RAIL, TOP_RAIL]]), 4))
+NMOS_DEVICE = "m.xbias.xn1.msky130_fd_pr__nfet_01v8_lvt"
+PMOS_DEVICE = "m.xbias.xp1.msky130_fd_pr__pfet_01v8"
 
 
-def inverter(name, node_in, node_out, rail, length_n, length_p, width_p):
-    area_n, area_p = NMOS_WIDTH * 0.29, width_p * 0.29
-    return (
-        f"x{name}n {node_out} {node_in} 0 0 sky130_fd_pr__nfet_01v8_lvt w={NMOS_WIDTH} l={length_n} "
-        f"ad={area_n:.3f} as={area_n:.3f} pd={2 * (NMOS_WIDTH + 0.29):.3f} ps={2 * (NMOS_WIDTH + 0.29):.3f}\n"
-        f"x{name}p {node_out} {node_in} {rail} {rail} sky130_fd_pr__pfet_01v8 w={width_p} l={length_p} "
-        f"ad={area_p:.3f} as={area_p:.3f} pd={2 * (width_p + 0.29):.3f} ps={2 * (width_p + 0.29):.3f}\n"
-    )
+def cell_with_lengths(length_n, length_p):
+    """cells/ota.spice with its lengths replaced; widths, and so Wp = Wn, stay as drawn."""
+    text = (kit.ROOT / "cells" / "ota.spice").read_text()
+    text, count_n = re.subn(r"(nfet_01v8_lvt .*?) l=\S+", rf"\1 l={length_n}", text)
+    text, count_p = re.subn(r"(pfet_01v8 .*?) l=\S+", rf"\1 l={length_p}", text)
+    if (count_n, count_p) != (6, 6):
+        raise RuntimeError(f"cells/ota.spice: {count_n} NMOS and {count_p} PMOS lengths replaced, not 6 and 6")
+    return text
 
 
-def sweep(corner, length_n, length_p, width_p):
-    """g, input and output capacitance of one inverter at its trip point, over the rail."""
+def sweep(corner, length_n, length_p):
+    """Signal inverter g and the cell's differential input and output capacitance over the rail."""
     folder = RUN / f"{corner}_n{length_n}_p{length_p}"
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "sweep.sp"
+    rails = " ".join(f"{rail:.4f}" for rail in RAILS)
     deck.write_text(
-        "inverter at its trip point\n"
+        "ota cell over the rail\n"
         + kit.model_header(corner)
+        + cell_with_lengths(length_n, length_p)
         + "vrail rail 0 1.2\n"
-        + inverter("d", "trip", "trip", "rail", length_n, length_p, width_p)
-        + inverter("g", "gin", "gout", "rail", length_n, length_p, width_p)
-        + "vgin gin 0 dc 0.6 ac 1\nvgout gout 0 dc 0.6\n"
-        + inverter("o", "oin", "oout", "rail", length_n, length_p, width_p)
-        + "voin oin 0 dc 0.6\nvoout oout 0 dc 0.6 ac 1\n"
+        + "xbias trip trip trip trip rail 0 ota\n"
+        + "vinp inp 0 dc 0.6 ac 0.5\nvinn inn 0 dc 0.6 ac 0.5 180\n"
+        + "voutp outp 0 dc 0.6 ac 0\nvoutn outn 0 dc 0.6 ac 0\n"
+        + "xdut inp inn outp outn rail 0 ota\n"
         + ".control\nset num_threads=1\n"
-        + f"foreach rail {' '.join(str(rail) for rail in RAILS)}\n"
-        + "  alter vrail dc=$rail\n  op\n  let trip = v(trip)\n  set tripv = $&trip\n"
-        + "  alter vgin dc=$&trip\n  alter vgout dc=$&trip\n  alter voin dc=$&trip\n  alter voout dc=$&trip\n"
+        + f"save trip @{NMOS_DEVICE}[vth] @{PMOS_DEVICE}[vth] vinp#branch vinn#branch voutp#branch voutn#branch\n"
+        + f"foreach rail {rails}\n"
+        + "  alter vrail dc=$rail\n  op\n  let trip = v(trip)\n"
+        + f"  let vtsum = @{NMOS_DEVICE}[vth] + abs(@{PMOS_DEVICE}[vth])\n"
+        + "  set trip = \"$&trip\"\n  set vtsum = \"$&vtsum\"\n"
+        + "  alter vinp dc=$trip\n  alter vinn dc=$trip\n  alter voutp dc=$trip\n  alter voutn dc=$trip\n"
+        + "  alter vinp acmag=0.5\n  alter vinn acmag=0.5\n  alter voutp acmag=0\n  alter voutn acmag=0\n"
         + f"  ac lin 1 {FREQUENCY} {FREQUENCY}\n"
-        + "  let gm = real(-i(vgout))\n  let bin = imag(-i(vgin))\n"
-        + "  let bout = imag(-i(voout))\n  let gout = real(-i(voout))\n"
-        + "  echo row $rail $tripv $&gm $&bin $&bout $&gout\n"
+        + "  let g = -real(i(voutp) - i(voutn))\n  let bin = -imag(i(vinp) - i(vinn))\n"
+        + "  set g = \"$&g\"\n  set bin = \"$&bin\"\n"
+        + "  alter vinp acmag=0\n  alter vinn acmag=0\n  alter voutp acmag=0.5\n  alter voutn acmag=0.5\n"
+        + "  alter voutn acphase=180\n"
+        + f"  ac lin 1 {FREQUENCY} {FREQUENCY}\n"
+        + "  let bout = -imag(i(voutp) - i(voutn))\n"
+        + "  echo row $rail $trip $g $bin $&bout $vtsum\n"
         + "end\n.endc\n.end\n"
     )
     log = kit.run_ngspice(deck)
@@ -59,63 +71,53 @@ def sweep(corner, length_n, length_p, width_p):
     if len(rows) != len(RAILS):
         raise RuntimeError(f"{deck}: {len(rows)} of {len(RAILS)} rows")
     data = np.array(rows)
+    if not np.all(np.isfinite(data)) or np.any(np.abs(data[:, 0] - RAILS) > 1e-6):
+        raise RuntimeError(f"{deck}: rows do not match the rail list")
     omega = 2 * np.pi * FREQUENCY
-    return {"rail": data[:, 0], "trip": data[:, 1], "g": np.abs(data[:, 2]),
-            "cin": data[:, 3] / omega, "cout": data[:, 4] / omega, "go": data[:, 5]}
+    return {"rail": data[:, 0], "trip": data[:, 1], "g": data[:, 2],
+            "cin": data[:, 3] / omega, "cout": data[:, 4] / omega, "vtsum": data[:, 5]}
 
 
-def threshold_sum(result):
-    """Rail where the tangent of g at its steepest point reaches zero."""
-    slope = np.gradient(result["g"], result["rail"])
-    steepest = int(np.argmax(slope))
-    return result["rail"][steepest] - result["g"][steepest] / slope[steepest]
+def at_rail(result, key, rail):
+    index = int(np.flatnonzero(np.isclose(result["rail"], rail))[0])
+    return result[key][index]
 
 
-def balanced_pmos_width(length_n, length_p):
-    """PMOS width that puts the tt trip point at half of a 1.25 V rail."""
-    low, high = 0.5, 60.0
-    for _ in range(14):
-        width = np.sqrt(low * high)
-        trip = np.interp(1.25, *(lambda r: (r["rail"], r["trip"]))(sweep("tt", length_n, length_p, width)))
-        if trip > 0.625:
-            high = width
-        else:
-            low = width
-    return round(float(np.sqrt(low * high)), 2)
+def row(lengths):
+    length_n, length_p = lengths
+    results = {corner: sweep(corner, length_n, length_p) for corner in CORNERS}
+    sums = {corner: at_rail(result, "vtsum", TOP_RAIL) for corner, result in results.items()}
+    typical = results["tt"]
+    g_typical = at_rail(typical, "g", TT_RAIL)
+    return {
+        "length_n": length_n,
+        "length_p": length_p,
+        "sums": sums,
+        "overdrive": TOP_RAIL - sums["slow_cold"],
+        "headroom": at_rail(results["slow_cold"], "g", TOP_RAIL) / g_typical,
+        "width_scale": TARGET_G / g_typical,
+        "cin_per_g": at_rail(typical, "cin", TT_RAIL) / g_typical,
+        "cout_per_g": at_rail(typical, "cout", TT_RAIL) / g_typical,
+    }
 
 
 def main():
-    rows = []
-    for length_n, length_p in itertools.product(NMOS_LENGTHS, PMOS_LENGTHS):
-        width_p = balanced_pmos_width(length_n, length_p)
-        results = {corner: sweep(corner, length_n, length_p, width_p) for corner in ("slow_cold", "tt", "fast_hot")}
-        sums = {corner: threshold_sum(result) for corner, result in results.items()}
-        typical, cold = results["tt"], results["slow_cold"]
-        g_top_cold = np.interp(TOP_RAIL, cold["rail"], cold["g"])
-        ratio = g_top_cold / typical["g"]
-        usable = typical["rail"][ratio >= HEADROOM]
-        if len(usable) == 0:
-            rows.append((length_n, length_p, width_p, sums, TOP_RAIL - sums["slow_cold"], None, None, None, None))
-            continue
-        rail = float(usable.max())
-        scale = TARGET_G / np.interp(rail, typical["rail"], typical["g"])
-        cin = np.interp(rail, typical["rail"], typical["cin"]) / TARGET_G * scale
-        cout = np.interp(rail, typical["rail"], typical["cout"]) / TARGET_G * scale
-        rows.append((length_n, length_p, width_p, sums, TOP_RAIL - sums["slow_cold"], rail, scale, cin, cout))
+    with ThreadPoolExecutor(2) as pool:
+        rows = list(pool.map(row, itertools.product(NMOS_LENGTHS, PMOS_LENGTHS)))
 
-    print("Generated by sweeps/device_table.py (schematic, one inverter, kit models).")
+    print("Generated by sweeps/device_table.py (schematic, ota cell with Wp = Wn, kit models).")
     print()
-    header = ("Ln um", "Lp um", "Wp/Wn", "Vtsum slow_cold", "Vtsum tt", "Vtsum fast_hot",
-              "overdrive at 1.485 V", "tt rail for 1.3", "Wn for 0.6 mS um", "Cin/g ps", "Cout/g ps")
+    header = ("Ln um", "Lp um", "Vt sum slow_cold V", "Vt sum tt V", "Vt sum fast_hot V",
+              "overdrive at 1.485 V", "headroom ratio", "W for 1.17 mS um", "Cin/g ps", "Cout/g ps")
     print("| " + " | ".join(header) + " |")
     print("|" + "---|" * len(header))
-    for length_n, length_p, width_p, sums, overdrive, rail, scale, cin, cout in rows:
-        cells = [f"{length_n}", f"{length_p}", f"{width_p / NMOS_WIDTH:.2f}",
-                 f"{sums['slow_cold']:.3f}", f"{sums['tt']:.3f}", f"{sums['fast_hot']:.3f}", f"{overdrive:.3f}"]
-        if rail is None:
-            cells += ["none", "", "", ""]
-        else:
-            cells += [f"{rail:.3f}", f"{NMOS_WIDTH * scale:.1f}", f"{cin * 1e12:.1f}", f"{cout * 1e12:.1f}"]
+    for entry in rows:
+        sums = entry["sums"]
+        cells = [f"{entry['length_n']}", f"{entry['length_p']}",
+                 f"{sums['slow_cold']:.3f}", f"{sums['tt']:.3f}", f"{sums['fast_hot']:.3f}",
+                 f"{entry['overdrive']:.3f}", f"{entry['headroom']:.2f}",
+                 f"{36 * entry['width_scale']:.1f}",
+                 f"{entry['cin_per_g'] * 1e12:.1f}", f"{entry['cout_per_g'] * 1e12:.1f}"]
         print("| " + " | ".join(cells) + " |")
 
 
