@@ -17,6 +17,8 @@ signoff:
 sweeps:
 	$(PYTHON) sweeps/device_table.py
 	$(PYTHON) sweeps/switch.py
+	$(PYTHON) sweeps/regulator_loop.py
+	$(PYTHON) sweeps/plot_response.py
 
 clean:
 	rm -rf build

@@ -53,6 +53,12 @@ Rows marked pending are listed with their reasons in `signoff/pending`.
 | power, fast range at 100 MHz (mW) | 30 or less | 2.38 | | | | met |
 | model cutoff agreement (%) | 5 or less | | | | | pending, no model yet |
 
+![Tuned response at the four corners](doc/response.png)
+
+The plot comes from `python3 sweeps/plot_response.py` (schematic, no mismatch, tuned to 100 MHz and to 25 MHz at each corner).
+Its passband errors to 0.8 fc without mismatch are 0.25 dB at tt and 1.94 dB to 2.16 dB at the other corners in the fast range, and 0.14 dB at tt and 1.67 dB to 2.23 dB in the slow range.
+The offsets in the passband are the residual output conductance of the cells, which moves with the process corner.
+
 The project's own rows judge the transconductor and the common mode:
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
