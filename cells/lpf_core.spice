@@ -12,49 +12,37 @@ x34 n3n n3p n4p n4n vreg vss ota  $ crossed
 xout n4n n4p outp outn vreg vss ota  $ crossed
 
 * NODE CAPACITORS
-* Node 1 has no capacitor of its own. Its cells, switches, wires and the 0.1 pF of the source make C1 (0.71 pF per side),
+* Node 1 has no capacitor of its own. Its cells, switches, wires and the 0.1 pF of the source make C1 (0.35 pF per side),
 * and C2 to C4 are sized from it. Each floating capacitor is split in two halves turned over, so both sides see the same bottom plate.
-xc2a n2p n2n sky130_fd_pr__cap_mim_m3_1 w=12.86 l=12.86  $ C2 2.008 pF per side less 0.655 pF parasitic
-xc2b n2n n2p sky130_fd_pr__cap_mim_m3_1 w=12.86 l=12.86
-xc3a n3p n3n sky130_fd_pr__cap_mim_m3_1 w=16.53 l=16.53  $ C3 2.926 pF per side less 0.700 pF parasitic
-xc3b n3n n3p sky130_fd_pr__cap_mim_m3_1 w=16.53 l=16.53
-xc4a n4p n4n sky130_fd_pr__cap_mim_m3_1 w=16.93 l=16.93  $ C4 2.840 pF per side less 0.508 pF parasitic
-xc4b n4n n4p sky130_fd_pr__cap_mim_m3_1 w=16.93 l=16.93
+xc2a n2p n2n sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3  $ C2 1.002 pF per side less 0.287 pF parasitic
+xc2b n2n n2p sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
+xc3a n3p n3n sky130_fd_pr__cap_mim_m3_1 w=11.87 l=11.87  $ C3 1.459 pF per side less 0.303 pF parasitic
+xc3b n3n n3p sky130_fd_pr__cap_mim_m3_1 w=11.87 l=11.87
+xc4a n4p n4n sky130_fd_pr__cap_mim_m3_1 w=12.01 l=12.01  $ C4 1.416 pF per side less 0.234 pF parasitic
+xc4b n4n n4p sky130_fd_pr__cap_mim_m3_1 w=12.01 l=12.01
 
 * RANGE CAPACITORS
 * Each is 1.32 times its node's whole capacitance per side, floating. With the switches' far-side junctions
 * the node grows by 3.9, which leaves the 25 MHz range margin at both ends of the tune input.
-xr1a r1p r1n sky130_fd_pr__cap_mim_m3_1 w=15.16 l=15.16  $ 0.937 pF in all
-xr1b r1n r1p sky130_fd_pr__cap_mim_m3_1 w=15.16 l=15.16
-xr2a1 r2p r2n sky130_fd_pr__cap_mim_m3_1 w=18.06 l=18.06  $ 2.651 pF in all
-xr2b1 r2n r2p sky130_fd_pr__cap_mim_m3_1 w=18.06 l=18.06
-xr2a2 r2p r2n sky130_fd_pr__cap_mim_m3_1 w=18.06 l=18.06
-xr2b2 r2n r2p sky130_fd_pr__cap_mim_m3_1 w=18.06 l=18.06
-xr3a1 r3p r3n sky130_fd_pr__cap_mim_m3_1 w=21.83 l=21.83  $ 3.862 pF in all
-xr3b1 r3n r3p sky130_fd_pr__cap_mim_m3_1 w=21.83 l=21.83
-xr3a2 r3p r3n sky130_fd_pr__cap_mim_m3_1 w=21.83 l=21.83
-xr3b2 r3n r3p sky130_fd_pr__cap_mim_m3_1 w=21.83 l=21.83
-xr4a1 r4p r4n sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5  $ 3.749 pF in all
-xr4b1 r4n r4p sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
-xr4a2 r4p r4n sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
-xr4b2 r4n r4p sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+xr1a r1p r1n sky130_fd_pr__cap_mim_m3_1 w=10.66 l=10.66  $ 0.467 pF in all
+xr1b r1n r1p sky130_fd_pr__cap_mim_m3_1 w=10.66 l=10.66
+xr2a r2p r2n sky130_fd_pr__cap_mim_m3_1 w=18.03 l=18.03  $ 1.322 pF in all
+xr2b r2n r2p sky130_fd_pr__cap_mim_m3_1 w=18.03 l=18.03
+xr3a r3p r3n sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8  $ 1.926 pF in all
+xr3b r3n r3p sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8
+xr4a r4p r4n sky130_fd_pr__cap_mim_m3_1 w=21.47 l=21.47  $ 1.870 pF in all
+xr4b r4n r4p sky130_fd_pr__cap_mim_m3_1 w=21.47 l=21.47
 
 * RANGE SWITCHES
-* Units in parallel hold the phase lead 2.25 w Ron Ci under 0.02 rad at 30 MHz: 66, 24, 16 and 17 ohm at nodes 1 to 4 at most.
+* Units in parallel hold the phase lead 2.25 w Ron Ci under 0.02 rad at 30 MHz: 131, 47, 32 and 33 ohm at nodes 1 to 4 at most.
 xs1p1 inp r1p en en_n vdd vss tgate
 xs1n1 inn r1n en en_n vdd vss tgate
-xs1p2 inp r1p en en_n vdd vss tgate
-xs1n2 inn r1n en en_n vdd vss tgate
 xs2p1 n2p r2p en en_n vdd vss tgate
 xs2n1 n2n r2n en en_n vdd vss tgate
 xs2p2 n2p r2p en en_n vdd vss tgate
 xs2n2 n2n r2n en en_n vdd vss tgate
 xs2p3 n2p r2p en en_n vdd vss tgate
 xs2n3 n2n r2n en en_n vdd vss tgate
-xs2p4 n2p r2p en en_n vdd vss tgate
-xs2n4 n2n r2n en en_n vdd vss tgate
-xs2p5 n2p r2p en en_n vdd vss tgate
-xs2n5 n2n r2n en en_n vdd vss tgate
 xs3p1 n3p r3p en en_n vdd vss tgate
 xs3n1 n3n r3n en en_n vdd vss tgate
 xs3p2 n3p r3p en en_n vdd vss tgate
@@ -63,14 +51,6 @@ xs3p3 n3p r3p en en_n vdd vss tgate
 xs3n3 n3n r3n en en_n vdd vss tgate
 xs3p4 n3p r3p en en_n vdd vss tgate
 xs3n4 n3n r3n en en_n vdd vss tgate
-xs3p5 n3p r3p en en_n vdd vss tgate
-xs3n5 n3n r3n en en_n vdd vss tgate
-xs3p6 n3p r3p en en_n vdd vss tgate
-xs3n6 n3n r3n en en_n vdd vss tgate
-xs3p7 n3p r3p en en_n vdd vss tgate
-xs3n7 n3n r3n en en_n vdd vss tgate
-xs3p8 n3p r3p en en_n vdd vss tgate
-xs3n8 n3n r3n en en_n vdd vss tgate
 xs4p1 n4p r4p en en_n vdd vss tgate
 xs4n1 n4n r4n en en_n vdd vss tgate
 xs4p2 n4p r4p en en_n vdd vss tgate
@@ -79,12 +59,6 @@ xs4p3 n4p r4p en en_n vdd vss tgate
 xs4n3 n4n r4n en en_n vdd vss tgate
 xs4p4 n4p r4p en en_n vdd vss tgate
 xs4n4 n4n r4n en en_n vdd vss tgate
-xs4p5 n4p r4p en en_n vdd vss tgate
-xs4n5 n4n r4n en en_n vdd vss tgate
-xs4p6 n4p r4p en en_n vdd vss tgate
-xs4n6 n4n r4n en en_n vdd vss tgate
-xs4p7 n4p r4p en en_n vdd vss tgate
-xs4n7 n4n r4n en en_n vdd vss tgate
 
 * WIRE LOAD ESTIMATE
 * Plain capacitors, to be removed once the core is drawn and extracted.

@@ -2,20 +2,20 @@
 .subckt ota inp inn outp outn vreg vss
 
 * SIGNAL INVERTERS
-xn1 outp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.35 ad=9.0 as=9.0 pd=39 ps=39  $ long lvt lowers Vtn, six fingers of 6 um
-xp1 outp inp vreg vreg sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=9.0 as=9.0 pd=39 ps=39  $ short, because Vtp rises steeply with length
-xn2 outn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.35 ad=9.0 as=9.0 pd=39 ps=39  $ as xn1
-xp2 outn inn vreg vreg sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=9.0 as=9.0 pd=39 ps=39  $ as xp1
+xn1 outp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=3.5 as=3.5 pd=15 ps=15  $ long lvt lowers Vtn, two fingers of 7 um
+xp1 outp inp vreg vreg sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=3.5 as=3.5 pd=15 ps=15  $ short, because Vtp rises steeply with length
+xn2 outn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=3.5 as=3.5 pd=15 ps=15  $ as xn1
+xp2 outn inn vreg vreg sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=3.5 as=3.5 pd=15 ps=15  $ as xp1
 
 * CROSS-COUPLED PAIR
-xn3 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=19.4 l=0.35 ad=4.85 as=4.85 pd=20.4 ps=20.4  $ 0.54 of g1, cancels go of all six inverters
-xp3 outp outn vreg vreg sky130_fd_pr__pfet_01v8 w=19.4 l=0.15 ad=4.85 as=4.85 pd=20.4 ps=20.4
-xn6 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=19.4 l=0.35 ad=4.85 as=4.85 pd=20.4 ps=20.4
-xp6 outn outp vreg vreg sky130_fd_pr__pfet_01v8 w=19.4 l=0.15 ad=4.85 as=4.85 pd=20.4 ps=20.4
+xn3 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=7.36 l=0.35 ad=1.84 as=1.84 pd=8.36 ps=8.36  $ 0.54 of g1, cancels go of all six inverters
+xp3 outp outn vreg vreg sky130_fd_pr__pfet_01v8 w=7.36 l=0.15 ad=1.84 as=1.84 pd=8.36 ps=8.36
+xn6 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=7.36 l=0.35 ad=1.84 as=1.84 pd=8.36 ps=8.36
+xp6 outn outp vreg vreg sky130_fd_pr__pfet_01v8 w=7.36 l=0.15 ad=1.84 as=1.84 pd=8.36 ps=8.36
 
 * DIODE LOADS
-xn4 outp outp vss vss sky130_fd_pr__nfet_01v8_lvt w=14.8 l=0.35 ad=3.7 as=3.7 pd=15.8 ps=15.8  $ 0.41 of g1, with xn3 sets Gc near g for common-mode stability
-xp4 outp outp vreg vreg sky130_fd_pr__pfet_01v8 w=14.8 l=0.15 ad=3.7 as=3.7 pd=15.8 ps=15.8
-xn5 outn outn vss vss sky130_fd_pr__nfet_01v8_lvt w=14.8 l=0.35 ad=3.7 as=3.7 pd=15.8 ps=15.8
-xp5 outn outn vreg vreg sky130_fd_pr__pfet_01v8 w=14.8 l=0.15 ad=3.7 as=3.7 pd=15.8 ps=15.8
+xn4 outp outp vss vss sky130_fd_pr__nfet_01v8_lvt w=5.75 l=0.35 ad=1.44 as=1.44 pd=6.75 ps=6.75  $ 0.41 of g1, with xn3 sets Gc near g for common-mode stability
+xp4 outp outp vreg vreg sky130_fd_pr__pfet_01v8 w=5.75 l=0.15 ad=1.44 as=1.44 pd=6.75 ps=6.75
+xn5 outn outn vss vss sky130_fd_pr__nfet_01v8_lvt w=5.75 l=0.35 ad=1.44 as=1.44 pd=6.75 ps=6.75
+xp5 outn outn vreg vreg sky130_fd_pr__pfet_01v8 w=5.75 l=0.15 ad=1.44 as=1.44 pd=6.75 ps=6.75
 .ends ota

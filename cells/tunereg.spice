@@ -7,7 +7,7 @@ xamp feedback vtune gate vdd vss erramp
 xpass vreg gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=40 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20 mA of filter at fast_hot, 96 mV dropout at 8.3 mA, slow_hot
 
 * DIVIDER
-* Seventeen units over ten give the tap at sense/2.7 with heads and bodies in the same ratio at every corner.
+* Eighteen units over ten give the tap at sense/2.8 with heads and bodies in the same ratio at every corner.
 xrtop1 sense t1 vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
 xrtop2 t1 t2 vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
 xrtop3 t2 t3 vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
@@ -24,7 +24,8 @@ xrtop13 t12 t13 vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
 xrtop14 t13 t14 vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
 xrtop15 t14 t15 vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
 xrtop16 t15 t16 vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
-xrtop17 t16 feedback vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
+xrtop17 t16 t17 vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
+xrtop18 t17 feedback vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
 xrbot1 feedback b1 vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
 xrbot2 b1 b2 vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
 xrbot3 b2 b3 vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
