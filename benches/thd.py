@@ -12,7 +12,9 @@ data = bench.simulate("thd", circuit, "tran 0.05n 500n 0 0.05n",
 time = data["time"]
 output = data["i(vloadp)"] - data["i(vloadn)"]
 rail = data["v(vreg)"].real
-settled = time >= 100e-9
+
+# The ripple is the rail's tone at twice the signal frequency, where the square-law supply
+# current of the cells lands. The regulator's slow settling after the tone starts is not ripple.
 report(vtune_v=tuned.vtune,
        thd_dbc=measure.total_harmonic_distortion(time, output, FUNDAMENTAL, harmonics=5, cycles=4),
-       vreg_ripple_mv=1e3 * (rail[settled].max() - rail[settled].min()) / 2)
+       vreg_ripple_mv=1e3 * measure.tone_amplitude(time, rail, 2 * FUNDAMENTAL, cycles=8))

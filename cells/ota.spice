@@ -2,13 +2,13 @@
 .subckt ota inp inn outp outn vreg vss
 
 * SIGNAL INVERTERS
-xn1 outp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=3.5 as=3.5 pd=15 ps=15  $ long lvt lowers Vtn, two fingers of 7 um
+xn1 outp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=3.5 as=3.5 pd=15 ps=15  $ long lvt lowers Vtn, junctions of two 7 um fingers
 xp1 outp inp vreg vreg sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=3.5 as=3.5 pd=15 ps=15  $ short, because Vtp rises steeply with length
 xn2 outn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=3.5 as=3.5 pd=15 ps=15  $ as xn1
 xp2 outn inn vreg vreg sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=3.5 as=3.5 pd=15 ps=15  $ as xp1
 
 * CROSS-COUPLED PAIR
-xn3 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=7.36 l=0.35 ad=1.84 as=1.84 pd=8.36 ps=8.36  $ 0.54 of g1, cancels go of all six inverters
+xn3 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=7.36 l=0.35 ad=1.84 as=1.84 pd=8.36 ps=8.36  $ 0.53 of g1, cancels go of all six inverters
 xp3 outp outn vreg vreg sky130_fd_pr__pfet_01v8 w=7.36 l=0.15 ad=1.84 as=1.84 pd=8.36 ps=8.36
 xn6 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=7.36 l=0.35 ad=1.84 as=1.84 pd=8.36 ps=8.36
 xp6 outn outp vreg vreg sky130_fd_pr__pfet_01v8 w=7.36 l=0.15 ad=1.84 as=1.84 pd=8.36 ps=8.36

@@ -4,7 +4,7 @@
 xamp feedback vtune gate vdd vss erramp
 
 * PASS DEVICE
-xpass vreg gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=40 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20 mA of filter at fast_hot, 96 mV dropout at 8.3 mA, slow_hot
+xpass vreg gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=40 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 9.6 mA of filter at fast_hot and vreg 1.54 V, 48 mV dropout at 4.2 mA, slow_hot
 
 * DIVIDER
 * Eighteen units over ten give the tap at sense/2.8 with heads and bodies in the same ratio at every corner.
@@ -38,7 +38,7 @@ xrbot9 b8 b9 vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
 xrbot10 b9 vss vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
 
 * DECOUPLING
-* MIM rather than MOS gate capacitance because a gate on vreg is near threshold at 0.675 V and would lose its capacitance at the light-load end.
+* MIM rather than MOS gate capacitance because a gate on vreg is near threshold at 0.70 V and would lose its capacitance at the light-load end.
 xrzero vreg decap vss sky130_fd_pr__res_high_po w=5 l=18 $ 1.25 kohm, zero at 0.84 MHz under the light-load crossover
 xcdecap decap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=83 $ 150 pF
 xcbypass vreg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 $ 11 pF, rolls off the loop above 20 MHz

@@ -45,7 +45,7 @@ The loop through nodes 3 and 4 alone would be 0.72, which is why a two-node esti
 Fix
 ---
 
-The cross-coupled and diode inverters were widened to 0.54 and 0.41 of g1, which gives Gc = 1.04 g to 1.13 g over the four corners and a loop gain of 0.55 to 0.71.
-g1 was widened from 24 um to 36 um at the same time to keep the headroom ratio at slow_cold (see the note on the transconductor).
+The cross-coupled and diode inverters were widened to 0.54 and 0.41 of g1, which gave Gc = 1.04 g to 1.13 g over the four corners and a loop gain of 0.51 to 0.63 in a 36 um cell.
+The present 14 um cell keeps the ratios (0.53 and 0.41), with Gc = 1.01 g to 1.11 g and a loop gain of 0.53 to 0.69 (cm bench, ``signoff run signoff/haalf.toml``, schematic).
 The wider inverters add capacitance at every node and noise at the output, which costs dynamic range.
 The common-mode bench (cm) measures the loop gain of the real ladder at every corner.

@@ -4,25 +4,31 @@ Transconductor mismatch spread
 What was seen
 -------------
 
-With 20 mismatch samples (``signoff run signoff/haalf.toml``, rows ota_g_spread and ota_residual_spread, schematic) the cell's g at the 100 MHz rail spreads by 1.52 % (sigma over mean) at tt and 1.73 % at slow_cold.
-The residual output conductance spreads by 1.59 % of g at tt and 1.82 % at slow_cold.
+With 20 mismatch samples (``signoff run signoff/haalf.toml``, rows ota_g_spread and ota_residual_spread, schematic) the cell's g at the 100 MHz rail spreads by 2.28 % (sigma over mean) at tt and 2.61 % at slow_cold.
+The residual output conductance spreads by 2.33 % of g at tt and 2.66 % at slow_cold.
 The aim is 1.5 % for both.
+The earlier 36 um cell gave 1.52 % and 1.73 % for g, and 1.59 % and 1.82 % of g for the residual (same rows, earlier sign-off run, schematic).
 In the bench the rail is set by the mean g of eight reference cells, so the DUT's spread is about 1.06 times that of one cell.
 
 Cause
 -----
 
-The cell runs in moderate inversion, within about 20 mV of its threshold sum at tt and at slow_cold.
-There g rises by 8.4 % per 10 mV of rail at tt and 9.6 % at slow_cold, so a threshold offset of about 2 mV, which the gate areas of g1 (12.6 um2 NMOS and 5.4 um2 PMOS) leave, is enough for the spread seen.
+The cell runs in moderate inversion, 33 mV above its threshold sum at tt (1.280 V against 1.247 V) and 7 mV above it at slow_cold (1.485 V against 1.478 V).
+There g rises by 8.1 % per 10 mV of rail at tt and 9.3 % at slow_cold, so a threshold offset of about 3 mV, which the gate areas of g1 (4.9 um2 NMOS and 2.1 um2 PMOS) leave, is enough for the spread seen.
+The 14 um cell has 0.39 times the gate area of the 36 um cell, which raises the spread by the square root of 2.6, that is 1.6 times, against the 1.5 times seen.
 
 Fix
 ---
 
 Not yet made.
-Larger gate area at the same lengths lowers the spread by its square root but raises the cell capacitance, which node 1's budget (C1 of 0.71 pF per side) limits.
+Larger gate area at the same lengths lowers the spread by its square root but raises the cell capacitance, and node 1's capacitance (C1 of 0.354 pF per side) is all parasitic, so g rises with it.
+The 36 um cell, with 2.6 times the gate area, still missed the aim at both corners.
 A cell twice as wide would also need the node capacitors doubled for the same cutoff, so the choice belongs to the ladder's sizing.
 
 Runs
 ----
 
 ``signoff run signoff/haalf.toml`` (bench ota, 20 samples at tt and slow_cold), schematic cells/ota.spice.
+
+The 100 MHz rails are those of ``signoff sim signoff/haalf.toml ota --corner CORNER`` (tt and slow_cold, schematic).
+The threshold sums and the rise of g with the rail come from the deck of sweeps/device_table.py run at those rails and 5 mV either side (scratch run, tt and slow_cold, schematic, build/otarefresh/slope.py).

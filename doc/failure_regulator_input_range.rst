@@ -27,3 +27,4 @@ Runs
 
 - Operating point: build/regulator/opcheck.py (``python3 opcheck.py`` in that folder), all four corners at vtune 0.25 V and 0.55 V, schematics cells/erramp.spice and cells/tunereg.spice, divider-only load.
 - Source-gate voltage against size: build/regulator/pin_char.py, slow_cold, tt and fast_hot, single pfet_01v8 at 10 uA with gate and drain at vss.
+- Present figures: the same operating point run again from a copy in build/refresh/opcheck on the 28-unit divider, which gives the same tail voltages (0.27 V at slow_cold and 0.50 V at tt).

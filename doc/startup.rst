@@ -19,7 +19,7 @@ Node 1 is the pair of filter inputs, so it is probed at ``iinp`` and ``iinn``.
 
 The ready moment is the time at which the supply reaches 1.71 V.
 It is read at the source ahead of the 0.5 ohm feed.
-At the slow corners the full supply is exactly 1.71 V, and the chip pin settles about 0.6 mV under it because of the drop in the feed, so a ready moment taken at the pin would never come.
+At the slow corners the full supply is exactly 1.71 V, and the chip pin settles about 0.4 mV under it because of the drop in the feed, so a ready moment taken at the pin would never come.
 
 The settle time of a signal is the time from the ready moment until it last enters the band of its final value plus or minus 1 %, interpolated between samples.
 It is 0 when the signal stays in the band from the ready moment on.
@@ -34,12 +34,12 @@ The bench fails, with no figure, in these cases:
 - any simulation or the tune search fails
 
 The 30 us record leaves at least 20 us after the ready moment.
-A record that stopped soon after the ramp, with its last value taken as final, would pass a rail still 1.8 % high, because at the slow corners the ready moment is the end of the ramp.
+A record that stopped soon after the ramp, with its last value taken as final, would pass a rail still 1.2 % high (slow_hot), because at the slow corners the ready moment is the end of the ramp.
 
 The maximum time step is 5 ns.
 The regulator loop crosses over at a few MHz, so a step of 5 ns gives about 40 points or more per period of any loop ringing.
 The filter poles at 100 MHz are not excited, because the inputs carry no signal and the ramp is slow.
-We repeated the slow_hot deck with a 1 ns limit, and the rail settle time moved from 21.5 ns to 20.8 ns and the peak during the ramp from 8.34 % to 8.25 %.
+The slow_hot deck with a 1 ns limit gives a rail settle time of 19.87 ns against 19.93 ns, and the same peak during the ramp (9.98 %).
 
 .. list-table:: Start-up, tuned to 100 MHz, fast range
    :header-rows: 1
@@ -52,45 +52,46 @@ We repeated the slow_hot deck with a 1 ns limit, and the rail settle time moved 
      - Rail settle (us)
      - Operating point settle (us)
    * - tt
-     - 0.4617
-     - 1.2490
-     - 1.2490
+     - 0.4549
+     - 1.2765
+     - 1.2765
      - 9.50
      - 0
      - 0
    * - slow_cold
-     - 0.5422
-     - 1.4655
-     - 1.4655
+     - 0.5319
+     - 1.4912
+     - 1.4912
      - 10.00
      - 0
      - 0
    * - slow_hot
-     - 0.4502
-     - 1.2177
-     - 1.2177
+     - 0.4469
+     - 1.2536
+     - 1.2536
      - 10.00
-     - 0.022
-     - 0.019
+     - 0.020
+     - 0.017
    * - fast_hot
-     - 0.3674
-     - 0.9965
-     - 0.9965
+     - 0.3652
+     - 1.0274
+     - 1.0274
      - 9.05
-     - 0.897
+     - 0.953
      - 0
 
 The limit is 5 us for both settle times at every corner, and every corner meets it.
 
-The rail comes up when the supply passes 0.9 V to 1.2 V, then overshoots while the ramp is still rising.
-The peak is 6.0 % above final at tt, 5.4 % at slow_cold, 8.3 % at slow_hot and 4.9 % at fast_hot, all before the ready moment.
-The rail then falls back and is 0.8 % to 1.2 % above final at the end of the ramp, for as long as the supply keeps rising.
-When the ramp stops, the rail settles without undershoot or ringing (no excursion beyond 0.01 % on the low side) and is within 0.1 % of final 140 ns to 240 ns after the end of the ramp.
-The node common modes have the same shape once the rail is up, and from 8.5 us on their relative error is within 0.6 % of the rail's.
+The rail reaches 90 % of final when the supply passes 0.95 V (fast_hot) to 1.35 V (slow_cold), then overshoots while the ramp is still rising.
+The peak is 7.5 % above final at tt, 6.6 % at slow_cold, 10.0 % at slow_hot and 6.6 % at fast_hot, all before the ready moment.
+The rail then falls back and is 0.85 % to 1.24 % above final at the end of the ramp, for as long as the supply keeps rising.
+When the ramp stops, the rail settles without ringing.
+Its largest excursion on the low side is 0.013 % (slow_cold), and it is within 0.1 % of final 130 ns to 210 ns after the end of the ramp.
+The node common modes have the same shape once the rail is up, and from 8.5 us on their relative error is within 0.7 % of the rail's.
 
 The settle times are therefore set by the offset during the ramp, not by the loop.
-At slow_hot the rail is 1.23 % high at the ready moment and enters the band 22 ns later.
-At fast_hot it is exactly at the band edge from 9.05 us until the ramp ends, which gives the 0.897 us figure, while the node common modes stay just inside.
+At slow_hot the rail is 1.24 % high at the ready moment and enters the band 20 ns later.
+At fast_hot it stays 1.0 % to 1.1 % above final from 9.05 us until the ramp ends, which gives the 0.953 us figure, while the node common modes stay just inside (0.92 % at the end of the ramp).
 
 Power
 -----
@@ -109,28 +110,31 @@ Note that the next-stage cell takes its supply from ``vreg``, so its current is 
      - Current (mA)
      - Power (mW)
    * - tt
-     - 0.4617
-     - 1.324
-     - 2.38
+     - 0.4549
+     - 0.784
+     - 1.41
    * - fast_hot
-     - 0.3674
-     - 1.442
-     - 2.73
+     - 0.3652
+     - 0.840
+     - 1.59
 
 The limit is 30 mW at tt.
 The fast_hot line is for information only.
-At tt the current is 1.303 mA at the start of the record (the operating point without the tone), and the mean over the three 100 ns intervals of the record is 1.317 mA, 1.323 mA and 1.325 mA.
+At tt the current is 0.745 mA at the start of the record (the operating point without the tone), and the mean over the three 100 ns intervals of the record is 0.773 mA, 0.784 mA and 0.785 mA.
 
 Runs
 ----
 
-All runs use the schematics cells/haalf.spice, cells/tunereg.spice, cells/erramp.spice, cells/lpf_core.spice, cells/ota.spice, cells/rangebuf.spice and cells/tgate.spice.
+All runs use the schematics cells/haalf.spice, cells/tunereg.spice, cells/erramp.spice, cells/lpf_core.spice, cells/ota.spice, cells/rangebuf.spice and cells/tgate.spice, with the 14 um cell and the divider for vreg = 2.8 x vtune.
 
-- Start-up: ``signoff sim signoff/haalf.toml startup --corner CORNER --out build/startup/startup_CORNER`` for tt, slow_cold, slow_hot and fast_hot.
-- Power: ``signoff sim signoff/haalf.toml power --corner tt --out build/startup/power_tt``, and the same at fast_hot with ``--out build/startup/power_fast_hot``.
-- Step check: the slow_hot start-up deck with ``tran 1e-09 3e-05 0 1e-09``, run by ``ngspice -b`` in build/startup/step_check.
-- End check: the slow_hot start-up with the record cut to 10.01 us, run in build/startup/guard_check with that run's header and cells.
-  The bench refused it, because vreg ended at 1.2313 V against 1.2177 V at the operating point.
+- Start-up: ``signoff sim signoff/haalf.toml startup --schematic --corner CORNER -j 1 --out build/refresh/startup_CORNER`` for tt, slow_cold, slow_hot and fast_hot.
+- Power: ``signoff sim signoff/haalf.toml power --schematic --corner tt -j 1 --out build/refresh/power_tt``, and the same at fast_hot with ``--out build/refresh/power_fast_hot``.
+- Shape of the records (level at 90 %, peaks, fall-back, low-side excursion, node common modes against the rail): ``python3 build/refresh/curves.py tt slow_cold slow_hot fast_hot`` on the raw files of the start-up runs.
+- Supply pin at full supply: the operating-point deck of each start-up run with the pin voltage printed, run by ``ngspice -b`` in build/refresh/pin_check (``build/refresh/pin_check.sh``).
+- Power intervals and the current at the start of the record: ``python3 build/refresh/power_intervals.py`` on the raw file of the tt power run, averaged by the trapezoidal rule.
+- Step check: the slow_hot start-up deck with ``tran 1e-09 3e-05 0 1e-09``, run by ``ngspice -b`` in build/refresh/step_check, and judged against the 5 ns record by the bench's own settle function (``python3 build/refresh/step_judge.py``).
+- End check: the slow_hot start-up with the record cut to 10.01 us, run in build/refresh/guard_check with that run's header and cells (``python3 build/refresh/guard_check.py``).
+  The bench refused it, because vreg ended at 1.2677 V against 1.2536 V at the operating point.
 
-Each start-up run took 13 s to 15 s of CPU and the power run about 9 s, including the tune search and the sign-off tool itself.
-We ran no mismatch samples, no extracted netlist and no slow-range case, and the supply ramp was 10 us only.
+Each start-up run took 12 s to 15 s of CPU and each power run 9 s to 10 s, including the tune search and the sign-off tool itself.
+No run covers mismatch samples, an extracted netlist or the slow range, and the supply ramp was 10 us only.

@@ -148,7 +148,7 @@ The far terminals of the two units meet through a 0.548 pF capacitor, node 1's r
 Units per node
 --------------
 
-The unit counts follow the final ladder, whose node capacitances per side are 0.71, 2.01, 2.93 and 2.84 pF (parasitics included).
+The unit counts follow the ladder, whose node capacitances per side are 0.35, 1.00, 1.46 and 1.42 pF (parasitics included).
 The on-resistance limit is the phase lead 2.25 w Ron Ci of 0.02 rad at 30 MHz.
 Ron is the worst unit figure (slow_hot, 0.75 V) divided by the count.
 The off capacitance is the worst unit figure (slow_hot, 0.35 V) times the count.
@@ -163,29 +163,29 @@ The off capacitance is the worst unit figure (slow_hot, 0.35 V) times the count.
      - Off (fF)
      - Share of Ci
    * - 1
-     - 2
-     - 58.0
-     - 66
-     - 32.6
+     - 1
+     - 116.1
+     - 133
+     - 16.3
      - 4.6 %
    * - 2
-     - 5
-     - 23.2
-     - 24
-     - 81.4
-     - 4.1 %
+     - 3
+     - 38.7
+     - 47
+     - 48.9
+     - 4.9 %
    * - 3
-     - 8
-     - 14.5
-     - 16
-     - 130.3
+     - 4
+     - 29.0
+     - 32
+     - 65.2
      - 4.5 %
    * - 4
-     - 7
-     - 16.6
-     - 17
-     - 114.0
-     - 4.0 %
+     - 4
+     - 29.0
+     - 33
+     - 65.2
+     - 4.6 %
 
 Ron meets the requirement at every node, but the off share exceeds the 3 % budget at every node.
 No width meets both limits, as described in the note "Range switch off capacitance over budget".
@@ -195,9 +195,7 @@ It spans 13.0 fF to 16.3 fF per unit over the corners and common modes.
 Range buffer
 ------------
 
-In the testbench, the slow pin is driven through 1 kohm with a 100 ps edge, and the buffer drives 24 units.
-The final ladder has 44 units (22 a side), and the edges into that load were not measured.
-The pin is static, so a slower edge only delays a range change.
+In the testbench, the slow pin is driven through 1 kohm with a 100 ps edge, and the buffer drives all 24 units.
 Both ends of every unit are held at 0.35 V, where the NMOS gate load is largest in the on state.
 Edges are taken from 10 % to 90 % of vdd, and delays from slow to en at 50 %.
 

@@ -151,11 +151,15 @@ def dropout(corner, load):
 
 
 def main():
+    global FOLDER
     parser = argparse.ArgumentParser()
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--cload", default="30p", help="cell capacitance on vreg")
+    parser.add_argument("--folder", default=str(FOLDER.relative_to(ROOT)),
+                        help="folder for the decks and logs, from the project's root")
     options = parser.parse_args()
     corners = options.corners.split(",")
+    FOLDER = ROOT / options.folder
 
     probe = simulate("probe", PROBE)
     print(f"probe check: double injection error {probe['double_error']:.1e}, voltage injection error {probe['voltage_error']:.2f}")
