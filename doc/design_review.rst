@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation, then a second time by a reading of the plan and the specification.
-Each change of the architecture since then was reviewed the same way, by a reviewer who had only the specification, the plan and the list of changes, and no simulation.
+Each change of the architecture since then was reviewed the same way, by reading with only the specification, the plan and the list of changes at hand, and no simulation.
 Each finding below has a failing case, a fix or the reason for none, and the run or test that covers it.
 Figures name their run: a sign-off run is ``signoff run signoff/haalf.toml`` on the schematic with the present cell (g1 14 um, vreg = 2.8 x vtune).
 
