@@ -1,13 +1,10 @@
 import re
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from haalf.measure import cutoff_frequency, integrated_noise, tone_amplitude
 from haalf.raw import RawFileError, read_raw
 
-CASES = Path(__file__).resolve().parent / "cases"
 BOLTZMANN = 1.380649e-23
 
 # RC DECK VALUES
@@ -26,8 +23,8 @@ def rc_response(frequency):
 # GOOD FILES
 
 @pytest.mark.parametrize("name", ["rc_ac_ascii.raw", "rc_ac_binary.raw"])
-def test_ac_file_matches_rc_circuit(name):
-    raw = read_raw(CASES / name, require=["frequency", "v(out)", "i(vload)"])
+def test_ac_file_matches_rc_circuit(name, cases):
+    raw = read_raw(cases / name, require=["frequency", "v(out)", "i(vload)"])
     plot = raw.plot("AC Analysis")
     frequency = plot["frequency"]
     assert plot.complex
@@ -38,17 +35,17 @@ def test_ac_file_matches_rc_circuit(name):
     assert cutoff_frequency(frequency, plot["v(out)"]) == pytest.approx(POLE, rel=2e-3)
 
 
-def test_ascii_and_binary_agree():
-    ascii_plot = read_raw(CASES / "rc_ac_ascii.raw").plots[0]
-    binary_plot = read_raw(CASES / "rc_ac_binary.raw").plots[0]
+def test_ascii_and_binary_agree(cases):
+    ascii_plot = read_raw(cases / "rc_ac_ascii.raw").plots[0]
+    binary_plot = read_raw(cases / "rc_ac_binary.raw").plots[0]
     assert list(ascii_plot.vectors) == list(binary_plot.vectors) == ["frequency", "v(out)", "i(vload)"]
     for name in ascii_plot.vectors:
         np.testing.assert_allclose(ascii_plot[name], binary_plot[name], rtol=1e-12)
 
 
 @pytest.mark.parametrize("name", ["rc_noise_ascii.raw", "rc_noise_binary.raw"])
-def test_noise_file_of_two_plots(name):
-    raw = read_raw(CASES / name)
+def test_noise_file_of_two_plots(name, cases):
+    raw = read_raw(cases / name)
     assert [plot.name for plot in raw.plots] == ["noise spectral density curves", "integrated noise"]
     frequency = raw["frequency"]
     density = raw["onoise_spectrum"]
@@ -60,8 +57,8 @@ def test_noise_file_of_two_plots(name):
     assert integrated_noise(frequency, density, 100e6) == pytest.approx(total[0], rel=0.01)
 
 
-def test_transient_tone_matches_ac():
-    raw = read_raw(CASES / "rc_tran_binary.raw")
+def test_transient_tone_matches_ac(cases):
+    raw = read_raw(cases / "rc_tran_binary.raw")
     assert raw.plots[0].name == "transient analysis"
     time = raw["time"]
     assert np.ptp(np.diff(time)) > 0  # ngspice steps are not uniform
@@ -69,8 +66,8 @@ def test_transient_tone_matches_ac():
     assert tone_amplitude(time, raw["v(out)"], 1e6, cycles=2) == pytest.approx(abs(rc_response(1e6)), rel=2e-3)
 
 
-def test_vector_in_two_plots_needs_a_plot():
-    raw = read_raw(CASES / "rc_ac_twice.raw")
+def test_vector_in_two_plots_needs_a_plot(cases):
+    raw = read_raw(cases / "rc_ac_twice.raw")
     assert len(raw.plots) == 2
     with pytest.raises(RawFileError, match="2 plots"):
         raw["v(out)"]
@@ -81,19 +78,19 @@ def test_vector_in_two_plots_needs_a_plot():
 
 # FAILURES
 
-def test_missing_file_fails():
+def test_missing_file_fails(cases):
     with pytest.raises(RawFileError, match="cannot read"):
-        read_raw(CASES / "absent.raw")
+        read_raw(cases / "absent.raw")
 
 
-def test_absent_vector_fails():
-    raw = read_raw(CASES / "rc_ac_binary.raw")
+def test_absent_vector_fails(cases):
+    raw = read_raw(cases / "rc_ac_binary.raw")
     with pytest.raises(RawFileError, match="v\\(outp\\)"):
         raw["v(outp)"]
     with pytest.raises(RawFileError, match="v\\(outp\\)"):
         raw.plots[0]["v(outp)"]
     with pytest.raises(RawFileError, match="i\\(vload2\\)"):
-        read_raw(CASES / "rc_ac_binary.raw", require=["v(out)", "i(vload2)"])
+        read_raw(cases / "rc_ac_binary.raw", require=["v(out)", "i(vload2)"])
     with pytest.raises(RawFileError, match="0 plots named"):
         raw.plot("transient analysis")
 
@@ -113,11 +110,11 @@ GARBLED = {
 }
 
 
-def test_every_garbled_case_is_listed():
-    assert sorted(path.name for path in CASES.glob("garbled_*.raw")) == sorted(GARBLED)
+def test_every_garbled_case_is_listed(cases):
+    assert sorted(path.name for path in cases.glob("garbled_*.raw")) == sorted(GARBLED)
 
 
 @pytest.mark.parametrize("name, message", GARBLED.items())
-def test_garbled_file_fails(name, message):
+def test_garbled_file_fails(name, message, cases):
     with pytest.raises(RawFileError, match=re.escape(message)):
-        read_raw(CASES / name)
+        read_raw(cases / name)

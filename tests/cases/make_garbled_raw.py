@@ -1,11 +1,11 @@
-"""Generates the garbled raw files of the reader tests from the ngspice files made by rc_raw.cir."""
+"""Writes the garbled raw files of the reader tests beside the ngspice files that rc_raw.cir made."""
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 
 
-def source(name):
-    return (HERE / name).read_bytes()
+def source(folder, name):
+    return (folder / name).read_bytes()
 
 
 def replace_once(data, old, new):
@@ -14,10 +14,11 @@ def replace_once(data, old, new):
     return data.replace(old, new, 1)
 
 
-def main():
-    ac_binary = source("rc_ac_binary.raw")
-    ac_ascii = source("rc_ac_ascii.raw")
-    noise_binary = source("rc_noise_binary.raw")
+def main(folder=HERE):
+    folder = Path(folder)
+    ac_binary = source(folder, "rc_ac_binary.raw")
+    ac_ascii = source(folder, "rc_ac_ascii.raw")
+    noise_binary = source(folder, "rc_noise_binary.raw")
 
     garbled = {
         # TRUNCATED
@@ -39,10 +40,10 @@ def main():
         "garbled_binary_tail.raw": ac_binary + b"\x00\x17junk\n",
     }
     for name, data in garbled.items():
-        (HERE / name).write_bytes(data)
+        (folder / name).write_bytes(data)
 
     # VALID, TWO PLOTS SHARING NAMES
-    (HERE / "rc_ac_twice.raw").write_bytes(ac_binary + ac_ascii)
+    (folder / "rc_ac_twice.raw").write_bytes(ac_binary + ac_ascii)
 
 
 if __name__ == "__main__":
