@@ -1,12 +1,10 @@
 import os
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from haalf import measure, raw, tuning
+from haalf import kit, measure, raw, tuning
 
-ROOT = Path(__file__).resolve().parent.parent
 CELL_FILES = ["tgate", "rangebuf", "erramp", "lpf_core", "tunereg", "haalf"]
 TARGET_CUTOFF = 100e6
 
@@ -30,12 +28,11 @@ class Testbench:
             if not path.is_file():
                 raise SimulationError(f"{path} does not exist")
         self.slow = slow
-        self.runs = 0
 
     # DECK
     def circuit(self, vtune, sources, supply=None):
         includes = [f".include {self.header}", f".include {self.netlist}"]
-        includes += [f".include {ROOT / 'cells' / name}.spice" for name in CELL_FILES]
+        includes += [f".include {kit.ROOT / 'cells' / name}.spice" for name in CELL_FILES]
         supply = supply or f"dc {self.vdd}"
         return "\n".join(includes + [
             f"vsupply supply 0 {supply}",
@@ -62,7 +59,6 @@ class Testbench:
 
     def simulate(self, name, circuit, analysis, vectors):
         """Runs one deck and returns its raw file; a failed run raises."""
-        self.runs += 1
         deck = self.folder / f"{name}.sp"
         raw_path = self.folder / f"{name}.raw"
         if raw_path.exists():
@@ -74,13 +70,12 @@ class Testbench:
             f"write {raw_path.name} {' '.join(vectors)}",
             ".endc", ".end", "",
         ]))
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                                capture_output=True, text=True, timeout=1800)
-        log = result.stdout + result.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        errors = [line for line in log.splitlines() if line.lower().startswith("error")]
-        if result.returncode != 0 or errors or not raw_path.exists():
-            raise SimulationError(f"{deck} failed (exit {result.returncode}): {errors[:3]}")
+        try:
+            kit.run_ngspice(deck, timeout=1800)
+        except RuntimeError as error:
+            raise SimulationError(str(error)) from None
+        if not raw_path.exists():
+            raise SimulationError(f"{deck} wrote no {raw_path.name}")
         return raw.read_raw(raw_path)
 
     # AC RESPONSE
