@@ -1,15 +1,15 @@
 * Leap-frog ladder of eight identical transconductors with floating node capacitors
-.subckt lpf_core inp inn outp outn en en_n vreg vdd vss
+.subckt lpf_core inp inn outp outn en en_n vreg vregq vdd vss
 
 * LADDER
-xdamp inp inn inp inn vreg vss ota  $ termination, input tied to output
-x21 n2p n2n inp inn vreg vss ota
-x12 inn inp n2p n2n vreg vss ota  $ crossed
-x32 n3p n3n n2p n2n vreg vss ota
-x23 n2n n2p n3p n3n vreg vss ota  $ crossed
-x43 n4p n4n n3p n3n vreg vss ota
-x34 n3n n3p n4p n4n vreg vss ota  $ crossed
-xout n4n n4p outp outn vreg vss ota  $ crossed
+xdamp inp inn inp inn vreg vregq vss ota  $ termination, input tied to output
+x21 n2p n2n inp inn vreg vregq vss ota
+x12 inn inp n2p n2n vreg vregq vss ota  $ crossed
+x32 n3p n3n n2p n2n vreg vregq vss ota
+x23 n2n n2p n3p n3n vreg vregq vss ota  $ crossed
+x43 n4p n4n n3p n3n vreg vregq vss ota
+x34 n3n n3p n4p n4n vreg vregq vss ota  $ crossed
+xout n4n n4p outp outn vreg vregq vss ota  $ crossed
 
 * NODE CAPACITORS
 * Node 1 has no capacitor of its own. Its cells, switches, wires and the 0.1 pF of the source make C1 (0.35 pF per side),

@@ -1,5 +1,5 @@
 * Nauta transconductor, six inverters on the regulated rail
-.subckt ota inp inn outp outn vreg vss
+.subckt ota inp inn outp outn vreg vregq vss
 
 * SIGNAL INVERTERS
 xn1 outp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=3.5 as=3.5 pd=15 ps=15  $ long lvt lowers Vtn, junctions of two 7 um fingers
@@ -8,10 +8,13 @@ xn2 outn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=3.5 as=3.5 pd=15
 xp2 outn inn vreg vreg sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=3.5 as=3.5 pd=15 ps=15  $ as xp1
 
 * CROSS-COUPLED PAIR
-xn3 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=7.36 l=0.35 ad=1.84 as=1.84 pd=8.36 ps=8.36  $ 0.53 of g1, cancels go of all six inverters
-xp3 outp outn vreg vreg sky130_fd_pr__pfet_01v8 w=7.36 l=0.15 ad=1.84 as=1.84 pd=8.36 ps=8.36
-xn6 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=7.36 l=0.35 ad=1.84 as=1.84 pd=8.36 ps=8.36
-xp6 outn outp vreg vreg sky130_fd_pr__pfet_01v8 w=7.36 l=0.15 ad=1.84 as=1.84 pd=8.36 ps=8.36
+* Runs from vregq, which the Q loop only ever lowers, so the pair is made about 10 % wider than the
+* plain cancellation needs and every corner is over-cancelled at vregq = vreg. The PMOS bodies stay
+* on vreg to share the cell's n-well.
+xn3 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=8.1 l=0.35 ad=2.03 as=2.03 pd=9.1 ps=9.1  $ 0.58 of g1
+xp3 outp outn vregq vreg sky130_fd_pr__pfet_01v8 w=8.1 l=0.15 ad=2.03 as=2.03 pd=9.1 ps=9.1
+xn6 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=8.1 l=0.35 ad=2.03 as=2.03 pd=9.1 ps=9.1
+xp6 outn outp vregq vreg sky130_fd_pr__pfet_01v8 w=8.1 l=0.15 ad=2.03 as=2.03 pd=9.1 ps=9.1
 
 * DIODE LOADS
 xn4 outp outp vss vss sky130_fd_pr__nfet_01v8_lvt w=5.75 l=0.35 ad=1.44 as=1.44 pd=6.75 ps=6.75  $ 0.41 of g1, with xn3 sets Gc near g for common-mode stability
