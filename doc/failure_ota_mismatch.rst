@@ -13,8 +13,8 @@ In the bench the rail is set by the mean g of eight reference cells, so the DUT'
 Cause
 -----
 
-The cell runs in moderate inversion, 33 mV above its threshold sum at tt (1.280 V against 1.247 V) and 7 mV above it at slow_cold (1.485 V against 1.478 V).
-There g rises by 8.1 % per 10 mV of rail at tt and 9.3 % at slow_cold, so a threshold offset of about 3 mV, which the gate areas of g1 (4.9 um2 NMOS and 2.1 um2 PMOS) leave, is enough for the spread seen.
+The cell runs in moderate inversion, a few tens of millivolts above its threshold sum at the 100 MHz rail, where g rises steeply with the rail.
+A threshold offset of a few millivolts, which the gate areas of g1 (4.9 um2 NMOS and 2.1 um2 PMOS) leave, is then enough for the spread seen.
 The 14 um cell has 0.39 times the gate area of the 36 um cell, which raises the spread by the square root of 2.6, that is 1.6 times, against the 1.5 times seen.
 
 Fix
@@ -31,4 +31,3 @@ Runs
 ``signoff run signoff/haalf.toml`` (bench ota, 20 samples at tt and slow_cold), schematic cells/ota.spice.
 
 The 100 MHz rails are those of ``signoff sim signoff/haalf.toml ota --corner CORNER`` (tt and slow_cold, schematic).
-The threshold sums and the rise of g with the rail come from the deck of sweeps/device_table.py run at those rails and 5 mV either side (scratch run, tt and slow_cold, schematic, build/otarefresh/slope.py).

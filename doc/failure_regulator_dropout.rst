@@ -22,12 +22,11 @@ The pass device is 400 um / 0.15 um (40 units of 10 um).
 At vtune = 0.55 V the amplifier output was then 0.64 V at fast_hot and 0.55 V at slow_hot, and the dropout at slow_hot with the filter load was 96 mV.
 The larger device raised the loop gain at heavy load, which is covered in the note on the current-sink load.
 
-With the present 14 um cell and vreg = 1.54 V at vtune = 0.55 V, the filter and the next-stage cell draw 9.6 mA at fast_hot, 4.2 mA at slow_hot and 3.9 mA at tt.
-The amplifier output is 0.89 V at fast_hot and 0.69 V at slow_hot, and the dropout at slow_hot with the filter load is 48 mV against a budget of 150 mV.
+With the present 14 um cell and vreg = 1.54 V at vtune = 0.55 V, the amplifier output is 0.89 V at fast_hot and 0.69 V at slow_hot, and the dropout at slow_hot with the filter load is 48 mV against a budget of 150 mV.
 
 Runs
 ----
 
-- Loop bench benches/loop.sp through build/regulator/realdeck.py, fast_hot and slow_hot, vtune = 0.55 V, slow = 0 and 1, schematics of cells/tunereg.spice, cells/lpf_core.spice and the cells below it.
+- Loop bench benches/loop.sp, fast_hot and slow_hot, vtune = 0.55 V, slow = 0 and 1, schematics of cells/tunereg.spice, cells/lpf_core.spice and the cells below it.
 - Load current: ``python3 sweeps/regulator_loop.py``, nine self-biased ota cells on vreg, all four corners.
-- Present figures: ``signoff sim signoff/haalf.toml loop --schematic --corner CORNER --at vtune=0.55 --at slow=SLOW``, all four corners and both ranges, with the load current from a scratch copy of each deck with a zero-volt meter in the filter's feed (build/refresh/loadcur.py), and the dropout from ``python3 sweeps/regulator_loop.py --cload 0.5p --folder build/refresh/sweep_0p5``, schematics of cells/tunereg.spice (28-unit divider), cells/erramp.spice, cells/lpf_core.spice and cells/ota.spice (14 um cell).
+- Present figures: ``signoff sim signoff/haalf.toml loop --schematic --corner CORNER --at vtune=0.55 --at slow=SLOW``, all four corners and both ranges, and the dropout from ``python3 sweeps/regulator_loop.py --cload 0.5p``, schematics of cells/tunereg.spice (28-unit divider), cells/erramp.spice, cells/lpf_core.spice and cells/ota.spice (14 um cell).

@@ -14,7 +14,7 @@ Cause
 Above the Miller zero the error amplifier has a flat gain of about gm1 times the nulling resistor.
 Above the decoupling zero, vreg sees the 1.25 kohm zero resistor.
 A sink adds no conductance, and with little capacitance on vreg the loop gain stays above 1 until the parasitic poles of the amplifier, where the phase is gone.
-The filter cells are safe only because their own conductance (8 mS to 42 mS at 1.485 V) loads vreg.
+The filter cells are safe only because their own conductance, several millisiemens at the top of the tune range, loads vreg.
 
 Fix
 ---
@@ -23,12 +23,10 @@ The nulling resistor went from 12.1 kohm to 8.2 kohm, which lowers the flat gain
 An 11 pF bypass capacitor straight on vreg rolls the loop off above 20 MHz.
 With a 4 mA sink and 0.5 pF the smallest margins were then 84 degrees and 7.8 dB (tt), and the divider-only load kept at least 70.6 degrees.
 
-With the present 14 um cell and the 2.8 x vtune divider, the filter loads vreg with 8.3 mS to 31 mS at vtune = 0.55 V.
-With a 4 mA sink and 0.5 pF the smallest margins are now 100.7 degrees (slow_hot) and 9.5 dB (tt, crossover 37 MHz), and the divider-only load keeps at least 70.0 degrees.
+With the present 14 um cell and the 2.8 x vtune divider, with a 4 mA sink and 0.5 pF the smallest margins are now 100.7 degrees (slow_hot) and 9.5 dB (tt, crossover 37 MHz), and the divider-only load keeps at least 70.0 degrees.
 
 Runs
 ----
 
 - ``python3 sweeps/regulator_loop.py --cload 0.5p`` and ``--cload 30p``, all four corners, schematics cells/erramp.spice and cells/tunereg.spice, before and after the change.
-- Present figures: ``python3 sweeps/regulator_loop.py --cload 0.5p --folder build/refresh/sweep_0p5``, all four corners, schematics cells/erramp.spice, cells/tunereg.spice (28-unit divider) and cells/ota.spice (14 um cell).
-  The filter conductance is the real part of the filter's admittance at 1 MHz in a scratch copy of the loop-bench deck with vreg held by a source (build/refresh/filtery.py), all four corners.
+- Present figures: ``python3 sweeps/regulator_loop.py --cload 0.5p``, all four corners, schematics cells/erramp.spice, cells/tunereg.spice (28-unit divider) and cells/ota.spice (14 um cell).
