@@ -64,13 +64,12 @@ Devices
      - en edges under 1 ns into 24 units
 
 At the node common mode the PMOS is nearly off, so the NMOS sets the on-resistance.
-We chose the lvt device at minimum length because it gave the lowest resistance per width at slow_hot and 0.75 V.
-A 10 um probe gave 327 ohm for nfet_01v8_lvt at 0.15 um, 363 ohm at 0.18 um and 736 ohm at 0.5 um, against 509 ohm for nfet_01v8 at 0.15 um.
-A 10 um pfet_01v8 at the same point gave 37 kohm, and at fast_hot 7.7 kohm, so the PMOS is kept at minimum width to add the least load.
+We chose the lvt device at minimum length because its lower threshold gives the lowest resistance per width at the highest node common mode.
+A pfet_01v8 at that point conducts far less than the NMOS, so the PMOS is kept at minimum width to add the least load.
 
 The NMOS is drawn as two fingers with the node side on the shared inner diffusion.
 This halves the node-side junction, and the outer diffusions go to the range capacitor, where their load is harmless.
-The node-side off capacitance fell from 22.3 fF (single finger) to 16.3 fF at slow_hot and 0.35 V.
+The node-side off capacitance is 16.3 fF at slow_hot and 0.35 V (table below).
 
 The buffer uses standard-threshold thin-oxide devices because it carries logic only.
 
@@ -110,7 +109,7 @@ The 0.83 V column is the top of the full-scale swing (83 mV per side) at the hig
      - 62.0
 
 Note that Ron rises steeply above 0.75 V at the slow corners.
-With the source at 0.75 V, the NMOS overdrive is 0.31 V at slow_hot and 0.20 V at slow_cold (threshold from the operating point).
+With the source at 0.75 V, the NMOS overdrive is small at the slow corners.
 At the highest tuning point in the 25 MHz range, the phase lead therefore swings with the signal, which adds distortion.
 The distortion bench should cover the slow range at the highest vtune.
 
@@ -296,7 +295,6 @@ Runs
 All figures come from ``python3 sweeps/switch.py``, run from the repository root at tt, slow_cold, slow_hot and fast_hot.
 The schematics are cells/tgate.spice and cells/rangebuf.spice.
 The decks and logs are written to build/switch.
-The device comparisons above came from one-off probe decks in build/switch/scratch at slow_hot.
-These were probe_slow_hot.cir for the NMOS types and lengths, p_slow_hot.cir and p_fast_hot.cir for the PMOS, c_slow_hot.cir for the single-finger layout, and vth_slow_hot.cir and vth_slow_cold.cir for the threshold.
+The choice of device type, length and folding was made from one-off probe decks that were not kept in the project, so this note gives no figures from them.
 
 We ran no mismatch samples, no extracted netlist and no filter-level bench with the switches in place.
