@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test signoff sweeps clean
+.PHONY: all setup test layout signoff sweeps clean
 
 all: signoff
 
@@ -11,7 +11,12 @@ setup:
 test:
 	$(PYTHON) -m pytest -p no:cacheprovider tests
 
-signoff:
+layout: build/gds/lpf_core.gds
+
+build/gds/lpf_core.gds: layout/lpf_core.py cells/lpf_core.spice cells/ota.spice cells/tgate.spice
+	$(PYTHON) layout/lpf_core.py $@
+
+signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 sweeps:

@@ -13,25 +13,68 @@ xout n4n n4p outp outn vreg vregq vss ota  $ crossed
 
 * NODE CAPACITORS
 * Node 1 has no capacitor of its own. Its cells, switches, wires and the 0.1 pF of the source make C1 (0.35 pF per side),
-* and C2 to C4 are sized from it. Each floating capacitor is split in two halves turned over, so both sides see the same bottom plate.
-xc2a n2p n2n sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3  $ C2 1.002 pF per side less 0.287 pF parasitic
-xc2b n2n n2p sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
-xc3a n3p n3n sky130_fd_pr__cap_mim_m3_1 w=11.87 l=11.87  $ C3 1.459 pF per side less 0.303 pF parasitic
-xc3b n3n n3p sky130_fd_pr__cap_mim_m3_1 w=11.87 l=11.87
-xc4a n4p n4n sky130_fd_pr__cap_mim_m3_1 w=12.01 l=12.01  $ C4 1.416 pF per side less 0.234 pF parasitic
-xc4b n4n n4p sky130_fd_pr__cap_mim_m3_1 w=12.01 l=12.01
+* and C2 to C4 are sized from it. Each floating capacitor is two halves turned over, so both sides see the same bottom plate,
+* and each half is four equal units drawn in a common-centroid array with a ring of shorted dummies.
+xc2a1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56  $ C2 1.002 pF per side less 0.287 pF parasitic, four units a half
+xc2a2 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
+xc2a3 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
+xc2a4 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
+xc2b1 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
+xc2b2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
+xc2b3 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
+xc2b4 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
+xc3a1 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=5.84 l=5.84  $ C3 1.459 pF per side less 0.303 pF parasitic
+xc3a2 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=5.84 l=5.84
+xc3a3 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=5.84 l=5.84
+xc3a4 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=5.84 l=5.84
+xc3b1 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=5.84 l=5.84
+xc3b2 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=5.84 l=5.84
+xc3b3 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=5.84 l=5.84
+xc3b4 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=5.84 l=5.84
+xc4a1 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=5.91 l=5.91  $ C4 1.416 pF per side less 0.234 pF parasitic
+xc4a2 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=5.91 l=5.91
+xc4a3 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=5.91 l=5.91
+xc4a4 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=5.91 l=5.91
+xc4b1 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=5.91 l=5.91
+xc4b2 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=5.91 l=5.91
+xc4b3 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=5.91 l=5.91
+xc4b4 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=5.91 l=5.91
 
 * RANGE CAPACITORS
 * Each is 1.32 times its node's whole capacitance per side, floating. With the switches' far-side junctions
 * the node grows by 3.9, which leaves the 25 MHz range margin at both ends of the tune input.
-xr1a r1p r1n sky130_fd_pr__cap_mim_m3_1 w=10.66 l=10.66  $ 0.467 pF in all
-xr1b r1n r1p sky130_fd_pr__cap_mim_m3_1 w=10.66 l=10.66
-xr2a r2p r2n sky130_fd_pr__cap_mim_m3_1 w=18.03 l=18.03  $ 1.322 pF in all
-xr2b r2n r2p sky130_fd_pr__cap_mim_m3_1 w=18.03 l=18.03
-xr3a r3p r3n sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8  $ 1.926 pF in all
-xr3b r3n r3p sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8
-xr4a r4p r4n sky130_fd_pr__cap_mim_m3_1 w=21.47 l=21.47  $ 1.870 pF in all
-xr4b r4n r4p sky130_fd_pr__cap_mim_m3_1 w=21.47 l=21.47
+xr1a1 r1p r1n sky130_fd_pr__cap_mim_m3_1 w=5.24 l=5.24  $ 0.467 pF in all
+xr1a2 r1p r1n sky130_fd_pr__cap_mim_m3_1 w=5.24 l=5.24
+xr1a3 r1p r1n sky130_fd_pr__cap_mim_m3_1 w=5.24 l=5.24
+xr1a4 r1p r1n sky130_fd_pr__cap_mim_m3_1 w=5.24 l=5.24
+xr1b1 r1n r1p sky130_fd_pr__cap_mim_m3_1 w=5.24 l=5.24
+xr1b2 r1n r1p sky130_fd_pr__cap_mim_m3_1 w=5.24 l=5.24
+xr1b3 r1n r1p sky130_fd_pr__cap_mim_m3_1 w=5.24 l=5.24
+xr1b4 r1n r1p sky130_fd_pr__cap_mim_m3_1 w=5.24 l=5.24
+xr2a1 r2p r2n sky130_fd_pr__cap_mim_m3_1 w=8.92 l=8.92  $ 1.322 pF in all
+xr2a2 r2p r2n sky130_fd_pr__cap_mim_m3_1 w=8.92 l=8.92
+xr2a3 r2p r2n sky130_fd_pr__cap_mim_m3_1 w=8.92 l=8.92
+xr2a4 r2p r2n sky130_fd_pr__cap_mim_m3_1 w=8.92 l=8.92
+xr2b1 r2n r2p sky130_fd_pr__cap_mim_m3_1 w=8.92 l=8.92
+xr2b2 r2n r2p sky130_fd_pr__cap_mim_m3_1 w=8.92 l=8.92
+xr2b3 r2n r2p sky130_fd_pr__cap_mim_m3_1 w=8.92 l=8.92
+xr2b4 r2n r2p sky130_fd_pr__cap_mim_m3_1 w=8.92 l=8.92
+xr3a1 r3p r3n sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81  $ 1.926 pF in all
+xr3a2 r3p r3n sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xr3a3 r3p r3n sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xr3a4 r3p r3n sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xr3b1 r3n r3p sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xr3b2 r3n r3p sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xr3b3 r3n r3p sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xr3b4 r3n r3p sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xr4a1 r4p r4n sky130_fd_pr__cap_mim_m3_1 w=10.64 l=10.64  $ 1.870 pF in all
+xr4a2 r4p r4n sky130_fd_pr__cap_mim_m3_1 w=10.64 l=10.64
+xr4a3 r4p r4n sky130_fd_pr__cap_mim_m3_1 w=10.64 l=10.64
+xr4a4 r4p r4n sky130_fd_pr__cap_mim_m3_1 w=10.64 l=10.64
+xr4b1 r4n r4p sky130_fd_pr__cap_mim_m3_1 w=10.64 l=10.64
+xr4b2 r4n r4p sky130_fd_pr__cap_mim_m3_1 w=10.64 l=10.64
+xr4b3 r4n r4p sky130_fd_pr__cap_mim_m3_1 w=10.64 l=10.64
+xr4b4 r4n r4p sky130_fd_pr__cap_mim_m3_1 w=10.64 l=10.64
 
 * RANGE SWITCHES
 * Units in parallel hold the phase lead 2.25 w Ron Ci under 0.02 rad at 30 MHz: 131, 47, 32 and 33 ohm at nodes 1 to 4 at most.
@@ -59,17 +102,4 @@ xs4p3 n4p r4p en en_n vdd vss tgate
 xs4n3 n4n r4n en en_n vdd vss tgate
 xs4p4 n4p r4p en en_n vdd vss tgate
 xs4n4 n4n r4n en en_n vdd vss tgate
-
-* WIRE LOAD ESTIMATE
-* Plain capacitors, to be removed once the core is drawn and extracted.
-cw1p inp vss 15f
-cw1n inn vss 15f
-cw2p n2p vss 15f
-cw2n n2n vss 15f
-cw3p n3p vss 15f
-cw3n n3n vss 15f
-cw4p n4p vss 15f
-cw4n n4n vss 15f
-cwop outp vss 10f
-cwon outn vss 10f
 .ends lpf_core
