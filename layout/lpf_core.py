@@ -1,4 +1,3 @@
-import math
 import re
 import sys
 from pathlib import Path
@@ -43,7 +42,7 @@ def snap(value):
 # SPICE READER
 def read_subckt(path, name):
     """Instances of one subcircuit: (instance, nets, model, parameters)."""
-    lines, inside, found = [], False, []
+    lines, inside, found, ports = [], False, [], []
     for raw in Path(path).read_text().splitlines():
         line = raw.split("$")[0].rstrip()
         if line.startswith("+") and lines:
@@ -251,22 +250,31 @@ def draw_ota_row(draw, origin_x, origin_y, width, extent):
 
 
 # TRANSMISSION GATES
-def draw_switch(draw, x0, nmos, pmos):
-    """One gate with its NMOS from y = 0; returns the x of its node and plate stubs."""
+def switch_rows(nmos, pmos):
+    """Heights in the switch row, with the NMOS diffusion from y = 0."""
     n_fingers, n_finger = fingers_of(nmos)
     p_fingers, p_finger = fingers_of(pmos)
     if n_fingers != 2 or p_fingers != 1 or abs(nmos["l"] - pmos["l"]) > 1e-9:
         raise SystemExit("the switch is drawn as a two-finger NMOS and a one-finger PMOS of equal length")
     top = n_finger
-    columns = draw.fet(x0, 0, n_finger, nmos["l"], 2, -ENDCAP, top + 0.7)
+    p_bottom = top + 2.9
+    gate_top = p_bottom + p_finger + 0.15
+    return {"top": top, "p": (p_bottom, p_bottom + p_finger), "gate_top": gate_top, "node_via": top + 1.9, "plate_via": -0.625,
+            "en": top + 1.15, "en_n": gate_top + 0.8, "vdd": gate_top + 1.8, "vss": -1.8, "nwell": (p_bottom - 0.3, gate_top + 2.4)}
+
+
+def draw_switch(draw, x0, nmos, pmos):
+    """One gate; returns the x of its node and plate stubs."""
+    row = switch_rows(nmos, pmos)
+    top, gate_top = row["top"], row["gate_top"]
+    p_bottom, p_finger = row["p"][0], row["p"][1] - row["p"][0]
+    columns = draw.fet(x0, 0, top, nmos["l"], 2, -ENDCAP, top + 0.7)
     draw.box(POLY, x0 + 0.115, top + 0.35, x0 + 2 * SD + 2 * nmos["l"], top + 0.7)
     draw.poly_contact(x0 + SD / 2, top + 0.525)
     draw.box(MET1, x0 + SD / 2 - STRIP / 2, top + 0.3, x0 + SD / 2 + STRIP / 2, top + 1.45)
     draw.via1(x0 + SD / 2, top + 1.15)
 
-    p_bottom = top + 2.9
     node_x, plate_x = columns[1], columns[2]
-    gate_top = p_bottom + p_finger + 0.15
     p_columns = draw.fet(node_x - SD / 2, p_bottom, p_finger, pmos["l"], 1, p_bottom - ENDCAP, gate_top)
     gate_x = node_x + SD / 2 + pmos["l"] / 2
     draw.box(POLY, gate_x - 0.165, gate_top, gate_x + 0.165, gate_top + 0.35)
@@ -290,14 +298,12 @@ def draw_switch(draw, x0, nmos, pmos):
         draw.box(MET1, x - STRIP / 2, -1.8, x + STRIP / 2, top)
     draw.box(NSDM, x0 - 0.125, -0.125, x0 + 3 * SD + 2 * nmos["l"] + 0.125, top + 0.125)
     draw.box(LVTN, x0 - 0.18, -0.3, x0 + 3 * SD + 2 * nmos["l"] + 0.18, top + 0.3)
-    for y in (top + 1.9, -0.625):
+    for y in (row["node_via"], row["plate_via"]):
         draw.via1(node_x, y)
         draw.via2(node_x, y)
         draw.via3(node_x, y)
     assert abs(p_columns[1] - plate_x) < 1e-6
-    layout = {"en": top + 1.15, "en_n": gate_top + 0.8, "vdd": gate_top + 1.8, "vss": -1.8,
-              "nwell": (p_bottom - 0.3, gate_top + 2.4), "p": (p_bottom, p_bottom + p_finger), "top": top}
-    return node_x, layout
+    return node_x
 
 
 def draw_switch_row(draw, x0, x1, y, row):
@@ -327,7 +333,7 @@ def array_plan(units):
 
 def draw_array(draw, x_left, y_top, units):
     """Returns the array's width and the x of its two spines (first net's on the left)."""
-    p_net, n_net, width, length, per_row = array_plan(units)
+    _, _, width, length, per_row = array_plan(units)
     pitch_x, pitch_y = width + UNIT_GAP_X, length + UNIT_GAP_Y
     first = x_left + SPINE + SPINE_GAP
     columns = [first + index * pitch_x for index in range(per_row + 2)]
@@ -344,6 +350,10 @@ def draw_array(draw, x_left, y_top, units):
         for i in range(nx):
             for j in range(ny):
                 draw.square(VIA3, x + sx + 0.1 + i * VIA3_PITCH, y + sy + 0.1 + j * VIA3_PITCH, 0.2)
+
+    def spine_vias(x, y):
+        for index in range(int((length + 0.6) / 0.6)):
+            draw.square(VIA3, x, y - 0.4 + index * 0.6, 0.2)
 
     def dummy(x, y):
         draw.box(CAPM, x, y, x + width, y + length)
@@ -370,25 +380,24 @@ def draw_array(draw, x_left, y_top, units):
                 dummy(x, y)
             else:
                 draw.box(CAPM, x, y, x + width, y + length)
-                plate_vias(x, y)
+                nx = max(1, int((width - 0.48) / VIA3_PITCH) + 1)
+                sx = (width - 0.2 - (nx - 1) * VIA3_PITCH) / 2
+                for i in range(nx):
+                    for j in range(2):
+                        draw.square(VIA3, x + sx + 0.1 + i * VIA3_PITCH, y + length - 0.24 - j * 0.4, 0.2)
         if kind == "dummy":
-            spine = x_left + SPINE / 2 if y == rows[0] else x_right - SPINE / 2
-            for index in range(int((length + 0.6) / 0.6)):
-                draw.square(VIA3, spine, y - 0.4 + index * 0.6, 0.2)
+            spine_vias(x_left + SPINE / 2 if y == rows[0] else x_right - SPINE / 2, y)
             continue
         active_left, active_right = columns[1], columns[-2] + width
-        draw.box(MET4, active_left, y, active_right, y + length + 0.9)
+        # The top plate is reached along its upper edge only, because met4 over the whole unit
+        # couples to the other side's bottom plate in the extraction.
+        draw.box(MET4, active_left, y + length - 0.82, active_right, y + length + 0.9)
         if kind == "a":
             draw.box(MET4, x_left, y + length + 0.4, active_left, y + length + 0.9)
-            spine = x_right - SPINE / 2
+            spine_vias(x_right - SPINE / 2, y)
         else:
             draw.box(MET4, active_right, y + length + 0.4, x_right, y + length + 0.9)
-            spine = x_left + SPINE / 2
-        # bottom plate onto the other spine
-        step = 0.6
-        count = int((length + 0.6) / step)
-        for index in range(count):
-            draw.square(VIA3, spine, y - 0.4 + index * step, 0.2)
+            spine_vias(x_left + SPINE / 2, y)
     return x_right - x_left, x_left + SPINE / 2, x_right - SPINE / 2, bottom
 
 
@@ -404,7 +413,7 @@ def unit_groups(instances):
 def build(out_path):
     ota_ports, ota_devices = read_subckt(ROOT / "cells/ota.spice", "ota")
     _, switch_devices = read_subckt(ROOT / "cells/tgate.spice", "tgate")
-    core_ports, core = read_subckt(ROOT / "cells/lpf_core.spice", "lpf_core")
+    _, core = read_subckt(ROOT / "cells/lpf_core.spice", "lpf_core")
     if any(instance[0].lower().startswith(("c", "r")) for instance in core):
         raise SystemExit("lpf_core.spice holds an ideal element")
     switch_nmos = next(device[3] for device in switch_devices if "nfet" in device[2])
@@ -440,9 +449,7 @@ def build(out_path):
 
     switch_pitch = 3.0
     y_switch = 0.0
-    switch_probe = Drawing(layout, layout.create_cell("probe"))
-    _, row = draw_switch(switch_probe, 0, switch_nmos, switch_pmos)
-    layout.delete_cell(switch_probe.cell.cell_index())
+    row = switch_rows(switch_nmos, switch_pmos)
 
     x = 4.0
     placements, arrays = {}, []
@@ -479,7 +486,7 @@ def build(out_path):
     draw_switch_row(draw, 0.0, core_right, y_switch, row)
 
     # PLACEMENT
-    lands = []  # (net, x, from above)
+    lands = []  # (net, x)
     for instance in cells:
         cell_x = placements[instance[0]][0]
         top.insert(db.DCellInstArray(ota_cell.cell_index(), db.DTrans(snap(cell_x), snap(y_ota))))
@@ -489,8 +496,8 @@ def build(out_path):
                 ty = track_of(net)
                 draw.box(MET3, cell_x + px - STUB / 2, ty - 0.25, cell_x + px + STUB / 2, y_ota + py + 0.25)
                 draw.via2(cell_x + px, ty)
-                lands.append((net, cell_x + px, True))
-    ota_stubs = [(x, track_of(net)) for net, x, _ in lands]
+                lands.append((net, cell_x + px))
+    ota_stubs = [(x, track_of(net)) for net, x in lands]
 
     def land_from_below(net, x, y_from):
         ty = track_of(net)
@@ -507,19 +514,19 @@ def build(out_path):
         draw.box(MET4, min(x, target) - STUB / 2, ty - 0.3, max(x, target) + STUB / 2, ty + 0.3)
         draw.via3(target, ty)
         draw.via2(target, ty)
-        lands.append((net, target, False))
+        lands.append((net, target))
 
     bars = {}
     for name, (sx, instance) in placements.items():
         if instance is None:
             continue
-        node_x, _ = draw_switch(draw, sx, switch_nmos, switch_pmos)
-        land_from_below(instance[1][0], node_x, y_switch + row["top"] + 1.9)
-        draw.box(MET4, node_x - STUB / 2, bar_y, node_x + STUB / 2, y_switch - 0.625)
+        node_x = draw_switch(draw, sx, switch_nmos, switch_pmos)
+        land_from_below(instance[1][0], node_x, y_switch + row["node_via"])
+        draw.box(MET4, node_x - STUB / 2, bar_y, node_x + STUB / 2, y_switch + row["plate_via"])
         bars.setdefault(instance[1][1], []).append(node_x)
 
-    for kind, node, ax, units in arrays:
-        width, p_spine, n_spine, bottom = draw_array(draw, ax, array_top, units)
+    for kind, _, ax, units in arrays:
+        _, p_spine, n_spine, bottom = draw_array(draw, ax, array_top, units)
         p_net, n_net = array_plan(units)[:2]
         if kind == "node":
             for net, spine in ((p_net, p_spine), (n_net, n_spine)):
@@ -533,13 +540,16 @@ def build(out_path):
 
     # TRUNKS
     spans = {}
-    for net, x, _ in lands:
+    for net, x in lands:
         spans.setdefault(net, []).append(x)
     spans["inp"].append(-2.0)
     spans["inn"].append(-2.0)
     spans["outp"].append(core_right + 2.0)
     spans["outn"].append(core_right + 2.0)
     for net, points in spans.items():
+        for other, others in spans.items():
+            if other != net and track_of(other) == track_of(net) and min(others) < max(points) + 1.0 and min(points) < max(others) + 1.0:
+                raise SystemExit(f"{net} and {other} overlap on their shared track")
         ty = track_of(net)
         draw.box(MET2, min(points) - 0.25, ty - TRACK_WIDTH / 2, max(points) + 0.25, ty + TRACK_WIDTH / 2)
     for net in ("inp", "inn"):
