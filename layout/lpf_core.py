@@ -86,13 +86,13 @@ class Drawing:
         self.cell.shapes(self.layout.layer(*LABEL[layer])).insert(db.DText(text, snap(x), snap(y)))
 
     # CONTACTS AND VIAS
-    def contact_column(self, x, y0, y1, layer=LICON):
+    def contact_column(self, x, y0, y1):
         """licon, li, mcon and met1 along one source or drain from y0 to y1."""
         count = max(1, int((y1 - y0 - 0.12 - CONTACT) / LICON_PITCH) + 1)
         span = (count - 1) * LICON_PITCH
         middle = (y0 + y1) / 2
         for index in range(count):
-            self.square(layer, x, middle - span / 2 + index * LICON_PITCH, CONTACT)
+            self.square(LICON, x, middle - span / 2 + index * LICON_PITCH, CONTACT)
         self.box(LI, x - 0.085, middle - span / 2 - 0.2, x + 0.085, middle + span / 2 + 0.2)
         count = max(1, int((y1 - y0 - 0.2 - CONTACT) / MCON_PITCH) + 1)
         span = (count - 1) * MCON_PITCH
@@ -289,7 +289,6 @@ def draw_switch(draw, x0, nmos, pmos):
         draw.box(MET1, x - STRIP / 2, -0.8, x + STRIP / 2, 0)
     draw.box(MET1, columns[0] - STRIP / 2, -0.8, columns[2] + STRIP / 2, -0.45)
 
-    # substrate taps on both sides
     # The 14 um fingers end more than 15 um from the rail's tap, so taps run beside them.
     for x in (x0 - 0.6, x0 + 3 * SD + 2 * nmos["l"] + 0.6):
         draw.box(TAP, x - 0.225, -1.8, x + 0.225, top)
@@ -472,7 +471,7 @@ def build(out_path):
             placements[name] = (start + index * (ota["width"] + 1.0), None)
     core_right = x
 
-    # channel between the transconductor row and the switch row
+    # routing channel
     tracks_bottom = y_switch + row["nwell"][1] + 1.5
     track_y = {("1", "n"): tracks_bottom, ("1", "p"): tracks_bottom + TRACK_PITCH,
                ("0", "n"): tracks_bottom + 2 * TRACK_PITCH, ("0", "p"): tracks_bottom + 3 * TRACK_PITCH}
