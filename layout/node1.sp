@@ -25,7 +25,7 @@ voutn outn 0 0.64
 set num_threads=1
 save inp inn
 op
-if abs(v(inp) - 0.64) > 0.3
+if abs(v(inp) - 0.64) > 0.3 | abs(v(inp) - v(inn)) > 0.05
   echo operating point of node 1 out of range
   quit 1
 end
