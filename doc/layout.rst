@@ -206,7 +206,10 @@ The load per side for a differential signal adds the coupling between the two si
 
 Nodes 2 to 4 carry 117 fF to 142 fF per side against the 15 fF that their MIM sizing assumed, which is 8 % to 10 % of C2 to C4.
 Node 1 moves by 6.4 %, so the nodes no longer scale together and C2 to C4 should be sized again from these figures.
-By hand, from Magic's area and perimeter terms, the largest parts are the metal 3 bottom plates with their dummies, the metal 2 tracks and the drain strips inside the cells.
+The C2, C3 and C4 arrays alone (scratch extractions of the same drawing routine, tt) give 12.1 fF, 16.0 fF and 16.3 fF per side to the substrate and 17.7 fF, 21.8 fF and 22.1 fF between the sides.
+That is about 40 % of the load per side of nodes 2 to 4, and the tracks, switches and cells make the rest.
+Most of the array coupling lies along the rows, where each top-plate band and tail runs beside the other side's bottom plate.
+It changes little with the unit count (16.7 fF, 17.7 fF and 21.3 fF for two, four and eight units a half of C2's area), so finer units cost little.
 
 Results
 -------
