@@ -1,14 +1,16 @@
 ladder common-mode loop gain through node 4
 .include $ROOT/cells/lpf_core.spice
+.include $ROOT/cells/qtune.spice
 
 * SUPPLIES AND RANGE
 vsupply vdd 0 {vdd}
 vreg vreg 0 1.25
+xq vreg vregq vdd 0 qtune
 ven en 0 0
 ven_n en_n 0 {vdd}
 
 * FILTER
-xcore inp inn outp outn en en_n vreg vdd 0 lpf_core
+xcore inp inn outp outn en en_n vreg vregq vdd 0 lpf_core
 
 * MIXER MODEL
 rsource inp inn 100k
@@ -16,7 +18,7 @@ csourcep inp 0 0.1p
 csourcen inn 0 0.1p
 
 * NEXT STAGE
-xnext outp outn outp outn vreg 0 ota
+xnext outp outn outp outn vreg vregq 0 ota
 
 * COMMON-MODE INJECTION
 * Equal currents into both sides of nodes 3 and 4. The sources reach the core's inner nodes by
@@ -28,12 +30,12 @@ i4n 0 xcore.n4n dc 0 ac 0 pulse(0 2u 10n 1n 1n 20n 1)
 
 * RAIL PROBE
 * A bias cell and a probe cell give the cell g for the rail search, as in the ota bench.
-xbias tripp tripn tripp tripn vreg 0 ota
+xbias tripp tripn tripp tripn vreg vregq 0 ota
 vinp probeinp 0 dc 0.6 ac 0
 vinn probeinn 0 dc 0.6 ac 0
 voutp probeoutp 0 dc 0.6 ac 0
 voutn probeoutn 0 dc 0.6 ac 0
-xprobe probeinp probeinn probeoutp probeoutn vreg 0 ota
+xprobe probeinp probeinn probeoutp probeoutn vreg vregq 0 ota
 
 .control
 set num_threads=1

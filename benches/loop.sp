@@ -2,6 +2,7 @@ tuning regulator loop gain with the filter as its load
 .param vtune=0.55 slow=0
 .include ../cells/tunereg.spice
 .include ../cells/lpf_core.spice
+.include ../cells/qtune.spice
 
 * SUPPLY AND CONTROLS
 vsupply vdd_source 0 {vdd}
@@ -20,7 +21,8 @@ iprobe 0 vreg dc 0 ac 0
 
 * FILTER
 xbuf slow_pin en en_n vdd_pin 0 rangebuf
-xcore iinp iinn outp outn en en_n vreg vdd_pin 0 lpf_core
+xq vreg vregq vdd_pin 0 qtune
+xcore iinp iinn outp outn en en_n vreg vregq vdd_pin 0 lpf_core
 
 * MIXER SOURCE
 rsource iinp iinn 100k
@@ -30,7 +32,7 @@ csourcen iinn 0 0.1p
 * NEXT STAGE
 voutp outp loadp 0
 voutn outn loadn 0
-xnext loadp loadn loadp loadn vreg 0 ota
+xnext loadp loadn loadp loadn vreg vregq 0 ota
 
 .control
 set num_threads=1

@@ -1,12 +1,16 @@
-ota transconductor at the 100 MHz point
+ota transconductor at the 100 MHz point on the Q rail
+.include $ROOT/cells/qtune.spice
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
 vreg vreg 0 1.25
 
+* Q RAIL
+xqtune vreg vregq vdd 0 qtune
+
 * BIAS CELL
 * Its trip point is copied into the DC sources below in .control, so no wire carries its noise.
-xbias tripp tripn tripp tripn vreg 0 ota
+xbias tripp tripn tripp tripn vreg vregq 0 ota
 
 * REFERENCE CELLS
 * Eight cells in parallel stand for the ladder. The rail search sets their mean g to 0.581 mS
@@ -16,21 +20,31 @@ vrefinp refinp 0 dc 0.6 ac 0
 vrefinn refinn 0 dc 0.6 ac 0
 vrefoutp refoutp 0 dc 0.6 ac 0
 vrefoutn refoutn 0 dc 0.6 ac 0
-xref1 refinp refinn refoutp refoutn vreg 0 ota
-xref2 refinp refinn refoutp refoutn vreg 0 ota
-xref3 refinp refinn refoutp refoutn vreg 0 ota
-xref4 refinp refinn refoutp refoutn vreg 0 ota
-xref5 refinp refinn refoutp refoutn vreg 0 ota
-xref6 refinp refinn refoutp refoutn vreg 0 ota
-xref7 refinp refinn refoutp refoutn vreg 0 ota
-xref8 refinp refinn refoutp refoutn vreg 0 ota
+xref1 refinp refinn refoutp refoutn vreg vregq 0 ota
+xref2 refinp refinn refoutp refoutn vreg vregq 0 ota
+xref3 refinp refinn refoutp refoutn vreg vregq 0 ota
+xref4 refinp refinn refoutp refoutn vreg vregq 0 ota
+xref5 refinp refinn refoutp refoutn vreg vregq 0 ota
+xref6 refinp refinn refoutp refoutn vreg vregq 0 ota
+xref7 refinp refinn refoutp refoutn vreg vregq 0 ota
+xref8 refinp refinn refoutp refoutn vreg vregq 0 ota
 
 * DEVICE UNDER TEST
 vinp inp 0 dc 0.6 ac 0
 vinn inn 0 dc 0.6 ac 0
 voutp outp 0 dc 0.6 ac 0
 voutn outn 0 dc 0.6 ac 0
-xdut inp inn outp outn vreg 0 ota
+xdut inp inn outp outn vreg vregq 0 ota
+
+* MISMATCH-FREE PROBE
+* Idle until the mismatch is switched off in .control, then run on a copy of the sample's vregq.
+vhold hold 0 1.25
+xholdbias holdtripp holdtripn holdtripp holdtripn vreg hold 0 ota
+vholdinp holdinp 0 dc 0.6 ac 0
+vholdinn holdinn 0 dc 0.6 ac 0
+vholdoutp holdoutp 0 dc 0.6 ac 0
+vholdoutn holdoutn 0 dc 0.6 ac 0
+xhold holdinp holdinn holdoutp holdoutn vreg hold 0 ota
 
 * OUTPUT CURRENT SENSE
 * v(sense) is i(voutp) - i(voutn) in amperes, through noiseless controlled sources.
@@ -42,7 +56,7 @@ btemp kelvin 0 v=temper+273.15
 
 .control
 set num_threads=1
-save vdd tripp tripn kelvin sense vinp#branch vinn#branch voutp#branch voutn#branch vrefoutp#branch vrefoutn#branch
+save vdd vregq tripp tripn holdtripp holdtripn kelvin sense vinp#branch vinn#branch voutp#branch voutn#branch vrefoutp#branch vrefoutn#branch
 set gtarget = 0.581e-3
 set omega = 628318530.7
 
@@ -79,6 +93,8 @@ repeat 17
     set ok = 0
     break
   end
+  let vq = v(vregq)
+  set vq = "$&vq"
   alter vrefinp dc=$tp
   alter vrefinn dc=$tn
   alter vrefoutp dc=$tp
@@ -127,6 +143,10 @@ alter vinp acmag=0.5
 alter vinn acmag=0.5
 alter vinn acphase=180
 ac lin 1 100e6 100e6
+let vregq_v = $vq
+let drop_mv = 1e3*($vmid - $vq)
+set vregq_v = "$&vregq_v"
+set drop_mv = "$&drop_mv"
 let g = -real(i(voutp) - i(voutn))
 let g_ms = g*1e3
 let vreg_v = $vmid
@@ -172,7 +192,35 @@ let boltzmann = 1.380649e-23
 let gamma = density^2/(16*boltzmann*$kelvin_v*$g)
 set gamma = "$&gamma"
 
+* COMMON PART
+* With the mismatch switched off, the probe cell on the sample's vregq gives the residual that
+* every cell of this sample shares. Without mismatch it equals residual_pct. The reset restores
+* every source of the deck, so the rail is set again.
+alterparam mc_mm_switch=0
+reset
+alter vreg dc=$vmid
+alter vhold dc=$vregq_v
+alter vholdoutp acmag=0.5
+alter vholdoutn acmag=0.5
+alter vholdoutn acphase=180
+op
+let htp = v(holdtripp)
+let htn = v(holdtripn)
+set htp = "$&htp"
+set htn = "$&htn"
+alter vholdinp dc=$htp
+alter vholdinn dc=$htn
+alter vholdoutp dc=$htp
+alter vholdoutn dc=$htn
+ac lin 1 100e6 100e6
+let yhold = -(i(vholdoutp) - i(vholdoutn))
+let common_pct = 100*real(yhold)/$g
+set common_pct = "$&common_pct"
+
 echo "g_ms = $g_ms"
+echo "vregq_v = $vregq_v"
+echo "drop_mv = $drop_mv"
+echo "common_pct = $common_pct"
 echo "vreg_v = $vreg_v"
 echo "residual_pct = $residual_pct"
 echo "gc_ratio = $gc_ratio"

@@ -2,6 +2,7 @@ haalf tuning range
 .param vtune=0.55 slow=0
 .include $ROOT/cells/lpf_core.spice
 .include $ROOT/cells/tunereg.spice
+.include $ROOT/cells/qtune.spice
 .include $ROOT/cells/haalf.spice
 
 * SUPPLY AND PINS
@@ -24,7 +25,7 @@ xdut iinp iinn ioutp ioutn slow vtune vreg vdd 0 haalf
 * NEXT STAGE
 vloadp ioutp loadp 0
 vloadn ioutn loadn 0
-xload loadp loadn loadp loadn vreg 0 ota
+xload loadp loadn loadp loadn vreg xdut.vregq 0 ota
 
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 * HAALF channel filter, top level
 .subckt haalf iinp iinn ioutp ioutn slow vtune vreg vdd vss
 xreg vtune vreg vreg vdd vss tunereg  $ rail sensed at the regulator output
+xq vreg vregq vdd vss qtune
 xbuf slow en en_n vdd vss rangebuf
-xcore iinp iinn ioutp ioutn en en_n vreg vdd vss lpf_core
+xcore iinp iinn ioutp ioutn en en_n vreg vregq vdd vss lpf_core
 .ends haalf

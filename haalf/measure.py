@@ -196,6 +196,40 @@ def dynamic_range(full_scale_rms, noise_rms):
     return float(20 * np.log10(full_scale_rms / noise_rms))
 
 
+# LOOP GAIN
+
+def loop_gain(voltage_ratio, current_ratio):
+    """Return ratio from the two injections at one break (voltage in series, current in shunt)."""
+    voltage_ratio = np.asarray(voltage_ratio, dtype=complex)
+    current_ratio = np.asarray(current_ratio, dtype=complex)
+    if voltage_ratio.shape != current_ratio.shape:
+        raise MeasurementError("the two injections do not cover the same sweep")
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def phase_margin(frequency, gain):
+    """Smallest phase margin over every downward unity crossing, with the crossover of that one.
+
+    A loop whose phase at the lowest frequency is more than 90 degrees from zero has the
+    wrong sign, and a gain that never falls through one has no margin to read: both raise.
+    """
+    frequency, gain = _sweep(frequency, gain)
+    magnitude_db = _magnitude_db(gain)
+    phase = np.unwrap(np.angle(gain))
+    if abs(phase[0]) > np.pi / 2:
+        raise MeasurementError(f"loop gain phase {np.degrees(phase[0]):.1f} deg at the lowest frequency: wrong sign")
+    falls = np.flatnonzero((magnitude_db[:-1] >= 0) & (magnitude_db[1:] < 0))
+    if falls.size == 0:
+        raise MeasurementError("the loop gain never falls through one")
+    margins = []
+    for index in falls:
+        fraction = magnitude_db[index] / (magnitude_db[index] - magnitude_db[index + 1])
+        log_crossing = np.log10(frequency[index]) + fraction * np.log10(frequency[index + 1] / frequency[index])
+        crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
+        margins.append((180 + np.degrees(crossing_phase), 10 ** log_crossing))
+    return min(margins)
+
+
 # WORST OF A SET
 
 def worst(values, largest_is_worst=True):

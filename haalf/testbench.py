@@ -5,7 +5,7 @@ import numpy as np
 
 from haalf import kit, measure, raw, tuning
 
-CELL_FILES = ["tgate", "rangebuf", "erramp", "lpf_core", "tunereg", "haalf"]
+CELL_FILES = ["tgate", "rangebuf", "erramp", "lpf_core", "qtune", "tunereg", "haalf"]
 TARGET_CUTOFF = 100e6
 
 
@@ -54,7 +54,7 @@ class Testbench:
             "* NEXT STAGE",
             "vloadp ioutp loadp 0",
             "vloadn ioutn loadn 0",
-            "xload loadp loadn loadp loadn vreg 0 ota",
+            "xload loadp loadn loadp loadn vreg xdut.vregq 0 ota",
         ])
 
     def simulate(self, name, circuit, analysis, vectors):

@@ -10,7 +10,9 @@ from haalf.measure import (
     dynamic_range,
     integrated_noise,
     lowest_attenuation,
+    loop_gain,
     lowest_dynamic_range,
+    phase_margin,
     passband_error,
     tone_amplitude,
     total_harmonic_distortion,
@@ -243,3 +245,53 @@ def test_worst_fails_on_empty_or_missing_figure():
         worst({"tt": 0.3, "slow_cold": float("nan")})
     with pytest.raises(MeasurementError):
         worst([float("nan"), 0.3], largest_is_worst=False)
+
+
+# LOOP GAIN
+
+def two_pole_loop(frequency, dc_gain, first, second):
+    s = 2j * np.pi * frequency
+    return dc_gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+def test_phase_margin_of_two_pole_loop():
+    frequency = np.logspace(0, 9, 901)
+    gain = two_pole_loop(frequency, 1e4, 100.0, 1e6)
+    margin, crossover = phase_margin(frequency, gain)
+    # Crossover near sqrt(GBW * second pole) for a GBW of 1 MHz, margin about 52 degrees.
+    exact = np.sqrt((np.sqrt(5) - 1) / 2) * 1e6
+    assert crossover == pytest.approx(exact, rel=0.01)
+    assert margin == pytest.approx(np.degrees(np.arctan(1e6 / exact)), abs=0.3)
+
+
+@pytest.mark.parametrize("first, second", [(-60.0, -120.0), (-80.0, -45.0)])
+def test_phase_margin_picks_smallest_of_two_crossings(first, second):
+    # Magnitude falls through 0 dB near 1 kHz, rises again and falls through it near 1 MHz.
+    frequency = np.logspace(0, 8, 801)
+    decade = np.log10(frequency)
+    magnitude_db = np.interp(decade, [0, 3, 4, 5, 6, 8], [20, 0, -10, 10, 0, -40])
+    phase = np.where(decade < 4.5, first, second)
+    gain = 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase))
+    margin, crossover = phase_margin(frequency, gain)
+    assert margin == pytest.approx(180 + min(first, second))
+    assert crossover == pytest.approx(1e3 if first < second else 1e6, rel=0.02)
+
+
+def test_phase_margin_rejects_wrong_sign_and_no_crossing():
+    frequency = np.logspace(0, 9, 901)
+    gain = two_pole_loop(frequency, 1e4, 100.0, 1e6)
+    with pytest.raises(MeasurementError):
+        phase_margin(frequency, -gain)
+    with pytest.raises(MeasurementError):
+        phase_margin(frequency, gain * 1e-5)
+    with pytest.raises(MeasurementError):
+        phase_margin(frequency[:-1], gain)
+
+
+def test_loop_gain_of_known_return_ratio():
+    # A loop of gain T cut at an ideal break: tv = ti = T.
+    ratio = np.array([10.0, 1.0 + 1j, -0.5j])
+    assert np.allclose(loop_gain(ratio, ratio), (ratio * ratio - 1) / (2 * ratio + 2))
+    assert np.allclose(loop_gain(np.array([1e9]), np.array([3.0])), 3.0, rtol=1e-6)
+    with pytest.raises(MeasurementError):
+        loop_gain(ratio, ratio[:2])
