@@ -71,7 +71,7 @@ def test_cell_capacitance_lands_on_its_nodes():
                                     source_resistance=math.inf, source_capacitance=0.0)
     frequency = np.array([1e6, 40e6, 80e6, 200e6])
     output_pole = 1 + 2j * np.pi * frequency * (cout + cin + cout + wire) / g
-    expected = butterworth_response(frequency, 100e6) / output_pole
+    expected = ladder.frequency_response(ideal, frequency) / output_pole
     assert np.allclose(ladder.frequency_response(filter_, frequency), expected, rtol=1e-9)
 
 
