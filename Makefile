@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test signoff sweeps clean
+.PHONY: all setup test signoff sweeps crossings clean
 
 all: signoff
 
@@ -19,6 +19,9 @@ sweeps:
 	$(PYTHON) sweeps/switch.py
 	$(PYTHON) sweeps/regulator_loop.py
 	$(PYTHON) sweeps/plot_response.py
+
+crossings:
+	$(PYTHON) sweeps/crossings.py
 
 clean:
 	rm -rf build
