@@ -281,16 +281,47 @@ def passband_error(ladder, target=CUTOFF, band_edge=BAND_EDGE, frequency=SWEEP):
                      for row in response.reshape(-1, len(frequency))]).reshape(response.shape[:-1])
 
 
-def tune(ladder, target=CUTOFF, tolerance=2e-4, max_steps=8):
-    """Scale of every cell's g (and go) that puts the cutoff at target, and the tuned ladder."""
-    scale = np.ones(np.shape(node_matrices(ladder)[0])[:-2])
+def tune(ladder, target=CUTOFF, tolerance=2e-4, max_steps=12):
+    """Scale of every cell's g (and go) that puts the cutoff at target, and the tuned ladder.
+
+    Secant steps on log cutoff against log scale, one per sample. A drooping
+    passband makes the cutoff rise faster than the scale, so a plain ratio
+    step would overshoot and ring.
+    """
+    log_scale = np.zeros(np.shape(node_matrices(ladder)[0])[:-2])
+    log_target = np.log(target)
+    previous = None
     for _ in range(max_steps):
-        found = cutoff(ladder.scaled(scale))
-        ratio = target / found
-        if np.all(np.abs(ratio - 1) <= tolerance):
+        log_cutoff = np.log(cutoff(ladder.scaled(np.exp(log_scale))))
+        miss = log_target - log_cutoff
+        if np.all(np.abs(miss) <= tolerance):
+            scale = np.exp(log_scale)
             return scale, ladder.scaled(scale)
-        scale = scale * ratio
-    raise LadderError(f"cutoff not within {tolerance:.1e} of {target:g} Hz after {max_steps} steps")
+        slope = np.ones_like(log_scale)
+        if previous is not None:
+            moved = log_scale - previous[0]
+            with np.errstate(divide="ignore", invalid="ignore"):
+                measured = (log_cutoff - previous[1]) / moved
+            slope = np.where(np.abs(moved) > 1e-12, np.clip(measured, 0.3, 5.0), 1.0)
+        previous = (log_scale, log_cutoff)
+        log_scale = np.where(np.abs(miss) <= tolerance, log_scale, log_scale + miss / slope)
+
+    # JUMPS
+    # A passband that dips 3 dB under its low-frequency gain makes the cutoff jump over the target, so no
+    # scale meets it. Bisection finds the jump, and such a sample is left just above it.
+    unsettled = np.abs(log_target - np.log(cutoff(ladder.scaled(np.exp(log_scale))))) > tolerance
+    low = np.where(unsettled, log_scale - 1.0, log_scale)
+    high = np.where(unsettled, log_scale + 1.0, log_scale)
+    if np.any(unsettled & ((np.log(cutoff(ladder.scaled(np.exp(low)))) >= log_target)
+                           | (np.log(cutoff(ladder.scaled(np.exp(high)))) <= log_target))):
+        raise LadderError(f"cutoff of {target:g} Hz not bracketed within a factor of e of the scale")
+    for _ in range(50):
+        middle = (low + high) / 2
+        above = np.log(cutoff(ladder.scaled(np.exp(middle)))) > log_target
+        high = np.where(unsettled & above, middle, high)
+        low = np.where(unsettled & ~above, middle, low)
+    scale = np.exp(np.where(unsettled, high, log_scale))
+    return scale, ladder.scaled(scale)
 
 
 # MISMATCH

@@ -146,6 +146,24 @@ def test_tuning_samples_at_once_matches_one_by_one():
     assert ladder.passband_error(tuned) == pytest.approx([0, 0, 0], abs=2e-3)
 
 
+def test_tuning_stops_at_a_jump_of_the_cutoff(monkeypatch):
+    # A cutoff that jumps from 60 MHz to 120 MHz at a scale of 1.2 cannot be put at 100 MHz.
+    def jumping_cutoff(filter_, frequency=None):
+        scale = filter_.cells["xdamp"].g / 0.6e-3
+        return np.where(scale < 1.2, 50e6 * scale, 100e6 * scale)
+
+    monkeypatch.setattr(ladder, "cutoff", jumping_cutoff)
+    scale, tuned = ladder.tune(ladder.ideal_ladder(0.6e-3))
+    assert scale == pytest.approx(1.2, rel=1e-9)
+    assert jumping_cutoff(tuned) == pytest.approx(120e6, rel=1e-9)
+
+
+def test_tuning_with_source_needs_more_than_a_ratio_step():
+    filter_ = dataclasses.replace(ladder.ideal_ladder(0.4e-3), source_resistance=20e3)
+    _, tuned = ladder.tune(filter_.scaled(0.7))
+    assert ladder.cutoff(tuned) == pytest.approx(100e6, rel=3e-4)
+
+
 # MISMATCH
 
 @pytest.mark.parametrize("errors, worst", [
