@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test layout signoff sweeps clean
+.PHONY: all setup test layout signoff sweeps crossings clean
 
 all: signoff
 
@@ -24,6 +24,9 @@ sweeps:
 	$(PYTHON) sweeps/switch.py
 	$(PYTHON) sweeps/regulator_loop.py
 	$(PYTHON) sweeps/plot_response.py
+
+crossings:
+	$(PYTHON) sweeps/crossings.py
 
 clean:
 	rm -rf build
