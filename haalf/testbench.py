@@ -5,7 +5,7 @@ import numpy as np
 
 from haalf import kit, measure, raw, tuning
 
-CELL_FILES = ["tgate", "rangebuf", "erramp", "lpf_core", "qtune", "tunereg", "haalf"]
+CELL_FILES = ["tgate", "rangebuf", "erramp", "qtune", "tunereg", "haalf"]
 TARGET_CUTOFF = 100e6
 
 
