@@ -111,7 +111,7 @@ cells/lpf_core.spice lists the units as repeated instances and no longer has the
 Node 1
 ------
 
-The ``node1`` bench (layout/node1.sp) drives 1 A of AC current into ``inp`` and out of ``inn`` at 2 GHz, with ``vreg`` and ``vregq`` fixed at 1.28 V (the tt 100 MHz rail), the fast range, the source's 100 kohm and 0.1 pF per pin, and the outputs held at 0.64 V.
+The ``nodes`` bench (benches/nodes.sp) drives 1 A of AC current into ``inp`` and out of ``inn`` at 2 GHz, with ``vreg`` and ``vregq`` fixed at 1.28 V (the tt 100 MHz rail), the fast range, the source's 100 kohm and 0.1 pF per pin, and the outputs held at 0.64 V.
 It prints node1_ff, twice the imaginary part of the differential admittance over omega, which is the capacitance per side.
 At 2 GHz the feedback through node 2 takes about 2 fF off the reading.
 The same deck at 1 GHz and 4 GHz reads 370.6 fF and 378.4 fF (tt, extracted, run by hand from the sign-off run's deck), as that term predicts.
@@ -231,7 +231,7 @@ Results
      - caught by lvs
 
 All come from ``signoff run signoff/lpf_core.toml -j 2`` on the extracted core, which takes 12 s.
-The schematic figures of node 1 come from ``signoff sim signoff/lpf_core.toml node1 --corner C --schematic -j 2``.
+The schematic figures of node 1 come from ``signoff sim signoff/lpf_core.toml nodes --corner C --schematic -j 2``.
 
 The planted fault tests/faults/capacitor_half_not_turned.patch draws every unit row as the first half.
 LVS then finds one orientation of each capacitor (7 merged capacitors in the layout against 14 in the schematic).
