@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test layout signoff sweeps crossings clean
+.PHONY: all setup test layout signoff sweeps crossings node_caps clean
 
 all: signoff
 
@@ -27,6 +27,9 @@ sweeps:
 
 crossings:
 	$(PYTHON) sweeps/crossings.py
+
+node_caps: layout
+	$(PYTHON) sweeps/node_caps.py
 
 clean:
 	rm -rf build
