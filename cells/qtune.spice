@@ -22,21 +22,19 @@ xr15 trip trip outp outn vreg vregq vss ota
 xr16 trip trip outp outn vreg vregq vss ota
 
 * SENSING
-* The string is high-ohmic next to the sensing resistors, so the replica sets its own output common
-* mode. The residual moves by about 0.3 % of g per millivolt of output common mode, and a stiff
-* string pulled the replica up to 5 mV off its trip point at the corners. At zero residual no
-* current flows in the sensing resistors, so the null does not depend on the string.
-xrtop vreg refp vss sky130_fd_pr__res_high_po w=5 l=68.6  $ 4.5 kohm
-xrmid refp refn vss sky130_fd_pr__res_high_po w=5 l=8  $ 600 ohm, 2v is 91 mV at tt, small because the replica's conductance bends with swing
-xrbot refn vss vss sky130_fd_pr__res_high_po w=5 l=53.3  $ 3.5 kohm, string centre near the trip point halfway between slow_cold and fast_hot
-xrsensep outp refp vss sky130_fd_pr__res_high_po w=5 l=3.33  $ 300 ohm, with the string 0.12 of the replica g or more
-xrsensen outn refn vss sky130_fd_pr__res_high_po w=5 l=3.33  $ as xrsensep
+* At zero residual no current flows in the sensing resistors, so the null does not depend on
+* the string's own impedance. The string and sensing resistors together are 0.15 of the replica g.
+xrtop vreg refp vss sky130_fd_pr__res_high_po w=10 l=10.4  $ 380 ohm, centres the string near the trip point
+xrmid refp refn vss sky130_fd_pr__res_high_po w=10 l=1  $ 74 ohm, 2v is 0.11 vreg, small because the residual moves with output common mode
+xrbot refn vss vss sky130_fd_pr__res_high_po w=10 l=7  $ 268 ohm
+xrsensep outp refp vss sky130_fd_pr__res_high_po w=5 l=6.4  $ 500 ohm
+xrsensen outn refn vss sky130_fd_pr__res_high_po w=5 l=6.4  $ as xrsensep
 
 * NULL SHIFT
-* About 4 uA into outp and out of outn moves the null by about +0.9 % of g. This centres the
+* About 5 uA into outp and out of outn moves the null by +0.55 % of g. This centres the
 * systematic error of the DC sensing between the corners.
-xrshiftp vreg outp vss sky130_fd_pr__res_high_po w=0.35 l=178  $ 166 kohm
-xrshiftn outn vss vss sky130_fd_pr__res_high_po w=0.35 l=126  $ 118 kohm
+xrshiftp vreg outp vss sky130_fd_pr__res_high_po w=0.35 l=151  $ 141 kohm
+xrshiftn outn vss vss sky130_fd_pr__res_high_po w=0.35 l=106  $ 100 kohm
 
 * COMPARISON
 * comparep is 0.4 (outp + refn) and comparen is 0.4 (outn + refp), which keeps the erramp inputs
@@ -49,17 +47,13 @@ xravgn2 refp comparen vss sky130_fd_pr__res_high_po w=0.5 l=152.6  $ as xravgp1
 xravgn3 comparen vss vss sky130_fd_pr__res_high_po w=0.5 l=306  $ as xravgp3
 
 * ERROR AMPLIFIER
-xamp1 comparep comparen gate vdd vss erramp  $ eight in parallel cut the offset by 2.8
+xamp1 comparep comparen gate vdd vss erramp  $ four in parallel halve the offset
 xamp2 comparep comparen gate vdd vss erramp
 xamp3 comparep comparen gate vdd vss erramp
 xamp4 comparep comparen gate vdd vss erramp
-xamp5 comparep comparen gate vdd vss erramp
-xamp6 comparep comparen gate vdd vss erramp
-xamp7 comparep comparen gate vdd vss erramp
-xamp8 comparep comparen gate vdd vss erramp
 
 * SERIES DEVICE
-xseries vregq gate vreg vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=600 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ triode, 12 mV at fast_hot with the gate 0.53 V above ground
+xseries vregq gate vreg vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=600 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ triode, 1.6 mV at fast_hot with the gate still 0.19 V off ground
 
 * BYPASS
 xcgate gate vreg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4  $ 7.3 pF, holds the gate to vreg's ripple
