@@ -1,4 +1,3 @@
-"""Each block's shortest bench once at the crossings of the specification's ranges, written to doc/crossings.rst."""
 import argparse
 import itertools
 import math
@@ -40,6 +39,7 @@ BLOCKS = (
 
 RUN_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<at>(?: \w+=[^\s:,]+)*): (?P<text>.*)$")
 FIGURE = re.compile(r"^(\w+)=(\S+)$")
+NETLISTS = re.compile(r"^Not a sign-off\. (?P<text>.*?); runs in ", re.MULTILINE)
 
 
 class CrossingError(Exception):
@@ -149,20 +149,26 @@ def _toml_value(value):
 
 
 def passive_configuration(folder):
-    """A kind-models configuration with the passive crossings as its corners and the project's benches.
+    """A kind-models configuration with the passive crossings as its corners and the project's cells and benches.
 
-    It is made from signoff/haalf.toml at every run, so a bench added there is run here too.
+    It is made from signoff/haalf.toml at every run, so a bench or drawn cell added there is run here too.
     It holds no limits, because the locked corners cannot be given other passives.
     """
     with open(ROOT / CONFIGURATION, "rb") as handle:
         project = tomllib.load(handle)
     lines = ['kind = "models"', 'kit = "sky130"', 'name = "crossings"', "",
              "[models]", 'no_liberty = "crossing runs of the project\'s benches, judged against its limits by the script"', ""]
-    for table in ("library", "spice"):
+    for table in ("vars", "library", "spice"):
         if table in project:
             lines.append(f"[{table}]")
             lines += [f"{key} = {_toml_value(value)}" for key, value in project[table].items()]
             lines.append("")
+
+    # A drawn block must come along, or its benches fall back to the schematic in the deck.
+    for cell in project.get("cell", []):
+        lines.append("[[cell]]")
+        lines += [f"{key} = {_toml_value(value)}" for key, value in cell.items()]
+        lines.append("")
     for corner in PASSIVE_CORNERS:
         lines.append("[[corner]]")
         lines += [f"{key} = {_toml_value(value)}" for key, value in corner.items()]
@@ -186,17 +192,34 @@ def settings(parameters, extra):
         yield dict(extra, **dict(zip(keys, values)))
 
 
-def simulate(configuration, bench, corner, at, folder):
+def command_of(configuration, bench, corner, at, folder):
     command = ["signoff", "sim", str(configuration), bench, "--corner", corner, "--samples", "0", "-j", "2",
                "--out", str(folder)]
     for key, value in at.items():
         command += ["--at", f"{key}={value:g}"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
+    return command
+
+
+def simulate(configuration, bench, corner, at, folder):
+    """Figures, failure and netlist note of one run.
+
+    signoff sim judges every row of the figure whatever its settings, so its exit code says
+    nothing of the rows that apply here. The figures are read from its run line instead.
+    """
+    command = command_of(configuration, bench, corner, at, folder)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (folder.parent / (folder.name + ".out")).write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
-    if result.returncode != 0:
-        return None, f"signoff sim exit {result.returncode}: {(result.stdout + result.stderr).strip()[-300:]}", command
+    netlists = NETLISTS.search(result.stdout)
+    netlists = netlists["text"] if netlists else ""
+    if result.returncode not in (0, 1):
+        return None, f"signoff sim exit {result.returncode}: {(result.stdout + result.stderr).strip()[-300:]}", netlists
     figures, reason = parse_output(result.stdout, bench, corner)
-    return figures, reason, command
+    return figures, reason, netlists
+
+
+def _shown(path):
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_absolute() and path.is_relative_to(ROOT) else str(path)
 
 
 def run_all(out, rows):
@@ -209,19 +232,23 @@ def run_all(out, rows):
         for block, bench, parameters in BLOCKS:
             for at in settings(parameters, extra):
                 shown = ", ".join(f"{key} {value:g}" for key, value in at.items() if key not in extra)
-                base = {"block": block, "bench": bench, "at": shown, "crossing": crossing}
+                base = {"block": block, "bench": bench, "at": shown, "crossing": crossing, "command": "",
+                        "netlists": ""}
                 if bench not in available:
                     table.append(dict(base, figure="", value=None, row="", limit="",
-                                      verdict=f"not run, {configuration} has no bench {bench}"))
+                                      verdict=f"not run, {_shown(configuration)} has no bench {bench}"))
                     continue
                 key = (crossing, bench, tuple(sorted(at.items())))
+                label = "_".join([bench] + [f"{name}{value:g}" for name, value in sorted(at.items())])
+                folder = out / crossing / label
                 if key not in runs:
-                    label = "_".join([bench] + [f"{name}{value:g}" for name, value in sorted(at.items())])
-                    folder = out / crossing / label
                     folder.parent.mkdir(parents=True, exist_ok=True)
                     runs[key] = simulate(configuration, bench, corner, at, folder)
                     print(f"{crossing} {label}: {runs[key][0] if runs[key][0] else runs[key][1]}", flush=True)
-                figures, reason, _ = runs[key]
+                figures, reason, netlists = runs[key]
+                base.update(command=" ".join(_shown(part) if "/" in part else part
+                                             for part in command_of(configuration, bench, corner, at, folder)),
+                            netlists=netlists)
                 if figures is None:
                     table.append(dict(base, figure="", value=None, row="", limit="", verdict=f"failed, {reason}"))
                     continue
@@ -231,64 +258,106 @@ def run_all(out, rows):
 
 # TABLE
 
-def _cell(text):
+def _cell(text, length=400):
     text = str(text).replace("\n", " ")
-    return text if len(text) <= 160 else text[:157] + "..."
+    return text if len(text) <= length else text[:length - 3] + "..."
+
+
+def group_runs(table):
+    """Entries gathered into one line a run, in the order run."""
+    groups = {}
+    for entry in table:
+        key = (entry["block"], entry["bench"], entry["at"], entry["crossing"])
+        groups.setdefault(key, []).append(entry)
+    lines = []
+    for (block, bench, at, crossing), entries in groups.items():
+        figures = {}
+        for entry in entries:
+            if entry["figure"] and entry["value"] is not None:
+                figures.setdefault(entry["figure"], entry["value"])
+        judged = [f"{entry['row']} ({entry['limit']}) {entry['verdict']}" for entry in entries if entry["row"]]
+        judged += [entry["verdict"] for entry in entries if not entry["figure"]]
+        verdicts = [entry["verdict"].split(",")[0] for entry in entries if entry["row"] or not entry["figure"]]
+        if any(word.startswith(("failed", "not run")) for word in verdicts):
+            state = "failed"
+        elif "missed" in verdicts:
+            state = "missed"
+        elif "met" in verdicts:
+            state = "met"
+        else:
+            state = "nothing judged"
+        lines.append({"block": block, "bench": bench, "at": at, "crossing": crossing, "state": state,
+                      "figures": ", ".join(f"{name} {value:.4g}" for name, value in figures.items()),
+                      "rows": "; ".join(judged) if judged else "no row of this figure applies",
+                      "command": entries[0].get("command", ""), "netlists": entries[0].get("netlists", "")})
+    return lines
 
 
 def write_table(table, path=TABLE):
+    runs = group_runs(table)
     lines = [
         "Crossing runs",
         "=============",
         "",
-        "Each block's shortest bench is run once at the crossings that the specification's ranges allow.",
-        "The figures are schematic, with the kit's corner models, and each is compared with the limit of its row",
-        "in the specification's limits or the project's own rows.",
+        "Each block's shortest bench is run once, outside CI, at the crossings that the specification's ranges allow.",
+        "Every figure that the bench prints is compared with the limit of each row of the specification's limits or",
+        "of the project's own rows that bears on it at the run's settings.",
         "A row that is stated at fewer corners, or that is a mismatch statistic, is printed and not judged.",
+        "A run that gave no figure is listed as failed, with the reason that ``signoff sim`` printed.",
+        "",
+        "The corner models are the kit's. The drawn core (lpf_core) runs on its extraction from",
+        "``build/gds/lpf_core.gds`` (``make layout``), and the other blocks run as schematics, as each run's",
+        "netlist line under Runs says.",
         "",
         ".. list-table:: Crossings",
         "   :header-rows: 1",
         "",
         "   * - Crossing",
         "     - Corner",
-        "     - Run",
+        "     - Configuration and settings",
     ]
     for crossing, configuration, corner, extra, about in CROSSINGS:
-        run = f"``signoff sim {configuration if configuration != GENERATED else 'crossings.toml'} BENCH --corner {corner}"
-        run += "".join(f" --at {key}={value:g}" for key, value in extra.items()) + "``"
+        name = _shown(RUN / "crossings.toml") if configuration == GENERATED else str(configuration)
+        run = f"``{name} --corner {corner}" + "".join(f" --at {key}={value:g}" for key, value in extra.items()) + "``"
         lines += [f"   * - {crossing}", f"     - {about}", f"     - {run}"]
     lines += [
         "",
         "The locked corners cannot take other passives, so the two passive crossings run in a configuration of kind",
         "models that the script writes into its run folder (``crossings.toml``) from ``signoff/haalf.toml``.",
-        "It has these two corners, the project's library and benches, and no limits.",
+        "It has these two corners, the project's library, drawn cell and benches, and no limits.",
         "",
-        "Generated by ``sweeps/crossings.py`` (``make crossings``).",
+        "Results",
+        "-------",
         "",
-        ".. list-table:: Results",
+        ".. list-table::",
         "   :header-rows: 1",
         "",
         "   * - Block",
         "     - Bench",
         "     - Settings",
         "     - Crossing",
-        "     - Figure",
-        "     - Value",
-        "     - Row",
-        "     - Limit",
+        "     - Figures",
+        "     - Rows",
         "     - Verdict",
     ]
-    for entry in table:
-        value = "" if entry["value"] is None else f"{entry['value']:.4g}"
-        cells = [entry["block"], entry["bench"], entry["at"], entry["crossing"], entry["figure"], value,
-                 entry["row"], entry["limit"], entry["verdict"]]
+    for run in runs:
+        cells = [run["block"], run["bench"], run["at"], run["crossing"], run["figures"], run["rows"], run["state"]]
         lines.append(f"   * - {_cell(cells[0])}")
         lines += [f"     - {_cell(cell)}" for cell in cells[1:]]
+    commands = {}
+    for run in runs:
+        if run["command"]:
+            commands.setdefault(run["command"], run["netlists"])
+    lines += ["", "Runs", "----", "",
+              "The table is generated by ``sweeps/crossings.py`` (``make crossings``), which ran these commands.", ""]
+    lines += [f"- ``{command}``" + (f" ({netlists.rstrip('.')})" if netlists else "")
+              for command, netlists in commands.items()]
     path.write_text("\n".join(lines) + "\n")
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Runs the shortest bench of each block at the crossings "
+                                                 "and writes doc/crossings.rst.")
     parser.add_argument("--out", type=Path, default=RUN, help=f"run folder (default {RUN})")
     parser.add_argument("--table", type=Path, default=TABLE, help=f"generated table (default {TABLE})")
     arguments = parser.parse_args()

@@ -101,3 +101,21 @@ def test_missing_bench_is_listed_not_run(tmp_path, monkeypatch):
     path = tmp_path / "crossings.rst"
     crossings.write_table(table, path)
     assert path.read_text().count("not run, signoff/haalf.toml has no bench qloop_not_yet") == 4
+
+
+def test_passive_configuration_keeps_the_drawn_core(tmp_path):
+    text = crossings.passive_configuration(tmp_path).read_text()
+    assert "[[cell]]" in text and 'layout = "build/gds/lpf_core.gds"' in text
+    assert "[[spec]]" not in text and "[[fault]]" not in text
+
+
+def test_runs_grouped_with_worst_verdict():
+    base = {"block": "lpf_core", "bench": "tune", "at": "vtune 0.55, slow 0", "crossing": "slow_cold",
+            "command": "signoff sim x", "netlists": ""}
+    entries = [dict(base, **entry) for entry in crossings.judge(ROWS, "tune", {"vtune": 0.55, "slow": 0},
+                                                                {"fc_mhz": 130.0})]
+    (run,) = crossings.group_runs(entries)
+    assert run["state"] == "met" and run["figures"] == "fc_mhz 130"
+    assert "tune_fast_high_stretch (140 or more) stretch, missed" in run["rows"]
+    failed = [dict(base, figure="", value=None, row="", limit="", verdict="failed, no figure")]
+    assert crossings.group_runs(failed)[0]["state"] == "failed"
