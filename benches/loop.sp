@@ -36,13 +36,14 @@ xnext loadp loadn loadp loadn vreg vregq 0 ota
 
 .control
 set num_threads=1
-save vreg vreg_sense vprobe#branch xreg.gate
+save vreg vreg_sense vprobe#branch vsupply#branch xreg.gate
 
 * OPERATING POINT
 op
 let erramp_out_v = v(xreg.gate)
 let vreg_v = v(vreg)
-print erramp_out_v vreg_v
+let supply_ma = -i(vsupply)*1e3
+print erramp_out_v vreg_v supply_ma
 
 * VOLTAGE INJECTION
 ac dec 40 10 1g

@@ -29,12 +29,14 @@ PASSIVE_CORNERS = (
 
 # BLOCKS AND THEIR SHORTEST BENCHES
 # block, bench, parameter settings (each a list of the values to run)
+# The two loops run at both ends of the tune input, because their rows are stated there and the
+# light-load end is the harder one for the regulator.
 BLOCKS = (
     ("ota", "ota", {}),
     ("lpf_core, tgate", "tune", {"vtune": [0.55], "slow": [0, 1]}),
-    ("tunereg, erramp", "loop", {"vtune": [0.55], "slow": [0]}),
+    ("tunereg, erramp", "loop", {"vtune": [0.25, 0.55], "slow": [0]}),
     ("rangebuf", "tune", {"vtune": [0.55], "slow": [1]}),
-    ("qtune", "qloop", {"vtune": [0.55]}),
+    ("qtune", "qloop", {"vtune": [0.25, 0.55]}),
 )
 
 RUN_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<at>(?: \w+=[^\s:,]+)*): (?P<text>.*)$")
