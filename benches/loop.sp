@@ -61,11 +61,10 @@ let ti = (1 - iy)/iy
 * Its magnitude is zeroed so that the crossover measures fail and the run is void.
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tmag = mag(t)
-* The phase is folded into -180 to 180 degrees, so a loop whose phase has risen towards +180
-* reads as the small margin it is.
+* The margin is the distance of the phase from -180 or +180 degrees, so a phase that has
+* risen towards +180 reads as the small margin it is.
 let phase = cph(t)*180/pi
-let folded = phase - 360*floor((phase + 180)/360)
-let pmvec = 180 - abs(folded)
+let pmvec = 180 - abs(phase)
 if abs(phase[0]) > 90
   echo the loop gain has the wrong sign at the lowest frequency
   let tmag = tmag*0

@@ -11,8 +11,9 @@ FOLDER = ROOT / "build" / "regulator" / "sweep"
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
 VALUE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 
-# Nine self-biased cells stand for the eight filter cells and the next-stage load.
-CELLS = "\n".join(f"xcell{k} o{k}p o{k}n o{k}p o{k}n lload 0 ota" for k in range(9))
+# Self-biased cells on vregq = vreg stand for the eight filter cells, the next-stage load and the
+# seventeen cells of the Q replica.
+CELLS = "\n".join(f"xcell{k} o{k}p o{k}n o{k}p o{k}n lload lload 0 ota" for k in range(26))
 
 LOADS = {
     "divider": "",
@@ -55,9 +56,9 @@ let iy = -i(vprobe)
 let ti = (1 - iy)/iy
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tmag = mag(t)
-let pmvec = 180 + cph(t)*180/pi
+let pmvec = 180 - abs(cph(t)*180/pi)
 let tvmag = mag(ac1.tv)
-let pmvvec = 180 + cph(ac1.tv)*180/pi
+let pmvvec = 180 - abs(cph(ac1.tv)*180/pi)
 let phdeg = cph(t)*180/pi
 let zout = mag(v(vreg))
 meas ac pm_first find pmvec when tmag=1 fall=1
@@ -73,7 +74,7 @@ meas ac zout_20meg find zout at=20e6
 DROPOUT = """
 .control
 set num_threads=1
-save vreg vdd_pin xreg.gate vload#branch
+save vreg vdd_pin vdd_source xreg.gate vload#branch
 op
 let load_ma = i(vload)*1e3
 let gate_v = v(xreg.gate)
@@ -82,6 +83,7 @@ dc vsupply 1.95 1.40 -0.0025
 let sag = v(vreg)[0] - v(vreg)
 let drop = v(vdd_pin) - v(vreg)
 meas dc dropout_v find drop when sag=0.015 cross=1
+meas dc gate_low_v find v(xreg.gate) when v(vdd_source)=1.71
 .endc
 .end
 """
@@ -176,10 +178,10 @@ def main():
                   f"{r['iq_ua']:6.1f} {r['zout_20meg']:7.1f}")
 
     print("\ndropout at vtune = 0.55 V, vdd_pin minus vreg where vreg has fallen 15 mV")
-    for corner in [corner for corner in corners if corner.startswith("slow")]:
+    for corner in corners:
         for load in ("sink", "cells"):
             r = dropout(corner, load)
-            print(f"{corner:10} {load:6} {r['load_ma']:5.2f} mA  gate at 1.71 V {r['gate_v']:.3f} V  dropout {r['dropout_v'] * 1e3:.0f} mV")
+            print(f"{corner:10} {load:6} {r['load_ma']:5.2f} mA  gate at 1.71 V {r['gate_low_v']:.3f} V  dropout {r['dropout_v'] * 1e3:.0f} mV")
 
 
 if __name__ == "__main__":

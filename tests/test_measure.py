@@ -277,16 +277,17 @@ def test_phase_margin_picks_smallest_of_two_crossings(first, second):
     assert crossover == pytest.approx(1e3 if first < second else 1e6, rel=0.02)
 
 
-@pytest.mark.parametrize("lead", [176.0, 184.0])
-def test_phase_margin_of_phase_risen_to_half_turn(lead):
-    # A phase that rises from 0 to near +180 at crossover is 4 degrees from the critical point.
+@pytest.mark.parametrize("lead, expected", [(176.0, 4.0), (184.0, -4.0), (-187.7, -7.7)])
+def test_phase_margin_of_phase_near_half_turn(lead, expected):
+    # A phase that rises to +176 degrees at crossover is 4 degrees from the critical point, and one
+    # that has passed either half turn gives a negative margin.
     frequency = np.logspace(0, 8, 801)
     decade = np.log10(frequency)
     magnitude_db = np.interp(decade, [0, 8], [40, -40])
     phase = np.interp(decade, [0, 8], [0, 2 * lead])
     gain = 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase))
     margin, crossover = phase_margin(frequency, gain)
-    assert margin == pytest.approx(4.0, abs=0.1)
+    assert margin == pytest.approx(expected, abs=0.1)
     assert crossover == pytest.approx(1e4, rel=0.02)
 
 
