@@ -61,10 +61,12 @@ let ti = (1 - iy)/iy
 * Its magnitude is zeroed so that the crossover measures fail and the run is void.
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tmag = mag(t)
-* The margin is the distance of the phase from -180 or +180 degrees, so a phase that has
-* risen towards +180 reads as the small margin it is.
+* The margin is the angle between T and -1 at the crossover, with the phase folded into
+* -180 to 180 degrees. With the Q loop closed the phase of T can rise through +180 while
+* the closed loop is stable, so 180 plus the unwrapped phase would read far below zero.
 let phase = cph(t)*180/pi
-let pmvec = 180 - abs(phase)
+let folded = phase - 360*floor((phase + 180)/360)
+let pmvec = 180 - abs(folded)
 if abs(phase[0]) > 90
   echo the loop gain has the wrong sign at the lowest frequency
   let tmag = tmag*0

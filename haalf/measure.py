@@ -226,9 +226,10 @@ def phase_margin(frequency, gain):
         fraction = magnitude_db[index] / (magnitude_db[index] - magnitude_db[index + 1])
         log_crossing = np.log10(frequency[index]) + fraction * np.log10(frequency[index + 1] / frequency[index])
         crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
-        # The margin is the distance of the phase from -180 or +180 degrees, so a phase that has
-        # risen towards +180 reads as the small margin it is.
-        margins.append((180 - abs(np.degrees(crossing_phase)), 10 ** log_crossing))
+        # The margin is the angle between the gain and -1, with the phase folded into -180 to 180
+        # degrees, so a phase that has risen towards +180 reads as the small margin it is.
+        folded = np.degrees(np.angle(np.exp(1j * crossing_phase)))
+        margins.append((180 - abs(folded), 10 ** log_crossing))
     return min(margins)
 
 

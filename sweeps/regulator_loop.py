@@ -56,9 +56,11 @@ let iy = -i(vprobe)
 let ti = (1 - iy)/iy
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tmag = mag(t)
-let pmvec = 180 - abs(cph(t)*180/pi)
+let phase = cph(t)*180/pi
+let pmvec = 180 - abs(phase - 360*floor((phase + 180)/360))
 let tvmag = mag(ac1.tv)
-let pmvvec = 180 - abs(cph(ac1.tv)*180/pi)
+let phasev = cph(ac1.tv)*180/pi
+let pmvvec = 180 - abs(phasev - 360*floor((phasev + 180)/360))
 let phdeg = cph(t)*180/pi
 let zout = mag(v(vreg))
 meas ac pm_first find pmvec when tmag=1 fall=1

@@ -277,10 +277,9 @@ def test_phase_margin_picks_smallest_of_two_crossings(first, second):
     assert crossover == pytest.approx(1e3 if first < second else 1e6, rel=0.02)
 
 
-@pytest.mark.parametrize("lead, expected", [(176.0, 4.0), (184.0, -4.0), (-187.7, -7.7)])
+@pytest.mark.parametrize("lead, expected", [(176.0, 4.0), (184.0, 4.0), (-187.7, 7.7), (237.5, 57.5)])
 def test_phase_margin_of_phase_near_half_turn(lead, expected):
-    # A phase that rises to +176 degrees at crossover is 4 degrees from the critical point, and one
-    # that has passed either half turn gives a negative margin.
+    # The margin is the angle to -1 at the crossover, whichever way the phase has turned.
     frequency = np.logspace(0, 8, 801)
     decade = np.log10(frequency)
     magnitude_db = np.interp(decade, [0, 8], [40, -40])
