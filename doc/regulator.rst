@@ -11,7 +11,7 @@ It is compensated in three places:
 
 - The Miller capacitor sets the dominant pole inside the error amplifier, so the amplifier is an integrator at the crossover.
 - A 1.25 kohm poly resistor in series with the 150 pF decoupling capacitor puts a zero at 0.84 MHz.
-  At light load the output pole is near 80 kHz, and this zero returns the phase before the crossover (1.4 MHz to 2.7 MHz with the filter at vtune = 0.25 V).
+  At light load the output pole is near 80 kHz, and this zero returns the phase before the crossover (1.4 MHz to 2.3 MHz with the divider alone at vtune = 0.25 V and 0.5 pF on vreg).
 - The nulling resistor (8.2 kohm) is larger than 1/gm of the output stage, so the amplifier has a left-half-plane zero at about 10 MHz.
 
 An 11 pF bypass capacitor on vreg without a series resistor ends the flat region of the decoupling branch.
@@ -50,123 +50,135 @@ Ports
 Devices
 -------
 
-- Pass device: pfet_01v8 400 um / 0.15 um (40 units of 10 um).
-  It carries the whole filter at vtune = 0.55 V (9.6 mA at fast_hot) and has 48 mV of dropout at 4.2 mA at slow_hot.
+- Pass device: pfet_01v8 800 um / 0.15 um (80 units of 10 um).
+  It carries the filter, the next-stage cell and the Q replica at vtune = 0.55 V, which is 30.7 mA from the supply at fast_hot.
 - Input pair: pfet_01v8 40 um / 0.18 um, body to source.
-  The pfet_01v8 threshold rises with length (source-gate voltage at 10 uA and slow_cold is 1.27 V at 8 um / 1 um and 0.98 V at 40 um / 0.25 um), so a short wide pair leaves the tail 0.27 V at vtune = 0.55 V and slow_cold.
+  The pfet_01v8 threshold rises with length, so a short wide pair keeps the tail in saturation at vtune = 0.55 V and slow_cold (doc/failure_regulator_input_range.rst).
 - Tail and bias mirrors: pfet_01v8 32 um / 1 um (20 uA) from a 16 um / 1 um diode, for a low overdrive.
 - Mirror load: nfet_01v8_lvt 2 um / 1 um. The output driver is five times the load (10 um / 1 um, 50 uA), which gives no systematic offset with a 50 uA PMOS source.
-- Bias resistor: res_high_po 0.35 um / 120 um, 120 kohm, about 9.4 uA at tt.
+- Bias resistor: res_high_po 0.35 um / 120 um, about 10 uA into the diode at tt.
 - Miller capacitor: MIM 30 um x 45 um, 2.7 pF. Nulling resistor: res_high_po 1 um / 24 um, 8.2 kohm.
-- Divider: 28 equal res_high_po units (5 um / 6 um, 473 ohm), 18 above the tap and 10 below.
+- Divider: 28 equal res_high_po units (5 um / 6 um), 18 above the tap and 10 below.
   Equal units keep the head and body resistance in the same ratio at every corner.
-  The divider draws 116 uA at 1.54 V at tt (100 uA at slow_hot and 132 uA at fast_hot), which is the guaranteed minimum load.
-- Decoupling: 83 MIM units of 30 um x 30 um (151 pF at tt, 133 pF to 169 pF over the corners) behind the 1.25 kohm zero resistor.
+  The divider is the guaranteed minimum load.
+- Decoupling: 83 MIM units of 30 um x 30 um (about 150 pF) behind the 1.25 kohm zero resistor.
   MIM is used rather than MOS gate capacitance because a gate on vreg is near threshold at 0.70 V and would lose its capacitance at the light-load end.
 - Bypass: 6 MIM units of 30 um x 30 um, 11 pF, straight on vreg.
 
 Results with the filter
 -----------------------
 
-The loop bench (``benches/loop.sp``) breaks the loop between vreg and the divider top.
+The loop bench (``benches/loop.sp``) breaks the loop between vreg and the divider top, with the filter, the next-stage cell and qtune on vreg.
 It injects a voltage in series and a current in shunt in two AC runs and combines them as T = (Tv Ti - 1)/(Tv + Ti + 2).
 This double injection is exact for any source and load impedance at the break.
-The phase margin is read where the magnitude of T falls through 1, at the first and the last such crossing, and the smaller is printed.
+The phase margin is the angle between T and -1 where the magnitude of T falls through 1, read at the first and the last such crossing, and the smaller is printed.
+The phase is folded into -180 to 180 degrees first, because with the Q loop closed the phase of T can rise through +180 degrees.
+Before the fold, tt at vtune = 0.25 V read 356 deg and passed the row, although T was 4 degrees from -1.
 A sweep with no crossing leaves ``pm_deg`` unprinted and the measures failed, so the run is void.
 A loop gain whose phase at 10 Hz is more than 90 degrees from zero (wrong polarity) is treated the same way.
 
-The figures below come from the loop bench of signoff/haalf.toml (``signoff sim signoff/haalf.toml loop --schematic``), one run for each corner and each of the four points of the regulator_phase_margin row, on the schematics listed under Runs.
-The slow range lowers the phase margin by 0.12 degrees at most, so one row is shown for both ranges, with the figures of the slow range.
-The load is the current of the filter and the next-stage cell into vreg, and Iq is the error amplifier, bias and divider current.
-Both come from a scratch copy of each deck with zero-volt meters in the filter's feed from vreg and in the regulator's vdd pin, which gives the same margins as the bench to the last printed digit.
+The figures below come from the loop bench of signoff/haalf.toml, one run for each corner and each of the four points of the regulator_phase_margin row, and the same at fast_hot with the supply at 1.71 V, a crossing of the specification's ranges.
+The slow range moves the margin by 0.05 degrees at most, so the table shows the fast range.
+Supply is the chip's supply current at the operating point (``supply_ma``), which the filter, the next-stage cell and qtune draw almost entirely.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - vtune
-     - Filter load
+     - Supply
      - Phase margin
      - Crossover
      - erramp out
      - vreg
-     - Iq
    * - tt
      - 0.25 V
-     - 0.00 mA
-     - 77.0 deg
-     - 2.35 MHz
-     - 1.252 V
-     - 0.704 V
-     - 135 uA
+     - 1.45 mA
+     - 3.9 deg
+     - 12.2 MHz
+     - 1.102 V
+     - 0.707 V
    * - tt
      - 0.55 V
-     - 3.89 mA
-     - 103.0 deg
-     - 2.74 MHz
-     - 0.793 V
-     - 1.542 V
-     - 198 uA
+     - 14.07 mA
+     - 69.0 deg
+     - 5.48 MHz
+     - 0.693 V
+     - 1.541 V
    * - slow_cold
      - 0.25 V
-     - 0.00 mA
-     - 80.3 deg
-     - 2.36 MHz
-     - 0.947 V
-     - 0.703 V
-     - 114 uA
+     - 1.25 mA
+     - 9.5 deg
+     - 11.4 MHz
+     - 0.820 V
+     - 0.702 V
    * - slow_cold
      - 0.55 V
-     - 0.88 mA
-     - 107.1 deg
-     - 3.00 MHz
-     - 0.691 V
-     - 1.542 V
-     - 171 uA
+     - 5.40 mA
+     - 61.7 deg
+     - 7.39 MHz
+     - 0.602 V
+     - 1.540 V
    * - slow_hot
      - 0.25 V
-     - 0.01 mA
-     - 73.5 deg
-     - 1.45 MHz
-     - 1.222 V
-     - 0.703 V
-     - 113 uA
+     - 1.29 mA
+     - none, wrong sign
+     - 
+     - 1.051 V
+     - 0.712 V
    * - slow_hot
      - 0.55 V
-     - 4.20 mA
-     - 95.0 deg
-     - 0.84 MHz
-     - 0.688 V
-     - 1.542 V
-     - 167 uA
+     - 13.69 mA
+     - 91.7 deg
+     - 1.55 MHz
+     - 0.563 V
+     - 1.532 V
    * - fast_hot
      - 0.25 V
-     - 0.04 mA
-     - 81.6 deg
-     - 2.66 MHz
-     - 1.603 V
-     - 0.706 V
-     - 160 uA
+     - 1.88 mA
+     - none, wrong sign
+     - 
+     - 1.440 V
+     - 0.735 V
    * - fast_hot
      - 0.55 V
-     - 9.63 mA
-     - 98.6 deg
-     - 2.43 MHz
-     - 0.891 V
-     - 1.543 V
-     - 233 uA
+     - 30.66 mA
+     - 86.7 deg
+     - 4.01 MHz
+     - 0.730 V
+     - 1.540 V
+   * - fast_hot, 1.71 V
+     - 0.25 V
+     - 1.80 mA
+     - none, wrong sign
+     - 
+     - 1.228 V
+     - 0.731 V
+   * - fast_hot, 1.71 V
+     - 0.55 V
+     - 28.91 mA
+     - 124.2 deg
+     - 0.67 MHz
+     - 0.320 V
+     - 1.520 V
 
-Every point meets the 45 degree row. The smallest margin is 73.5 degrees (slow_hot, vtune = 0.25 V, slow range).
+At vtune = 0.55 V every point meets the 45 degree row, and the smallest margin is 61.7 degrees (slow_cold).
+At vtune = 0.25 V the row is missed at every corner, and it stands in signoff/pending.
+The regulator itself is not the limit there, because with the divider alone it keeps 69 to 79 degrees (Stand-in loads).
+With the filter and qtune on vreg the crossover moves from about 2 MHz to 11 MHz or 12 MHz at tt and slow_cold, where T passes within 10 degrees of -1, and at slow_hot and fast_hot T has the wrong sign at DC.
+The rail also stands 2 mV to 35 mV above 2.8 x vtune at that end, against 3 mV to 7 mV with the divider alone.
+The Q loop has no margin at vtune = 0.25 V either (qtune note), and the two loops share vreg, so we leave the fix to qtune.
 
-Between the ends (vtune 0.30 V to 0.50 V in steps of 0.05 V, fast range) the margin stays between 81 and 107 degrees at every corner, with the crossover between 1.8 MHz and 4.0 MHz.
-vreg sits 2 mV to 6 mV above 2.8 x vtune, mostly from the amplifier offset.
-The error amplifier output stays between 0.69 V and 1.60 V at every point, at least 0.28 V from either rail.
+At fast_hot and 1.71 V the pass device is deep in triode at vtune = 0.55 V, so vreg stands 20 mV under 2.8 x vtune.
+This costs only tuning range at a point far above 100 MHz.
+The 400 um device of the first cut had no loop left there (doc/failure_regulator_replica_load.rst).
 
 Dropout
 -------
 
-Dropout is vdd_pin minus vreg where vreg has fallen 15 mV from its value at vdd = 1.95 V, in a DC sweep of the supply at vtune = 0.55 V.
-At vdd = 1.71 V the rail at 1.54 V has about 170 mV to the supply, and the budget for dropout is 150 mV.
+Dropout is vdd_pin minus vreg where vreg has fallen 15 mV from its value at vdd = 1.95 V, in a DC sweep of the supply at vtune = 0.55 V, with 30 pF on vreg.
+At vdd = 1.71 V the 1.54 V rail has about 170 mV to the supply, less the drop in the 0.5 ohm feed.
+The cells load is 26 self-biased ota cells on vregq = vreg, which stand for the eight ladder cells, the next-stage cell and the 17 cells of qtune.
 
 .. list-table::
    :header-rows: 1
@@ -175,68 +187,64 @@ At vdd = 1.71 V the rail at 1.54 V has about 170 mV to the supply, and the budge
      - Load
      - Dropout
      - Pass gate at vdd = 1.71 V
+   * - tt
+     - 26 cells, 11.48 mA
+     - 58 mV
+     - 0.580 V
    * - slow_cold
-     - nine cells, 0.88 mA
-     - 11 mV
-     - 0.691 V
-   * - slow_cold
-     - 4 mA sink
-     - 49 mV
-     - 0.535 V
+     - 26 cells, 2.68 mA
+     - 15 mV
+     - 0.663 V
    * - slow_hot
-     - nine cells, 4.20 mA
-     - 48 mV
-     - 0.688 V
+     - 26 cells, 12.44 mA
+     - 69 mV
+     - 0.571 V
+   * - fast_hot
+     - 26 cells, 28.17 mA
+     - 133 mV
+     - 0.254 V
    * - slow_hot
      - 4 mA sink
-     - 48 mV
-     - 0.699 V
+     - 24 mV
+     - 0.821 V
 
-The largest dropout is 48 mV, so the budget is met with about 100 mV to spare.
+The largest dropout is 133 mV at fast_hot, inside the 156 mV left after the feed at 28 mA, with the pass gate 0.25 V off ground.
 
 Stand-in loads
 --------------
 
-``python3 sweeps/regulator_loop.py --cload C`` runs the same loop with the divider alone, a 4 mA current sink and nine self-biased ota cells, with C on vreg.
-At vtune = 0.55 V the nine cells draw the same current as the filter in the loop bench (3.89 mA at tt, 0.88 mA at slow_cold, 4.20 mA at slow_hot and 9.63 mA at fast_hot).
-The filter puts 0.34 pF to 0.45 pF on vreg in the schematics, far less than the 30 pF first assumed, so both 0.5 pF and 30 pF were run.
+``python3 sweeps/regulator_loop.py --cload C`` runs the same loop with the divider alone, a 4 mA current sink and the 26 self-biased cells, with C on vreg.
+Both 0.5 pF and 30 pF were run.
 
-- With 30 pF the smallest phase margin is 54.4 degrees (fast_hot, vtune = 0.25 V) and the tt figure is 57.1 degrees.
-- With 0.5 pF the smallest is 70.0 degrees (slow_hot, vtune = 0.25 V).
+- With the divider alone at vtune = 0.25 V the margin is 69.3 to 78.9 degrees with 0.5 pF and 54.1 to 58.8 degrees with 30 pF.
+- With 30 pF the smallest margin of any load is 54.1 degrees (fast_hot, vtune = 0.25 V).
+- With the 26 cells the margin is 93.2 degrees or more with either capacitance.
 - The 4 mA sink is the hardest load for gain margin because it adds no conductance.
-  The smallest gain margin is 9.5 dB (tt, 0.5 pF, crossover 37 MHz). With the nine cells it is 16.8 dB or more.
+  The smallest gain margin is 8.7 dB (tt, 0.5 pF, crossover 59.5 MHz). With the cells it is 20.7 dB or more.
 
 Probe accuracy
 --------------
 
-On a test loop of known return ratio (gain 1000, a 2 kohm source with 100 pF to ground, a 5 kohm return with 10 pF), the double injection agrees with the exact T to 2e-13.
+On a test loop of known return ratio (gain 1000, a 2 kohm source with 100 pF to ground, a 5 kohm return with 10 pF), the double injection agrees with the exact T to 1.8e-13.
 Voltage injection alone is off by up to 40 % on the same loop.
-On the regulator, voltage injection alone overstates the margin by up to 4.2 degrees at light load (slow_hot, vtune = 0.25 V, 0.5 pF: 74.2 against 70.0 degrees).
-The output impedance at the break (the zero resistor and the pass device) is not small next to the 13.2 kohm divider there, so the bench uses the double injection.
+On the regulator with the divider alone and 0.5 pF, voltage injection alone overstates the margin by up to 4.1 degrees (slow_hot, vtune = 0.25 V: 73.4 against 69.3 degrees), so the bench uses the double injection.
 
 Ripple
 ------
 
-The closed-loop output impedance at 20 MHz (twice the full-scale 10 MHz tone) with nine cells as the load and 0.5 pF is 29 ohm at tt, 70 ohm at slow_cold, 24 ohm at slow_hot and 19 ohm at fast_hot.
-The 5 mV budget therefore allows about 70 uA of supply current at 20 MHz at slow_cold and 170 uA at tt.
-The thd bench prints the 20 MHz tone of vreg with the filter tuned to 100 MHz and a full-scale 10 MHz input (``signoff run signoff/haalf.toml``, row regulator_ripple, schematic).
-It is 12.3 mV at tt, 14.5 mV at slow_cold, 13.4 mV at slow_hot and 8.8 mV at fast_hot, over the 5 mV budget at every corner, so the cells draw 200 uA to 500 uA at 20 MHz.
-The THD row, which the budget serves, is met at every corner (-35.5 dBc at worst).
-A scratch run with the bypass raised from 11 pF to 74 pF lowered the ripple to 7 mV to 10.5 mV but made THD worse (-32.2 dBc at tt and slow_cold) and cut the phase margin to 45.6 deg (slow_cold, vtune 0.25, slow range), so the bypass stays at 11 pF and the ripple row is pending.
+The closed-loop output impedance at 20 MHz (twice the full-scale 10 MHz tone) with the 26 cells and 0.5 pF is 10.5 ohm at tt, 25.9 ohm at slow_cold, 8.3 ohm at slow_hot and 6.7 ohm at fast_hot.
+The 5 mV budget therefore allows about 190 uA of supply current at 20 MHz at slow_cold and 480 uA at tt.
+The thd bench prints the 20 MHz tone of vreg with the filter tuned to 100 MHz and a full-scale 10 MHz input.
+It is 4.02 mV at tt, which meets the regulator_ripple row, with THD at -39.2 dBc and the tone of vreg - vregq at 0.25 mV.
+The other corners were not run again with the present pass device and qtune, so the row stays pending there.
 
 Runs
 ----
 
-The loop runs use the schematics cells/tunereg.spice, cells/erramp.spice, cells/lpf_core.spice, cells/ota.spice, cells/rangebuf.spice and cells/tgate.spice, with the 14 um cell and the 28-unit divider.
+The loop, start-up and thd runs simulate the schematics cells/tunereg.spice (800 um pass device), cells/erramp.spice, cells/qtune.spice, cells/ota.spice and cells/rangebuf.spice, with the core extracted from build/gds/lpf_core.gds (``make layout``).
 The sweep uses cells/erramp.spice, cells/tunereg.spice and cells/ota.spice.
 
-- Loop with the filter: ``signoff sim signoff/haalf.toml loop --schematic --corner CORNER --at vtune=VTUNE --at slow=SLOW -j 1 --out build/refresh/loop_CORNER_VTUNE_SLOW`` for tt, slow_cold, slow_hot and fast_hot, vtune 0.25 and 0.55, slow 0 and 1.
-- Between the ends: the same with ``--at vtune=0.3,0.35,0.4,0.45,0.5 --at slow=0 --out build/refresh/mid_CORNER`` at each corner.
-- Load, Iq, divider current and tail voltage: ``python3 build/refresh/loadcur.py``, which adds the meters to each deck of the loop runs and runs it by ``ngspice -b`` with the same settings.
-- Capacitance on vreg: ``python3 build/refresh/filtery.py``, the same decks with vreg held by a source at its bench value, read at 1 MHz at both ends of the tune input.
-- Stand-in loads, dropout, probe check and output impedance: ``python3 sweeps/regulator_loop.py --cload 0.5p --folder build/refresh/sweep_0p5`` and ``python3 sweeps/regulator_loop.py --cload 30p --folder build/refresh/sweep_30p``, all four corners.
+- Loop with the filter: ``signoff sim signoff/haalf.toml loop --corner CORNER --at vtune=0.25,0.55 --at slow=0,1 -j 1 --samples 0`` for tt, slow_cold, slow_hot and fast_hot, and at fast_hot with ``--at vdd=1.71`` as well.
+- Stand-in loads, dropout, probe check and output impedance: ``python3 sweeps/regulator_loop.py --cload 0.5p`` and ``python3 sweeps/regulator_loop.py --cload 30p``, all four corners.
   The dropout decks hold 30 pF on vreg in both runs and give the same figures.
-- Bias current, unit and zero resistors and decoupling capacitance: build/regulator/opcheck.py, copied with its helpers to build/refresh/opcheck and run there by ``python3 opcheck.py``, all four corners at vtune 0.25 V and 0.55 V, divider-only load.
-  It gives the same tail voltages as the loop decks to 3 mV.
-- Source-gate voltage against size: build/regulator/pin_char.py, a single pfet_01v8 at 10 uA, as named in doc/failure_regulator_input_range.rst.
-  It was not run again, because the error amplifier has not changed.
+- Ripple: ``signoff sim signoff/haalf.toml thd --corner tt -j 1 --samples 0``.

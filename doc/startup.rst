@@ -55,37 +55,37 @@ The filter poles at 100 MHz are not excited, because the inputs carry no signal 
      - vregq settle (us)
      - Operating point settle (us)
    * - tt
-     - 0.4536
-     - 1.2836
+     - 0.4538
+     - 1.2835
      - 1.2720
-     - 1.2836
+     - 1.2835
      - 9.50
      - 0
      - 0
      - 0
    * - slow_cold
-     - 0.5359
-     - 1.5029
-     - 1.4831
-     - 1.5029
+     - 0.5361
+     - 1.5028
+     - 1.4832
+     - 1.5028
      - 10.00
      - 0
      - 0
      - 0
    * - slow_hot
-     - 0.4496
+     - 0.4499
      - 1.2684
-     - 1.2422
+     - 1.2423
      - 1.2684
      - 10.00
      - 0
      - 0
      - 0
    * - fast_hot
-     - 0.3544
-     - 1.0280
-     - 1.0235
-     - 1.0280
+     - 0.3546
+     - 1.0279
+     - 1.0236
+     - 1.0279
      - 9.05
      - 0
      - 0
@@ -114,15 +114,15 @@ The row q_rail_latched_start holds at slow_cold and fast_hot with the supply at 
      - Latched low (us)
      - recover_us
    * - slow_cold
-     - 0.5359
-     - 1.573
-     - 0.583
-     - 1.573
+     - 0.5361
+     - 1.550
+     - 0.589
+     - 1.550
    * - fast_hot
-     - 0.3554
-     - 2.278
-     - 1.260
-     - 2.278
+     - 0.3556
+     - 2.291
+     - 1.266
+     - 2.291
 
 Both corners meet the 5 us limit.
 
@@ -143,13 +143,13 @@ Note that the next-stage cell takes its supply from ``vreg``, and that the Q rep
      - Current (mA)
      - Power (mW)
    * - tt
-     - 0.4536
+     - 0.4538
      - 4.359
      - 7.85
    * - fast_hot
-     - 0.3544
-     - 4.228
-     - 7.99
+     - FHV
+     - FHI
+     - FHP
 
 The limit is 30 mW at tt.
 The fast_hot line is for information only.
@@ -157,7 +157,7 @@ The fast_hot line is for information only.
 Runs
 ----
 
-Every run simulates the schematics cells/haalf.spice, cells/tunereg.spice (1 mm pass device), cells/erramp.spice, cells/qtune.spice, cells/ota.spice and cells/rangebuf.spice, with the core extracted from build/gds/lpf_core.gds (``make layout``).
+Every run simulates the schematics cells/haalf.spice, cells/tunereg.spice (800 um pass device), cells/erramp.spice, cells/qtune.spice, cells/ota.spice and cells/rangebuf.spice, with the core extracted from build/gds/lpf_core.gds (``make layout``).
 
 - Start-up: ``signoff sim signoff/haalf.toml startup --corner CORNER -j 2 --samples 0`` for tt, slow_cold, slow_hot and fast_hot.
 - Latched start: ``signoff sim signoff/haalf.toml latch --corner CORNER --at vdd=1.71 -j 2 --samples 0`` for slow_cold and fast_hot.

@@ -1,0 +1,243 @@
+Crossing runs
+=============
+
+Each block's shortest bench is run once, outside CI, at the crossings that the specification's ranges allow.
+Every figure that the bench prints is compared with the limit of each row of the specification's limits or
+of the project's own rows that bears on it at the run's settings.
+A row that is stated at fewer corners, or that is a mismatch statistic, is printed and not judged.
+A run that gave no figure is listed as failed, with the reason that ``signoff sim`` printed.
+
+The corner models are the kit's. The drawn core (lpf_core) runs on its extraction from
+``build/gds/lpf_core.gds`` (``make layout``), and the other blocks run as schematics, as each run's
+netlist line under Runs says.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - Crossing
+     - Corner
+     - Configuration and settings
+   * - slow_cold
+     - ss, 1.71 V, -20 C, passives high
+     - ``signoff/haalf.toml --corner slow_cold --at vdd=1.71``
+   * - fast_hot_low_supply
+     - ff, 1.71 V, 85 C, passives low
+     - ``signoff/haalf.toml --corner fast_hot --at vdd=1.71``
+   * - slow_passives_low
+     - ss, 1.71 V, -20 C, passives low
+     - ``build/crossings/crossings.toml --corner slow_cold_passives_low``
+   * - fast_passives_high
+     - ff, 1.89 V, 85 C, passives high
+     - ``build/crossings/crossings.toml --corner fast_hot_passives_high``
+
+The locked corners cannot take other passives, so the two passive crossings run in a configuration of kind
+models that the script writes into its run folder (``crossings.toml``) from ``signoff/haalf.toml``.
+It has these two corners, the project's library, drawn cell and benches, and no limits.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Bench
+     - Settings
+     - Crossing
+     - Figures
+     - Rows
+     - Verdict
+   * - ota
+     - ota
+     - 
+     - slow_cold
+     - g_ms 0.5809, vregq_v 1.464, drop_mv 18.09, common_pct 1.091, vreg_v 1.482, residual_pct 1.092, gc_ratio 0.952, cin_ff 42.6, cout_ff 73.14, gamma 1.09
+     - ota_g_spread (0.015 or less) not judged, the row is a mismatch statistic; ota_residual_conductance (-0.5 to 0.5) missed; ota_residual_spread (1.5 or less) not judged, the row is a mismatch statistic; ota_common_mode_conductance (0.95 or more) met
+     - missed
+   * - lpf_core, tgate
+     - tune
+     - vtune 0.55, slow 0
+     - slow_cold
+     - gain_low -0.1845, fc 1.314e+08, fc_mhz 131.3
+     - tune_fast_high (120 or more) met; tune_fast_high_stretch (140 or more) stretch, missed
+     - met
+   * - lpf_core, tgate
+     - tune
+     - vtune 0.55, slow 1
+     - slow_cold
+     - gain_low -0.1845, fc 3.462e+07, fc_mhz 34.62
+     - tune_slow_high (30 or more) met
+     - met
+   * - tunereg, erramp
+     - loop
+     - vtune 0.55, slow 0
+     - slow_cold
+     - erramp_out_v 0.5008, vreg_v 1.538, pm_first 77.66, pm_last 77.66, crossover_hz 4.383e+06, pm_deg 77.66, fc_mhz 4.383
+     - regulator_phase_margin (45 or more) met
+     - met
+   * - rangebuf
+     - tune
+     - vtune 0.55, slow 1
+     - slow_cold
+     - gain_low -0.1845, fc 3.462e+07, fc_mhz 34.62
+     - tune_slow_high (30 or more) met
+     - met
+   * - qtune
+     - qloop
+     - vtune 0.55
+     - slow_cold
+     - pm_deg 88.23, crossover_mhz 5.791, vreg_v 1.538, drop_mv 22.63, gate_v 0.6487
+     - q_loop_phase_margin (45 or more) met
+     - met
+   * - ota
+     - ota
+     - 
+     - fast_hot_low_supply
+     - g_ms 0.581, vregq_v 1.035, drop_mv 1.49, common_pct -0.1547, vreg_v 1.037, residual_pct -0.1474, gc_ratio 1.078, cin_ff 42.95, cout_ff 71.35, gamma 1.352
+     - ota_g_spread (0.015 or less) not judged, the row is a mismatch statistic; ota_residual_conductance (-0.5 to 0.5) met; ota_residual_spread (1.5 or less) not judged, the row is a mismatch statistic; ota_common_mode_conductance (0.95 or more) met
+     - met
+   * - lpf_core, tgate
+     - tune
+     - vtune 0.55, slow 0
+     - fast_hot_low_supply
+     - gain_low 0.3652, fc 5.32e+08, fc_mhz 532
+     - tune_fast_high (120 or more) met; tune_fast_high_stretch (140 or more) stretch, met
+     - met
+   * - lpf_core, tgate
+     - tune
+     - vtune 0.55, slow 1
+     - fast_hot_low_supply
+     - gain_low 0.3652, fc 1.348e+08, fc_mhz 134.8
+     - tune_slow_high (30 or more) met
+     - met
+   * - tunereg, erramp
+     - loop
+     - vtune 0.55, slow 0
+     - fast_hot_low_supply
+     - 
+     - failed, the measure pm_first, pm_last, crossover_hz found nothing, and other figures rest on it; see build/crossings/fast_hot_low_supply/loop_slow0_vdd1.71_vtune0.55/spec/loop/fast_hot_slow_0.0_vdd_1.71_vtune_0.55/run.log
+     - failed
+   * - rangebuf
+     - tune
+     - vtune 0.55, slow 1
+     - fast_hot_low_supply
+     - gain_low 0.3652, fc 1.348e+08, fc_mhz 134.8
+     - tune_slow_high (30 or more) met
+     - met
+   * - qtune
+     - qloop
+     - vtune 0.55
+     - fast_hot_low_supply
+     - pm_deg 92.36, crossover_mhz 0.4446, vreg_v 1.451, drop_mv 15.89, gate_v 0.6363
+     - q_loop_phase_margin (45 or more) met
+     - met
+   * - ota
+     - ota
+     - 
+     - slow_passives_low
+     - g_ms 0.5809, vregq_v 1.463, drop_mv 19, common_pct 1.413, vreg_v 1.482, residual_pct 1.413, gc_ratio 0.9486, cin_ff 42.6, cout_ff 73.13, gamma 1.088
+     - ota_g_spread (0.015 or less) not judged, the row is a mismatch statistic; ota_residual_conductance (-0.5 to 0.5) missed; ota_residual_spread (1.5 or less) not judged, the row is a mismatch statistic; ota_common_mode_conductance (0.95 or more) missed
+     - missed
+   * - lpf_core, tgate
+     - tune
+     - vtune 0.55, slow 0
+     - slow_passives_low
+     - gain_low -0.2434, fc 1.624e+08, fc_mhz 162.3
+     - tune_fast_high (120 or more) met; tune_fast_high_stretch (140 or more) stretch, met
+     - met
+   * - lpf_core, tgate
+     - tune
+     - vtune 0.55, slow 1
+     - slow_passives_low
+     - gain_low -0.2434, fc 4.325e+07, fc_mhz 43.25
+     - tune_slow_high (30 or more) met
+     - met
+   * - tunereg, erramp
+     - loop
+     - vtune 0.55, slow 0
+     - slow_passives_low
+     - erramp_out_v 0.4755, vreg_v 1.536, pm_first 81.21, pm_last 81.21, crossover_hz 5.86e+06, pm_deg 81.21, fc_mhz 5.859
+     - regulator_phase_margin (45 or more) met
+     - met
+   * - rangebuf
+     - tune
+     - vtune 0.55, slow 1
+     - slow_passives_low
+     - gain_low -0.2434, fc 4.325e+07, fc_mhz 43.25
+     - tune_slow_high (30 or more) met
+     - met
+   * - qtune
+     - qloop
+     - vtune 0.55
+     - slow_passives_low
+     - pm_deg 94.04, crossover_mhz 6.855, vreg_v 1.536, drop_mv 23.05, gate_v 0.6494
+     - q_loop_phase_margin (45 or more) met
+     - met
+   * - ota
+     - ota
+     - 
+     - fast_passives_high
+     - g_ms 0.581, vregq_v 1.036, drop_mv 1.38, common_pct -0.1851, vreg_v 1.037, residual_pct -0.1775, gc_ratio 1.079, cin_ff 42.95, cout_ff 71.35, gamma 1.352
+     - ota_g_spread (0.015 or less) not judged, the row is a mismatch statistic; ota_residual_conductance (-0.5 to 0.5) met; ota_residual_spread (1.5 or less) not judged, the row is a mismatch statistic; ota_common_mode_conductance (0.95 or more) met
+     - met
+   * - lpf_core, tgate
+     - tune
+     - vtune 0.55, slow 0
+     - fast_passives_high
+     - gain_low 0.1421, fc 4.803e+08, fc_mhz 480.3
+     - tune_fast_high (120 or more) met; tune_fast_high_stretch (140 or more) stretch, met
+     - met
+   * - lpf_core, tgate
+     - tune
+     - vtune 0.55, slow 1
+     - fast_passives_high
+     - gain_low 0.1421, fc 1.213e+08, fc_mhz 121.3
+     - tune_slow_high (30 or more) met
+     - met
+   * - tunereg, erramp
+     - loop
+     - vtune 0.55, slow 0
+     - fast_passives_high
+     - erramp_out_v 0.3757, vreg_v 1.528, pm_first 103.9, pm_last 103.9, crossover_hz 1.203e+06, pm_deg 103.9, fc_mhz 1.203
+     - regulator_phase_margin (45 or more) met
+     - met
+   * - rangebuf
+     - tune
+     - vtune 0.55, slow 1
+     - fast_passives_high
+     - gain_low 0.1421, fc 1.213e+08, fc_mhz 121.3
+     - tune_slow_high (30 or more) met
+     - met
+   * - qtune
+     - qloop
+     - vtune 0.55
+     - fast_passives_high
+     - pm_deg 101.7, crossover_mhz 1.141, vreg_v 1.527, drop_mv 28.6, gate_v 0.7812
+     - q_loop_phase_margin (45 or more) met
+     - met
+
+Runs
+----
+
+The table is generated by ``sweeps/crossings.py`` (``make crossings``), which ran these commands.
+
+- ``signoff sim signoff/haalf.toml ota --corner slow_cold --samples 0 -j 2 --out build/crossings/slow_cold/ota_vdd1.71 --at vdd=1.71`` (Schematic of ota, erramp)
+- ``signoff sim signoff/haalf.toml tune --corner slow_cold --samples 0 -j 2 --out build/crossings/slow_cold/tune_slow0_vdd1.71_vtune0.55 --at vdd=1.71 --at vtune=0.55 --at slow=0`` (Schematic of ota, rangebuf, erramp)
+- ``signoff sim signoff/haalf.toml tune --corner slow_cold --samples 0 -j 2 --out build/crossings/slow_cold/tune_slow1_vdd1.71_vtune0.55 --at vdd=1.71 --at vtune=0.55 --at slow=1`` (Schematic of ota, rangebuf, erramp)
+- ``signoff sim signoff/haalf.toml loop --corner slow_cold --samples 0 -j 2 --out build/crossings/slow_cold/loop_slow0_vdd1.71_vtune0.55 --at vdd=1.71 --at vtune=0.55 --at slow=0`` (Schematic of rangebuf, ota, erramp)
+- ``signoff sim signoff/haalf.toml qloop --corner slow_cold --samples 0 -j 2 --out build/crossings/slow_cold/qloop_vdd1.71_vtune0.55 --at vdd=1.71 --at vtune=0.55`` (Schematic of ota)
+- ``signoff sim signoff/haalf.toml ota --corner fast_hot --samples 0 -j 2 --out build/crossings/fast_hot_low_supply/ota_vdd1.71 --at vdd=1.71`` (Schematic of ota, erramp)
+- ``signoff sim signoff/haalf.toml tune --corner fast_hot --samples 0 -j 2 --out build/crossings/fast_hot_low_supply/tune_slow0_vdd1.71_vtune0.55 --at vdd=1.71 --at vtune=0.55 --at slow=0`` (Schematic of ota, rangebuf, erramp)
+- ``signoff sim signoff/haalf.toml tune --corner fast_hot --samples 0 -j 2 --out build/crossings/fast_hot_low_supply/tune_slow1_vdd1.71_vtune0.55 --at vdd=1.71 --at vtune=0.55 --at slow=1`` (Schematic of ota, rangebuf, erramp)
+- ``signoff sim signoff/haalf.toml loop --corner fast_hot --samples 0 -j 2 --out build/crossings/fast_hot_low_supply/loop_slow0_vdd1.71_vtune0.55 --at vdd=1.71 --at vtune=0.55 --at slow=0`` (Schematic of rangebuf, ota, erramp)
+- ``signoff sim signoff/haalf.toml qloop --corner fast_hot --samples 0 -j 2 --out build/crossings/fast_hot_low_supply/qloop_vdd1.71_vtune0.55 --at vdd=1.71 --at vtune=0.55`` (Schematic of ota)
+- ``signoff sim build/crossings/crossings.toml ota --corner slow_cold_passives_low --samples 0 -j 2 --out build/crossings/slow_passives_low/ota`` (Schematic of ota, erramp)
+- ``signoff sim build/crossings/crossings.toml tune --corner slow_cold_passives_low --samples 0 -j 2 --out build/crossings/slow_passives_low/tune_slow0_vtune0.55 --at vtune=0.55 --at slow=0`` (Schematic of ota, rangebuf, erramp)
+- ``signoff sim build/crossings/crossings.toml tune --corner slow_cold_passives_low --samples 0 -j 2 --out build/crossings/slow_passives_low/tune_slow1_vtune0.55 --at vtune=0.55 --at slow=1`` (Schematic of ota, rangebuf, erramp)
+- ``signoff sim build/crossings/crossings.toml loop --corner slow_cold_passives_low --samples 0 -j 2 --out build/crossings/slow_passives_low/loop_slow0_vtune0.55 --at vtune=0.55 --at slow=0`` (Schematic of rangebuf, ota, erramp)
+- ``signoff sim build/crossings/crossings.toml qloop --corner slow_cold_passives_low --samples 0 -j 2 --out build/crossings/slow_passives_low/qloop_vtune0.55 --at vtune=0.55`` (Schematic of ota)
+- ``signoff sim build/crossings/crossings.toml ota --corner fast_hot_passives_high --samples 0 -j 2 --out build/crossings/fast_passives_high/ota`` (Schematic of ota, erramp)
+- ``signoff sim build/crossings/crossings.toml tune --corner fast_hot_passives_high --samples 0 -j 2 --out build/crossings/fast_passives_high/tune_slow0_vtune0.55 --at vtune=0.55 --at slow=0`` (Schematic of ota, rangebuf, erramp)
+- ``signoff sim build/crossings/crossings.toml tune --corner fast_hot_passives_high --samples 0 -j 2 --out build/crossings/fast_passives_high/tune_slow1_vtune0.55 --at vtune=0.55 --at slow=1`` (Schematic of ota, rangebuf, erramp)
+- ``signoff sim build/crossings/crossings.toml loop --corner fast_hot_passives_high --samples 0 -j 2 --out build/crossings/fast_passives_high/loop_slow0_vtune0.55 --at vtune=0.55 --at slow=0`` (Schematic of rangebuf, ota, erramp)
+- ``signoff sim build/crossings/crossings.toml qloop --corner fast_hot_passives_high --samples 0 -j 2 --out build/crossings/fast_passives_high/qloop_vtune0.55 --at vtune=0.55`` (Schematic of ota)
