@@ -36,7 +36,7 @@ Review of the plan
    * - R4
      - At vtune = 0.55 V and vdd = 1.71 V the plan's rail was in dropout.
      - high
-     - The pass device (400 um) is sized for the whole filter load. The rail law is now 2.8 x vtune, so the top of the range is 1.54 V and 170 mV remain across the pass device at vdd = 1.71 V, above the 150 mV the plan allows for dropout.
+     - The pass device (800 um since the Q replica joined vreg) is sized for the whole load on vreg. The rail law is now 2.8 x vtune, so the top of the range is 1.54 V and 170 mV remain across the pass device at vdd = 1.71 V, above the 150 mV the plan allows for dropout.
      - loop bench at vtune 0.55 at every corner, with the erramp output printed. tune_fast_high at slow_cold: 150.0 MHz.
    * - R5
      - The threshold sum at minimum length leaves no headroom.

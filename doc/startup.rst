@@ -147,9 +147,9 @@ Note that the next-stage cell takes its supply from ``vreg``, and that the Q rep
      - 4.359
      - 7.85
    * - fast_hot
-     - FHV
-     - FHI
-     - FHP
+     - 0.3546
+     - 4.228
+     - 7.99
 
 The limit is 30 mW at tt.
 The fast_hot line is for information only.
