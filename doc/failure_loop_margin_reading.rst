@@ -20,7 +20,7 @@ Fix
 Both readings now fold the phase into -180 to 180 degrees and print the angle between T and -1 at the crossover.
 The tt run then gives 4.0 deg with the 400 um pass device, and with the 800 um device tt and slow_cold give 3.9 deg and 9.5 deg.
 At slow_hot and fast_hot T has the wrong sign at DC, and the bench already refused those runs.
-The row is missed at vtune = 0.25 V and stands in signoff/pending, and the fix of the loop belongs with qtune.
+The row is missed at vtune = 0.25 V and stands in signoff/pending.
 
 A test in tests/test_measure.py feeds loops whose phase rises to +176, +184 and +237.5 degrees or falls to -187.7 degrees at the crossover.
 

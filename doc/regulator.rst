@@ -72,14 +72,13 @@ The loop bench (``benches/loop.sp``) breaks the loop between vreg and the divide
 It injects a voltage in series and a current in shunt in two AC runs and combines them as T = (Tv Ti - 1)/(Tv + Ti + 2).
 This double injection is exact for any source and load impedance at the break.
 The phase margin is the angle between T and -1 where the magnitude of T falls through 1, read at the first and the last such crossing, and the smaller is printed.
-The phase is folded into -180 to 180 degrees first, because with the Q loop closed the phase of T can rise through +180 degrees.
-Before the fold, tt at vtune = 0.25 V read 356 deg and passed the row, although T was 4 degrees from -1.
+The phase is folded into -180 to 180 degrees first, because with the Q loop closed the phase of T can rise through +180 degrees (doc/failure_loop_margin_reading.rst).
 A sweep with no crossing leaves ``pm_deg`` unprinted and the measures failed, so the run is void.
 A loop gain whose phase at 10 Hz is more than 90 degrees from zero (wrong polarity) is treated the same way.
 
 The figures below come from the loop bench of signoff/haalf.toml, one run for each corner and each of the four points of the regulator_phase_margin row, and the same at fast_hot with the supply at 1.71 V, a crossing of the specification's ranges.
 The slow range moves the margin by 0.05 degrees at most, so the table shows the fast range.
-Supply is the chip's supply current at the operating point (``supply_ma``), which the filter, the next-stage cell and qtune draw almost entirely.
+Supply is the chip's supply current at the operating point (``supply_ma``).
 
 .. list-table::
    :header-rows: 1
@@ -167,7 +166,7 @@ At vtune = 0.25 V the row is missed at every corner, and it stands in signoff/pe
 The regulator itself is not the limit there, because with the divider alone it keeps 69 to 79 degrees (Stand-in loads).
 With the filter and qtune on vreg the crossover moves from about 2 MHz to 11 MHz or 12 MHz at tt and slow_cold, where T passes within 10 degrees of -1, and at slow_hot and fast_hot T has the wrong sign at DC.
 The rail also stands 2 mV to 35 mV above 2.8 x vtune at that end, against 3 mV to 7 mV with the divider alone.
-The Q loop has no margin at vtune = 0.25 V either (qtune note), and the two loops share vreg, so we leave the fix to qtune.
+The Q loop has no margin at vtune = 0.25 V either (qtune note).
 
 At fast_hot and 1.71 V the pass device is deep in triode at vtune = 0.55 V, so vreg stands 20 mV under 2.8 x vtune.
 This costs only tuning range at a point far above 100 MHz.
