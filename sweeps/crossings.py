@@ -295,6 +295,15 @@ def group_runs(table):
     return lines
 
 
+def summary(runs):
+    counts = {state: sum(run["state"] == state for run in runs) for state in ("met", "missed", "failed", "nothing judged")}
+    words = {"met": "met every row that applies", "missed": "missed a row", "failed": "gave no figure or was not run",
+             "nothing judged": "had no row to judge"}
+    parts = [f"{count} {words[state]}" for state, count in counts.items() if count]
+    listed = ", ".join(parts[:-1]) + (" and " if len(parts) > 1 else "") + parts[-1] if parts else "none ran"
+    return f"Of the {len(runs)} runs, {listed}."
+
+
 def write_table(table, path=TABLE):
     runs = group_runs(table)
     lines = [
@@ -331,6 +340,9 @@ def write_table(table, path=TABLE):
         "Results",
         "-------",
         "",
+        summary(runs),
+        "A stretch row is printed and gates nothing.",
+        "",
         ".. list-table::",
         "   :header-rows: 1",
         "",
@@ -343,7 +355,8 @@ def write_table(table, path=TABLE):
         "     - Verdict",
     ]
     for run in runs:
-        cells = [run["block"], run["bench"], run["at"], run["crossing"], run["figures"], run["rows"], run["state"]]
+        cells = [run["block"], run["bench"], run["at"] or "none", run["crossing"], run["figures"], run["rows"],
+                 run["state"]]
         lines.append(f"   * - {_cell(cells[0])}")
         lines += [f"     - {_cell(cell)}" for cell in cells[1:]]
     commands = {}

@@ -119,3 +119,8 @@ def test_runs_grouped_with_worst_verdict():
     assert "tune_fast_high_stretch (140 or more) stretch, missed" in run["rows"]
     failed = [dict(base, figure="", value=None, row="", limit="", verdict="failed, no figure")]
     assert crossings.group_runs(failed)[0]["state"] == "failed"
+
+
+def test_summary_counts_runs():
+    runs = [{"state": "met"}, {"state": "met"}, {"state": "missed"}, {"state": "failed"}]
+    assert crossings.summary(runs) == "Of the 4 runs, 2 met every row that applies, 1 missed a row and 1 gave no figure or was not run."
