@@ -21,7 +21,7 @@ Fix
 The pass device is 800 um / 0.15 um (80 units of 10 um).
 At the crossing the rail is 1.520 V with the amplifier output at 0.320 V, and the margin is 124.2 deg at 0.67 MHz.
 The rail sits 20 mV under 2.8 x vtune there, because the pass device is deep in triode and the loop has little gain left.
-This costs only tuning range, at a point where the fast range is far above 100 MHz.
+This costs only tuning range, at a point where the fast range reaches 594 MHz (tune at the same crossing, ``make crossings``).
 
 A larger device raises the loop gain at heavy load, and it also loads the Q loop, which shares vreg.
 With 1 mm the gate at the crossing rose to 0.430 V, but at slow_cold and vtune = 0.55 V the regulator margin fell to 57.5 deg and the Q loop margin from 88.2 deg to 54.1 deg.
