@@ -62,8 +62,8 @@ let ti = (1 - iy)/iy
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tmag = mag(t)
 * The margin is the angle between T and -1 at the crossover, with the phase folded into
-* -180 to 180 degrees. With the Q loop closed the phase of T can rise through +180 while
-* the closed loop is stable, so 180 plus the unwrapped phase would read far below zero.
+* -180 to 180 degrees. With the Q loop closed the phase of T can rise towards +180, and
+* 180 plus the unwrapped phase then reads over 180 deg for a loop close to -1.
 let phase = cph(t)*180/pi
 let folded = phase - 360*floor((phase + 180)/360)
 let pmvec = 180 - abs(folded)
