@@ -37,6 +37,9 @@ It has these two corners, the project's library, drawn cell and benches, and no 
 Results
 -------
 
+Of the 32 runs, 22 met every row that applies, 6 missed a row and 4 gave no figure or was not run.
+A stretch row is printed and gates nothing.
+
 .. list-table::
    :header-rows: 1
 
@@ -49,7 +52,7 @@ Results
      - Verdict
    * - ota
      - ota
-     - 
+     - none
      - slow_cold
      - g_ms 0.5809, vregq_v 1.464, drop_mv 18.09, common_pct 1.091, vreg_v 1.482, residual_pct 1.092, gc_ratio 0.952, cin_ff 42.6, cout_ff 73.14, gamma 1.09
      - ota_g_spread (0.015 or less) not judged, the row is a mismatch statistic; ota_residual_conductance (-0.5 to 0.5) missed; ota_residual_spread (1.5 or less) not judged, the row is a mismatch statistic; ota_common_mode_conductance (0.95 or more) met
@@ -105,7 +108,7 @@ Results
      - met
    * - ota
      - ota
-     - 
+     - none
      - fast_hot_low_supply
      - g_ms 0.581, vregq_v 1.035, drop_mv 1.49, common_pct -0.1547, vreg_v 1.037, residual_pct -0.1474, gc_ratio 1.078, cin_ff 42.95, cout_ff 71.35, gamma 1.352
      - ota_g_spread (0.015 or less) not judged, the row is a mismatch statistic; ota_residual_conductance (-0.5 to 0.5) met; ota_residual_spread (1.5 or less) not judged, the row is a mismatch statistic; ota_common_mode_conductance (0.95 or more) met
@@ -161,7 +164,7 @@ Results
      - met
    * - ota
      - ota
-     - 
+     - none
      - slow_passives_low
      - g_ms 0.5809, vregq_v 1.463, drop_mv 19, common_pct 1.413, vreg_v 1.482, residual_pct 1.413, gc_ratio 0.9486, cin_ff 42.6, cout_ff 73.13, gamma 1.088
      - ota_g_spread (0.015 or less) not judged, the row is a mismatch statistic; ota_residual_conductance (-0.5 to 0.5) missed; ota_residual_spread (1.5 or less) not judged, the row is a mismatch statistic; ota_common_mode_conductance (0.95 or more) missed
@@ -217,7 +220,7 @@ Results
      - met
    * - ota
      - ota
-     - 
+     - none
      - fast_passives_high
      - g_ms 0.581, vregq_v 1.036, drop_mv 1.38, common_pct -0.1851, vreg_v 1.037, residual_pct -0.1775, gc_ratio 1.079, cin_ff 42.95, cout_ff 71.35, gamma 1.352
      - ota_g_spread (0.015 or less) not judged, the row is a mismatch statistic; ota_residual_conductance (-0.5 to 0.5) met; ota_residual_spread (1.5 or less) not judged, the row is a mismatch statistic; ota_common_mode_conductance (0.95 or more) met

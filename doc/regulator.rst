@@ -234,8 +234,32 @@ Ripple
 The closed-loop output impedance at 20 MHz (twice the full-scale 10 MHz tone) with the 26 cells and 0.5 pF is 10.5 ohm at tt, 25.9 ohm at slow_cold, 8.3 ohm at slow_hot and 6.7 ohm at fast_hot.
 The 5 mV budget therefore allows about 190 uA of supply current at 20 MHz at slow_cold and 480 uA at tt.
 The thd bench prints the 20 MHz tone of vreg with the filter tuned to 100 MHz and a full-scale 10 MHz input.
-It is 4.02 mV at tt, which meets the regulator_ripple row, with THD at -39.2 dBc and the tone of vreg - vregq at 0.25 mV.
-The other corners were not run again with the present pass device and qtune, so the row stays pending there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vreg ripple
+     - vreg - vregq ripple
+     - THD
+   * - tt
+     - 4.02 mV
+     - 0.25 mV
+     - -39.2 dBc
+   * - slow_cold
+     - 2.87 mV
+     - 0.44 mV
+     - -47.7 dBc
+   * - slow_hot
+     - 2.52 mV
+     - 0.40 mV
+     - -44.7 dBc
+   * - fast_hot
+     - 4.33 mV
+     - 0.07 mV
+     - -36.2 dBc
+
+Every corner meets the 5 mV regulator_ripple row, the 1 mV rail difference row and the THD row.
 
 Runs
 ----
@@ -246,4 +270,4 @@ The sweep uses cells/erramp.spice, cells/tunereg.spice and cells/ota.spice.
 - Loop with the filter: ``signoff sim signoff/haalf.toml loop --corner CORNER --at vtune=0.25,0.55 --at slow=0,1 -j 1 --samples 0`` for tt, slow_cold, slow_hot and fast_hot, and at fast_hot with ``--at vdd=1.71`` as well.
 - Stand-in loads, dropout, probe check and output impedance: ``python3 sweeps/regulator_loop.py --cload 0.5p`` and ``python3 sweeps/regulator_loop.py --cload 30p``, all four corners.
   The dropout decks hold 30 pF on vreg in both runs and give the same figures.
-- Ripple: ``signoff sim signoff/haalf.toml thd --corner tt -j 1 --samples 0``.
+- Ripple: ``signoff sim signoff/haalf.toml thd --corner CORNER -j 1 --samples 0`` for tt, slow_cold, slow_hot and fast_hot.

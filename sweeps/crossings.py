@@ -297,7 +297,7 @@ def group_runs(table):
 
 def summary(runs):
     counts = {state: sum(run["state"] == state for run in runs) for state in ("met", "missed", "failed", "nothing judged")}
-    words = {"met": "met every row that applies", "missed": "missed a row", "failed": "gave no figure or was not run",
+    words = {"met": "met every row that applies", "missed": "missed a row", "failed": "failed to give a figure",
              "nothing judged": "had no row to judge"}
     parts = [f"{count} {words[state]}" for state, count in counts.items() if count]
     listed = ", ".join(parts[:-1]) + (" and " if len(parts) > 1 else "") + parts[-1] if parts else "none ran"

@@ -123,4 +123,4 @@ def test_runs_grouped_with_worst_verdict():
 
 def test_summary_counts_runs():
     runs = [{"state": "met"}, {"state": "met"}, {"state": "missed"}, {"state": "failed"}]
-    assert crossings.summary(runs) == "Of the 4 runs, 2 met every row that applies, 1 missed a row and 1 gave no figure or was not run."
+    assert crossings.summary(runs) == "Of the 4 runs, 2 met every row that applies, 1 missed a row and 1 failed to give a figure."
