@@ -290,7 +290,7 @@ def group_runs(table):
             state = "nothing judged"
         lines.append({"block": block, "bench": bench, "at": at, "crossing": crossing, "state": state,
                       "figures": ", ".join(f"{name} {value:.4g}" for name, value in figures.items()),
-                      "rows": "; ".join(judged) if judged else "no row of this figure applies",
+                      "rows": " ".join(f"{text}." for text in judged) if judged else "No row of this figure applies.",
                       "command": entries[0].get("command", ""), "netlists": entries[0].get("netlists", "")})
     return lines
 
