@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test layout signoff sweeps crossings node_caps clean
+.PHONY: all setup test layout signoff sweeps crossings node_caps sizing clean
 
 all: signoff
 
@@ -30,6 +30,9 @@ crossings:
 
 node_caps: layout
 	$(PYTHON) sweeps/node_caps.py
+
+sizing:
+	$(PYTHON) sweeps/sizing.py
 
 clean:
 	rm -rf build
