@@ -30,7 +30,7 @@ NOMINAL_CORNERS = ("tt", "slow_cold", "slow_hot")
 NOISE_CORNER = "slow_hot"
 DISTORTION_CORNER = "fast_hot"
 TOP_RAIL = 1.54  # 2.8 x 0.55 V
-HEADROOM_LIMIT = 1.3
+HEADROOM_LIMIT = 1.3  # g at the top rail at slow_cold over the tuned g; 1.27 reached only 120.8 MHz
 DRAWN_LENGTH_N = 0.35
 PMOS_LENGTH = 0.15
 
@@ -54,12 +54,19 @@ BENCH_RANGE = 49.49  # dB, signoff sim signoff/haalf.toml noise --corner slow_ho
 
 # DISTORTION
 THD_LIMIT = -34.0  # dBc
-BENCH_THD = -36.4  # dBc, signoff sim signoff/haalf.toml thd --corner fast_hot, extracted core
+BENCH_THD = -36.1  # dBc, signoff sim signoff/haalf.toml thd --corner fast_hot, extracted core
 FULL_SCALE_SIDE = 50e-6  # A peak into each pin
 
 # MISMATCH MODEL
 COMMON_SIGMAS = (0.0131, 0.005)  # common residual from qtune: measured now, and the aim
 NOMINAL_RESIDUAL = -0.0018  # residual with the Q loop closed, ota bench at tt
+
+# DRAWN CELL ON ITS BENCHES
+# ota bench at tt with 20 samples, and the worst of the 20 tt samples of the pass bench on the extracted core.
+# The bench's residual spread holds the common part, which is taken out for the per-cell figure.
+BENCH_G_SIGMA = 0.0163
+BENCH_RESIDUAL_SIGMA = 0.0213
+BENCH_WORST = 1.53  # dB
 MODEL_SETS = 200
 SPREADS = ("", "_population")  # cell sigma from the 20 samples, and from the 100 cells
 NEEDED_SHARES = (0.5, 0.9)
@@ -83,6 +90,9 @@ CANDIDATES = (
     ("w10_ln070", 10.0, 0.70, None, 1.0),
     ("w12_ln035_p15", 12.0, 0.35, None, 1.5),
     ("w14_ln035_p15", 14.0, 0.35, None, 1.5),
+    ("w15_ln040", 15.0, 0.40, None, 1.0),
+    ("w14_ln045", 14.0, 0.45, None, 1.0),
+    ("w12_ln050_p15", 12.0, 0.50, None, 1.5),
 )
 
 
@@ -686,6 +696,13 @@ def main():
               f"g3 and g6 {chosen['pair_width']:g} um).")
     print()
     filter_ = model_ladder(drawn["tt"])
+    per_cell = math.sqrt(BENCH_RESIDUAL_SIGMA**2 - COMMON_SIGMAS[0] ** 2)
+    worsts = ladder.mismatch_run(filter_, BENCH_G_SIGMA, per_cell, COMMON_SIGMAS[0], sets=arguments.sets)
+    median, share = ladder.mismatch_summary(worsts)
+    print(f"Drawn cell with the ota bench's spread (g {BENCH_G_SIGMA * 100:.2f} %, residual {per_cell * 100:.2f} % "
+          f"per cell, common {COMMON_SIGMAS[0] * 100:g} %): median worst of {SAMPLES} {median:.2f} dB, "
+          f"sets passing {share:.2f}, against {BENCH_WORST:.2f} dB from the pass bench.")
+    print()
     sets = arguments.sets // 2
     needed = [(common, [sigma_needed(filter_, common, sets, share) for share in NEEDED_SHARES])
               for common in (0.0,) + COMMON_SIGMAS]
