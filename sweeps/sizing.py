@@ -599,7 +599,10 @@ def tables(results):
         for common in COMMON_SIGMAS:
             error.append((f"{label}, common {common * 100:g} %",
                           lambda f, source=source, common=common: prediction(f, source, common)))
-    return (("cell", cell), ("spread", spread), ("limits", limits), ("error", error))
+    return (("Cell, node 1 and rail", cell),
+            ("Spread, tt / slow_cold", spread),
+            ("Dynamic range at slow_hot, THD at fast_hot", limits),
+            ("Passband error, median worst of 20 samples (share of sets within 1 dB)", error))
 
 
 def print_table(columns, results):
@@ -675,7 +678,7 @@ def main():
           f"{SEED}, {POPULATION} cells with seed {SEED + 1}, {arguments.sets} model sets of {SAMPLES} samples).")
     print()
     for title, columns in tables(results):
-        print(title.upper())
+        print(f"{title}:")
         print()
         print_table(columns, results)
     print(f"Dynamic range offset from the formula to the noise bench: {offset:+.2f} dB.")
