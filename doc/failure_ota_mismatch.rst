@@ -25,6 +25,11 @@ Larger gate area at the same lengths lowers the spread by its square root but ra
 The 36 um cell, with 2.6 times the gate area, still missed the aim at both corners.
 A cell twice as wide would also need the node capacitors doubled for the same cutoff, so the choice belongs to the ladder's sizing.
 
+The sizing study (the note "Transconductor sizing", ``python3 sweeps/sizing.py``, schematic cells) swept 15 cells of other widths, NMOS lengths and PMOS widths.
+Of those that keep node 1 under 435 fF, 48 dB of dynamic range and the headroom, w14_ln045 (NMOS L 0.45 um) spreads least, by 1.73 % for g at tt and 2.06 % at slow_cold (100 cells).
+No cell that fits node 1 reaches 1.5 %, and the passband row would need 1.29 % per cell with qtune's common part at 0.5 %.
+The state is unchanged: the drawn cell stays, and both spread rows and passband_error stay pending.
+
 Runs
 ----
 

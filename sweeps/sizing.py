@@ -24,7 +24,7 @@ OMEGA = 2 * np.pi * FREQUENCY
 BOLTZMANN = 1.380649e-23
 SAMPLES = 20
 SEED = 20261223
-POPULATION = 100  # cells for the spread that the model takes, at the rails the 20-sample search found
+POPULATION = 100  # cells at the rails that the 20-sample search found, for less sampling error
 MISMATCH_CORNERS = ("tt", "slow_cold")
 NOMINAL_CORNERS = ("tt", "slow_cold", "slow_hot")
 NOISE_CORNER = "slow_hot"
@@ -60,6 +60,9 @@ FULL_SCALE_SIDE = 50e-6  # A peak into each pin
 # MISMATCH MODEL
 COMMON_SIGMAS = (0.0131, 0.005)  # common residual from qtune: measured now, and the aim
 NOMINAL_RESIDUAL = -0.0018  # residual with the Q loop closed, ota bench at tt
+MODEL_SETS = 200
+SPREADS = ("", "_population")  # cell sigma from the 20 samples, and from the 100 cells
+NEEDED_SHARES = (0.5, 0.9)
 
 # DRAWN CELL ON ITS BENCHES
 # ota bench at tt with 20 samples, and the worst of the 20 tt samples of the pass bench on the extracted core.
@@ -67,9 +70,6 @@ NOMINAL_RESIDUAL = -0.0018  # residual with the Q loop closed, ota bench at tt
 BENCH_G_SIGMA = 0.0163
 BENCH_RESIDUAL_SIGMA = 0.0213
 BENCH_WORST = 1.53  # dB
-MODEL_SETS = 200
-SPREADS = ("", "_population")  # cell sigma from the 20 samples, and from the 100 cells
-NEEDED_SHARES = (0.5, 0.9)
 
 # CANDIDATES
 # name, g1 NMOS width (um), NMOS length (um), g3 and g6 NMOS width (um) or None, PMOS over NMOS width.

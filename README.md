@@ -70,7 +70,7 @@ The project's own rows judge the transconductor and the common mode:
 | common-mode loop gain through node 4 | 0.9 or less | 0.62 | 0.69 | 0.69 | 0.53 | met |
 | vreg ripple at 20 MHz, full scale (mV) | 5 or less | 12.3 | 14.5 | 13.4 | 8.8 | pending |
 
-The design notes are in `doc/`: the transconductor and its length table (`doc/ota.rst`), the range switch (`doc/switch.rst`), the regulator (`doc/regulator.rst`), the start-up and power benches (`doc/startup.rst`), the design review (`doc/design_review.rst`) and one note for each design failure met so far.
+The design notes are in `doc/`: the transconductor and its length table (`doc/ota.rst`), the range switch (`doc/switch.rst`), the regulator (`doc/regulator.rst`), the start-up and power benches (`doc/startup.rst`), the transconductor sizing study (`doc/sizing.rst`), the design review (`doc/design_review.rst`) and one note for each design failure met so far.
 
 ## Set up and run
 
@@ -97,6 +97,6 @@ SIGNOFF OPEN means that everything that failed is on the pending list, which is 
 | cells | one SPICE subcircuit a block: ota, tgate, rangebuf, erramp, lpf_core, tunereg, haalf |
 | benches | ngspice decks and the Python command benches that tune to 100 MHz first |
 | haalf | measurement code: raw-file reader, cutoff, passband error, THD, noise, tuning search, testbench |
-| sweeps | design sweeps that are run by hand (`make sweeps`) and feed the notes in doc |
+| sweeps | design sweeps that are run by hand (`make sweeps`, `make sizing`) and feed the notes in doc |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | tests of the measurement code, their inputs in tests/cases and the planted faults in tests/faults |
