@@ -6,7 +6,7 @@ from haalf.raw import RawFileError
 from haalf.testbench import SimulationError, Testbench, report
 
 SWEEP = "ac dec 40 10 1g"
-DRIVE = "xamp1 comparep comparen gate vdd vss erramp"
+DRIVE = " gate vdd vss erramp"
 
 
 class LoopBenchError(Exception):
