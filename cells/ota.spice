@@ -8,14 +8,13 @@ xn2 outn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=2 ad=3.5 as=3.5 
 xp2 outn inn vreg vreg sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=3.5 as=3.5 pd=15 ps=15  $ as xp1
 
 * CROSS-COUPLED PAIR
-* Runs from vregq, which the Q loop only ever lowers, so the pair is made wider than the plain
-* cancellation needs and every corner is over-cancelled at vregq = vreg. At 8.1 um fast_hot was
-* over-cancelled by only 0.6 % of g and its null sat at the end of the rail range. The PMOS bodies
-* stay on vreg to share the cell's n-well.
-xn3 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=8.6 l=0.35 nf=2 ad=2.15 as=2.15 pd=9.6 ps=9.6  $ 0.61 of g1
-xp3 outp outn vregq vreg sky130_fd_pr__pfet_01v8 w=8.6 l=0.15 nf=2 ad=2.15 as=2.15 pd=9.6 ps=9.6
-xn6 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=8.6 l=0.35 nf=2 ad=2.15 as=2.15 pd=9.6 ps=9.6
-xp6 outn outp vregq vreg sky130_fd_pr__pfet_01v8 w=8.6 l=0.15 nf=2 ad=2.15 as=2.15 pd=9.6 ps=9.6
+* Runs from vregq, which the Q loop only ever lowers, so the pair is made about 10 % wider than the
+* plain cancellation needs and every corner is over-cancelled at vregq = vreg. The PMOS bodies stay
+* on vreg to share the cell's n-well.
+xn3 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=8.1 l=0.35 nf=2 ad=2.03 as=2.03 pd=9.1 ps=9.1  $ 0.58 of g1
+xp3 outp outn vregq vreg sky130_fd_pr__pfet_01v8 w=8.1 l=0.15 nf=2 ad=2.03 as=2.03 pd=9.1 ps=9.1
+xn6 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=8.1 l=0.35 nf=2 ad=2.03 as=2.03 pd=9.1 ps=9.1
+xp6 outn outp vregq vreg sky130_fd_pr__pfet_01v8 w=8.1 l=0.15 nf=2 ad=2.03 as=2.03 pd=9.1 ps=9.1
 
 * DIODE LOADS
 xn4 outp outp vss vss sky130_fd_pr__nfet_01v8_lvt w=5.75 l=0.35 nf=2 ad=1.44 as=1.44 pd=6.75 ps=6.75  $ 0.41 of g1, with xn3 sets Gc near g for common-mode stability

@@ -58,8 +58,8 @@ xpref pref pref vreg vreg sky130_fd_pr__pfet_01v8 w=40 l=0.25
 xpsource refp pref vreg vreg sky130_fd_pr__pfet_01v8 w=40 l=0.25 m=11
 
 * NULL SHIFT
-xrshiftp vreg outp vss sky130_fd_pr__res_high_po w=0.35 l=272
-xrshiftn outn vss vss sky130_fd_pr__res_high_po w=0.35 l=198
+xrshiftp vreg outp vss sky130_fd_pr__res_high_po w=0.35 l=453
+xrshiftn outn vss vss sky130_fd_pr__res_high_po w=0.35 l=330
 
 * ERROR AMPLIFIER
 xamp1 outp refp gate vdd vss erramp
