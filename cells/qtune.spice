@@ -61,6 +61,7 @@ xpsource refp pref vreg vreg sky130_fd_pr__pfet_01v8 w=40 l=0.25 m=11
 xrshiftp vreg outp vss sky130_fd_pr__res_high_po w=0.35 l=453
 xrshiftn outn vss vss sky130_fd_pr__res_high_po w=0.35 l=330
 
+
 * ERROR AMPLIFIER
 xamp1 outp refp gate vdd vss erramp
 xamp2 outp refp gate vdd vss erramp
@@ -74,8 +75,10 @@ xamp8 refn outn gate vdd vss erramp
 * SERIES DEVICE
 xseries vregq gate vreg vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=600 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* RAIL BOUND
+xrbound vreg vregq vss sky130_fd_pr__res_high_po w=2 l=3.7
+
 * BYPASS
-xcgate gate vreg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4  $ 7.3 pF, holds the gate to vreg's ripple
 xcrail vregq vreg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=10  $ 18 pF
 
 .ends qtune
