@@ -52,14 +52,16 @@ xrsensen outn refn vss sky130_fd_pr__res_high_po w=10 l=6.9  $ as xrsensep
 * STRING CURRENT
 xrref vreg nref vss sky130_fd_pr__res_high_po w=1 l=34  $ 11 kohm, 75 uA at tt
 xnref nref nref vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1
-xnsink refn nref vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 m=10
 xnpass pref nref vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1
 xpref pref pref vreg vreg sky130_fd_pr__pfet_01v8 w=40 l=0.25
-xpsource refp pref vreg vreg sky130_fd_pr__pfet_01v8 w=40 l=0.25 m=11
+xpsource refp pref vreg vreg sky130_fd_pr__pfet_01v8 w=40 l=0.25 m=10
+xpcopy nsinkref pref vreg vreg sky130_fd_pr__pfet_01v8 w=40 l=0.25
+xnsinkref nsinkref nsinkref vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1
+xnsink refn nsinkref vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 m=10
 
 * NULL SHIFT
-xrshiftp vreg outp vss sky130_fd_pr__res_high_po w=0.35 l=453
-xrshiftn outn vss vss sky130_fd_pr__res_high_po w=0.35 l=330
+xrshiftp vreg outp vss sky130_fd_pr__res_high_po w=0.35 l=647
+xrshiftn outn vss vss sky130_fd_pr__res_high_po w=0.35 l=471
 
 
 * ERROR AMPLIFIER
