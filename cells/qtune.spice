@@ -74,6 +74,9 @@ xamp6 refn outn gate vdd vss erramp
 xamp7 refn outn gate vdd vss erramp
 xamp8 refn outn gate vdd vss erramp
 
+* GATE CLAMP
+xclamp gate gate centre vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15
+
 * SERIES DEVICE
 xseries vregq gate vreg vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=600 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
