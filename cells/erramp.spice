@@ -18,7 +18,7 @@ xndrive out first vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=
 xpsource out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 50 uA
 
 * COMPENSATION
-xrnull first null vss sky130_fd_pr__res_high_po w=1 l=24 $ 8.2 kohm, left-half-plane zero near 10 MHz adds phase at light load
-xcmiller null out sky130_fd_pr__cap_mim_m3_1 w=30 l=45 $ 2.7 pF
+xrnull first zero vss sky130_fd_pr__res_high_po w=1 l=24 $ 8.2 kohm, left-half-plane zero near 10 MHz adds phase at light load
+xcmiller zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=45 $ 2.7 pF
 
 .ends erramp
