@@ -44,24 +44,24 @@ xcentre3 centre centre centre centre vreg vregq vss ota
 xcentre4 centre centre centre centre vreg vregq vss ota
 
 * SENSING STRING
-xrmidp refp centre vss sky130_fd_pr__res_high_po w=20 l=2.1  $ 55 ohm
-xrmidn centre refn vss sky130_fd_pr__res_high_po w=20 l=2.1  $ as xrmidp
-xrsensep outp refp vss sky130_fd_pr__res_high_po w=10 l=6.9  $ 265 ohm
-xrsensen outn refn vss sky130_fd_pr__res_high_po w=10 l=6.9  $ as xrsensep
+xrmidp refp centre vss sky130_fd_pr__res_high_po w=20 l=1.2  $ 40 ohm
+xrmidn centre refn vss sky130_fd_pr__res_high_po w=20 l=1.2  $ as xrmidp
+xrsensep outp refp vss sky130_fd_pr__res_high_po w=10 l=6.1  $ 238 ohm
+xrsensen outn refn vss sky130_fd_pr__res_high_po w=10 l=6.1  $ as xrsensep
 
 * STRING CURRENT
-xrref vreg nref vss sky130_fd_pr__res_high_po w=1 l=34  $ 11 kohm, 75 uA at tt
+xrref vdd nref vss sky130_fd_pr__res_high_po w=1 l=79
 xnref nref nref vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1
 xnpass pref nref vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1
 xpref pref pref vreg vreg sky130_fd_pr__pfet_01v8 w=40 l=0.25
-xpsource refp pref vreg vreg sky130_fd_pr__pfet_01v8 w=40 l=0.25 m=10
+xpsource refp pref vreg vreg sky130_fd_pr__pfet_01v8 w=40 l=0.25 m=14
 xpcopy nsinkref pref vreg vreg sky130_fd_pr__pfet_01v8 w=40 l=0.25
 xnsinkref nsinkref nsinkref vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1
-xnsink refn nsinkref vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 m=10
+xnsink refn nsinkref vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 m=14
 
 * NULL SHIFT
-xrshiftp vreg outp vss sky130_fd_pr__res_high_po w=0.35 l=647
-xrshiftn outn vss vss sky130_fd_pr__res_high_po w=0.35 l=471
+xrshiftp vreg outp vss sky130_fd_pr__res_high_po w=0.35 l=397
+xrshiftn outn vss vss sky130_fd_pr__res_high_po w=0.35 l=289
 
 
 * ERROR AMPLIFIER
@@ -78,7 +78,7 @@ xamp8 refn outn gate vdd vss erramp
 xclamp gate gate centre vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15
 
 * SERIES DEVICE
-xseries vregq gate vreg vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=600 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xseries vregq gate vreg vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=1200 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * RAIL BOUND
 xrbound vreg vregq vss sky130_fd_pr__res_high_po w=2 l=3.7
