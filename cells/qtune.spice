@@ -50,7 +50,7 @@ xrsensep outp refp vss sky130_fd_pr__res_high_po w=10 l=6.1  $ 238 ohm
 xrsensen outn refn vss sky130_fd_pr__res_high_po w=10 l=6.1  $ as xrsensep
 
 * STRING CURRENT
-xrref vdd nref vss sky130_fd_pr__res_high_po w=1 l=79
+xrref vreg nref vss sky130_fd_pr__res_high_po w=1 l=34
 xnref nref nref vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1
 xnpass pref nref vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1
 xpref pref pref vreg vreg sky130_fd_pr__pfet_01v8 w=40 l=0.25
@@ -60,8 +60,8 @@ xnsinkref nsinkref nsinkref vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1
 xnsink refn nsinkref vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 m=14
 
 * NULL SHIFT
-xrshiftp vreg outp vss sky130_fd_pr__res_high_po w=0.35 l=397
-xrshiftn outn vss vss sky130_fd_pr__res_high_po w=0.35 l=289
+xrshiftp vreg outp vss sky130_fd_pr__res_high_po w=0.35 l=365
+xrshiftn outn vss vss sky130_fd_pr__res_high_po w=0.35 l=266
 
 
 * ERROR AMPLIFIER
