@@ -16,9 +16,9 @@ class LoopBenchError(Exception):
 def broken_qtune(folder):
     """The Q rail cell with its loop cut between the erramp outputs and the series gate."""
     text = (kit.ROOT / "cells" / "qtune.spice").read_text()
-    if text.count(" gate vdd vss erramp") < 1 or DRIVE not in text:
+    if DRIVE not in text:
         raise LoopBenchError("cells/qtune.spice has no erramp driving the node gate")
-    text = text.replace(" gate vdd vss erramp", " drive vdd vss erramp")
+    text = text.replace(DRIVE, " drive vdd vss erramp")
     text = text.replace(".ends qtune", "vprobe gate drive dc 0 ac {probe_voltage}\n"
                                        "iprobe 0 drive dc 0 ac {probe_current}\n.ends qtune")
     path = folder / "qtune_broken.spice"

@@ -4,7 +4,7 @@
 xtrip trip trip trip trip vreg vregq vss ota  $ inputs tied to outputs, drives gates only
 
 * REPLICA
-xr1 trip trip outp outn vreg vregq vss ota  $ 32 cells average the replica's mismatch and input offset
+xr1 trip trip outp outn vreg vregq vss ota  $ sixteen cells average the replica's mismatch
 xr2 trip trip outp outn vreg vregq vss ota
 xr3 trip trip outp outn vreg vregq vss ota
 xr4 trip trip outp outn vreg vregq vss ota
@@ -20,70 +20,43 @@ xr13 trip trip outp outn vreg vregq vss ota
 xr14 trip trip outp outn vreg vregq vss ota
 xr15 trip trip outp outn vreg vregq vss ota
 xr16 trip trip outp outn vreg vregq vss ota
-xr17 trip trip outp outn vreg vregq vss ota
-xr18 trip trip outp outn vreg vregq vss ota
-xr19 trip trip outp outn vreg vregq vss ota
-xr20 trip trip outp outn vreg vregq vss ota
-xr21 trip trip outp outn vreg vregq vss ota
-xr22 trip trip outp outn vreg vregq vss ota
-xr23 trip trip outp outn vreg vregq vss ota
-xr24 trip trip outp outn vreg vregq vss ota
-xr25 trip trip outp outn vreg vregq vss ota
-xr26 trip trip outp outn vreg vregq vss ota
-xr27 trip trip outp outn vreg vregq vss ota
-xr28 trip trip outp outn vreg vregq vss ota
-xr29 trip trip outp outn vreg vregq vss ota
-xr30 trip trip outp outn vreg vregq vss ota
-xr31 trip trip outp outn vreg vregq vss ota
-xr32 trip trip outp outn vreg vregq vss ota
 
-* CENTRE BANK
-xcentre1 centre centre centre centre vreg vregq vss ota  $ holds the string centre at the trip point
-xcentre2 centre centre centre centre vreg vregq vss ota
-xcentre3 centre centre centre centre vreg vregq vss ota
-xcentre4 centre centre centre centre vreg vregq vss ota
-
-* SENSING STRING
-xrmidp refp centre vss sky130_fd_pr__res_high_po w=20 l=1.2  $ 40 ohm
-xrmidn centre refn vss sky130_fd_pr__res_high_po w=20 l=1.2  $ as xrmidp
-xrsensep outp refp vss sky130_fd_pr__res_high_po w=10 l=6.1  $ 238 ohm
-xrsensen outn refn vss sky130_fd_pr__res_high_po w=10 l=6.1  $ as xrsensep
-
-* STRING CURRENT
-xrref vreg nref vss sky130_fd_pr__res_high_po w=1 l=34
-xnref nref nref vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1
-xnpass pref nref vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1
-xpref pref pref vreg vreg sky130_fd_pr__pfet_01v8 w=40 l=0.25
-xpsource refp pref vreg vreg sky130_fd_pr__pfet_01v8 w=40 l=0.25 m=14
-xpcopy nsinkref pref vreg vreg sky130_fd_pr__pfet_01v8 w=40 l=0.25
-xnsinkref nsinkref nsinkref vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1
-xnsink refn nsinkref vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 m=14
+* SENSING
+* At zero residual no current flows in the sensing resistors, so the null does not depend on
+* the string's own impedance. The string and sensing resistors together are 0.15 of the replica g.
+xrtop vreg refp vss sky130_fd_pr__res_high_po w=10 l=10.4  $ 380 ohm, centres the string near the trip point
+xrmid refp refn vss sky130_fd_pr__res_high_po w=10 l=1  $ 74 ohm, 2v is 0.11 vreg, small because the residual moves with output common mode
+xrbot refn vss vss sky130_fd_pr__res_high_po w=10 l=7  $ 268 ohm
+xrsensep outp refp vss sky130_fd_pr__res_high_po w=5 l=6.4  $ 500 ohm
+xrsensen outn refn vss sky130_fd_pr__res_high_po w=5 l=6.4  $ as xrsensep
 
 * NULL SHIFT
-xrshiftp vreg outp vss sky130_fd_pr__res_high_po w=0.35 l=365
-xrshiftn outn vss vss sky130_fd_pr__res_high_po w=0.35 l=266
+* About 5 uA into outp and out of outn moves the null by +0.55 % of g. This centres the
+* systematic error of the DC sensing between the corners.
+xrshiftp vreg outp vss sky130_fd_pr__res_high_po w=0.35 l=151  $ 141 kohm
+xrshiftn outn vss vss sky130_fd_pr__res_high_po w=0.35 l=106  $ 100 kohm
 
+* COMPARISON
+* comparep is 0.4 (outp + refn) and comparen is 0.4 (outn + refp), which keeps the erramp inputs
+* under 0.5 V, where its PMOS tail keeps headroom at slow_cold.
+xravgp1 outp comparep vss sky130_fd_pr__res_high_po w=0.5 l=152.6  $ 100 kohm, loads the replica by 0.1 % of its g
+xravgp2 refn comparep vss sky130_fd_pr__res_high_po w=0.5 l=152.6  $ as xravgp1
+xravgp3 comparep vss vss sky130_fd_pr__res_high_po w=0.5 l=306  $ 200 kohm
+xravgn1 outn comparen vss sky130_fd_pr__res_high_po w=0.5 l=152.6  $ as xravgp1
+xravgn2 refp comparen vss sky130_fd_pr__res_high_po w=0.5 l=152.6  $ as xravgp1
+xravgn3 comparen vss vss sky130_fd_pr__res_high_po w=0.5 l=306  $ as xravgp3
 
 * ERROR AMPLIFIER
-xamp1 outp refp gate vdd vss erramp
-xamp2 outp refp gate vdd vss erramp
-xamp3 outp refp gate vdd vss erramp
-xamp4 outp refp gate vdd vss erramp
-xamp5 refn outn gate vdd vss erramp
-xamp6 refn outn gate vdd vss erramp
-xamp7 refn outn gate vdd vss erramp
-xamp8 refn outn gate vdd vss erramp
-
-* GATE CLAMP
-xclamp gate gate centre vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15
+xamp1 comparep comparen gate vdd vss erramp  $ four in parallel halve the offset
+xamp2 comparep comparen gate vdd vss erramp
+xamp3 comparep comparen gate vdd vss erramp
+xamp4 comparep comparen gate vdd vss erramp
 
 * SERIES DEVICE
-xseries vregq gate vreg vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=1200 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* RAIL BOUND
-xrbound vreg vregq vss sky130_fd_pr__res_high_po w=2 l=3.7
+xseries vregq gate vreg vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=600 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ triode, 1.6 mV at fast_hot with the gate still 0.19 V off ground
 
 * BYPASS
+xcgate gate vreg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4  $ 7.3 pF, holds the gate to vreg's ripple
 xcrail vregq vreg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=10  $ 18 pF
 
 .ends qtune

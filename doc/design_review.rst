@@ -37,12 +37,12 @@ Review of the plan
      - At vtune = 0.55 V and vdd = 1.71 V the plan's rail was in dropout.
      - high
      - The pass device (800 um since the Q replica joined vreg) is sized for the whole load on vreg. The rail law is now 2.8 x vtune, so the top of the range is 1.54 V and 170 mV remain across the pass device at vdd = 1.71 V, above the 150 mV the plan allows for dropout.
-     - loop bench at vtune 0.55 at every corner, with the erramp output printed. tune_fast_high at slow_cold: 150.0 MHz.
+     - loop bench at vtune 0.55 at every corner, with the erramp output printed. tune_fast_high at slow_cold: 135.2 MHz on the extracted core.
    * - R5
      - The threshold sum at minimum length leaves no headroom.
      - high
      - nfet_01v8_lvt at 0.35 um and pfet_01v8 at 0.15 um. The PMOS threshold rises so fast with length that every PMOS longer than 0.15 um puts the slow_cold sum above the 1.54 V top.
-     - device length table in the transconductor note. tune_fast_high at slow_cold: 150.0 MHz against 120 MHz.
+     - device length table in the transconductor note. tune_fast_high at slow_cold: 135.2 MHz on the extracted core against 120 MHz.
    * - R6
      - A 1 um2 gate gives 8 % spread of g, and 13 of 20 ladder samples exceed 1 dB.
      - high
@@ -72,12 +72,12 @@ Review of the plan
      - The CPU budget left out the start-up transients.
      - low
      - The start-up bench runs 30 us at each corner, about 13 s of CPU each.
-     - the time of the whole sign-off run, printed by CI (under 2 minutes on 8 cores).
+     - the time of the whole CI run, which it prints.
    * - R12
      - Rows that the specification sets on the extracted core (tuning range, passband, THD, dynamic range, model) are judged on the schematic. Drawn wiring with 5 % more capacitance than estimated would lose tune_fast_high at slow_cold while DRC and LVS pass.
      - high
-     - The core is not drawn yet. When it is, lpf_core gets a configuration of kind analog, and tune, pass, thd, noise and model run on its extracted netlist against the same limits, counted in the CPU budget.
-     - listed as pending. tune_fast_high now has 25 % of margin on the schematic (150.0 MHz). The dynamic range has 0.9 dB, which lets C1 grow by about 23 % before the row is lost.
+     - lpf_core has a configuration of kind analog, and tune, pass, thd, noise, func, startup, latch, power and qloop run on its extracted netlist against the same limits. The model will too once it is built.
+     - lpf_core is drawn, DRC and LVS clean, and extracted (``signoff run signoff/lpf_core.toml``), and the filter benches run on the extraction: tune_fast_high 135.2 MHz at slow_cold, dynamic range 49.46 dB at slow_hot.
    * - R13
      - With settling measured against the end of a 15 us record, a rail still 1.8 % high at the end reads as settled.
      - medium
@@ -137,3 +137,65 @@ Review of the resized cell
      - About 80 to 160 uA of supply current at 20 MHz into about 155 ohm at vreg gives 12 to 25 mV of ripple against the 5 mV budget.
      - low
      - Confirmed: the thd bench now prints the 20 MHz tone of vreg, and a row of our own holds it to 5 mV. The THD row, which the ripple serves, is met. The ripple row is pending.
+
+Review of the Q-rail revision
+-----------------------------
+
+The revised plan (Q rail, mismatch section, node-1 floorplan) brought nine findings, R14 to R22, each with a failing case worked by reading against the first cut's measured figures.
+Below is what was built for each and the run that covers it.
+Figures are on the drawn cell (g1 14 um, g3 and g6 8.1 um, two fingers a device) with the first cut of the Q rail, from the run of every row that ``signoff run signoff/haalf.toml --only faults`` makes on the unpatched design. The filter benches run the extracted core, and the ota and cm benches the schematic cell. The Q loop margins are from ``signoff sim signoff/haalf.toml qloop --corner C``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with the figure where run
+   * - R14
+     - The residual follows the PMOS gds across process (-4.3 % of g at slow_cold, +4.2 % at fast_hot), so function_passband fails at three corners.
+     - high
+     - Nauta's Q tuning as planned: g3 and g6 run from vregq, set by qtune (16 replica cells at the trip point, DC sensing through a res_high_po string, four erramps, a triode PMOS from vreg). g3 and g6 are 8.1 um, so the loop only lowers vregq.
+     - func at every corner, extracted core: 10 MHz gain -0.02 dB tt, -0.27 dB slow_cold, +0.11 dB slow_hot, -0.19 dB fast_hot, met. ota on the vregq that qtune sets (schematic, 0.619 mS): -0.19 % tt, +1.05 % slow_cold, -0.34 % slow_hot, -0.19 % fast_hot. Pending at slow_cold, where the sensing string pulls the replica off the trip point (the note on Q rail sensing).
+   * - R15
+     - With 2.3 % sigma of g and residual, 10 of 20 tt samples exceed 1 dB of passband error, and node 1 caps the gate area.
+     - high
+     - haalf/ladder.py holds the node equations with per-cell g, residual, node capacitance, the common residual and the load. The sizing study (make sizing) ran 15 cells through it. No cell that fits node 1, the dynamic range and the headroom meets the row, and the drawn cell is kept.
+     - tests/test_ladder.py against the Butterworth answer. pass at every corner, 20 samples, in four recorded attempts, best 1.53 dB tt, 2.08 dB slow_cold, 1.59 dB slow_hot, 1.44 dB fast_hot, pending (the note on passband error under mismatch).
+   * - R16
+     - Node 1 has no capacitor of its own, so drawn wiring there raises the tuned g and costs dynamic range.
+     - medium
+     - The node-1 cells sit at the input pins in the drawn core, and the node bench reads each node's capacitance on the extraction, so C2 to C4 were resized from the drawn nodes (make node_caps).
+     - nodes bench on the extracted core at tt: node 1 376.8 fF per side against the 354 fF estimate and the 435 fF limit. noise at slow_hot on the extracted core: 49.46 dB against 48 dB.
+   * - R17
+     - The replica, over-cancelled before the loop acts, can latch against weak sensing resistors, and the Q loop has its own pole at the vregq bypass.
+     - medium
+     - The sensing string and resistors are 0.15 of the replica g, stiff enough that the over-cancelled replica does not latch. The erramp bank is compensated with the 18 pF vregq bypass, and start-up includes vregq and the replica.
+     - qloop at both tune ends, every corner: 87.0 deg to 89.8 deg at vtune 0.55; at vtune 0.25 110.4 deg at slow_hot, and no crossover (tt, fast_hot) or a wrong sign at the lowest frequency (slow_cold), pending. startup with vregq and the replica outputs in op_settle_us: 0.95 us at worst for the rail and 0.86 us for the common modes (fast_hot).
+   * - R18
+     - A vregq that does not carry vreg's 20 MHz ripple modulates the residual, and 3 mV to 9 mV between the rails gives -32 dBc to -25 dBc.
+     - high
+     - The series PMOS runs in triode with its gate bypassed to vreg (7.3 pF) and vregq bypassed to vreg (18 pF). The thd bench prints the 20 MHz tone of vreg minus vregq.
+     - thd at every corner: -40.4 dBc at worst (fast_hot), 0.62 mV at worst between the rails (slow_cold), vreg ripple 3.3 mV at worst.
+   * - R19
+     - DC sensing reads the replica's input offset over 2v and the erramp offset as residual, about 1.5 % of g with four replica cells.
+     - high
+     - N = 16 and 2v = 0.11 vreg, with four erramps. A second attempt with 32 cells, eight erramps and no dividers raised the common part, because its smaller sensing resistors lowered the sensing gain.
+     - ota at tt with the qtune devices in the 20-sample run: common part 1.09 % of g, pending against 0.5 %.
+   * - R20
+     - The replica's own mismatch is common to all eight cells and was missing from the mismatch table.
+     - high
+     - The qtune devices are in every mismatch run, the 0.5 % row is judged on the nominal residual with the loop closed, and the spread row carries the cell and the common part, which the ota bench also prints alone (common_pct).
+     - ota at tt, 20 samples: residual spread 2.01 % tt and 2.23 % slow_cold of g (common part 1.09 %), g spread 1.60 % tt and 1.89 % slow_cold, both pending.
+   * - R21
+     - A Q rail that can reach vdd has a latched second state with the ladder oscillating.
+     - medium
+     - vregq comes from vreg through the series device and never exceeds it, and g3 and g6 over-cancel at every corner with vregq = vreg.
+     - latch (a replica latched by initial conditions either way) at slow_cold and fast_hot with 1.71 V: 1.46 us and 1.85 us against 5 us. A second attempt at the sensing had a latched operating point at slow_hot with vtune 0.55 and 1.71 V and was not kept.
+   * - R22
+     - The MIM rule read per side differentially leaves nodes 2 to 4 small by 14 % to 25 %.
+     - low
+     - C2 to C4 follow Cf = (Ci - Cpar)/2 per side, with Cpar read from the drawn and extracted nodes.
+     - tune and pass on the extracted core at every corner: tune_fast_high 135.2 MHz at slow_cold against 120 MHz, passband error without mismatch 0.17 dB to 0.61 dB.

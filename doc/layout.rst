@@ -4,7 +4,7 @@ Core layout (lpf_core)
 The drawn core holds the eight transconductors, the node and range capacitor arrays and the 24 transmission gates.
 It is drawn by ``layout/lpf_core.py``, a plain klayout.db script that reads every device size from cells/ota.spice, cells/tgate.spice and cells/lpf_core.spice, so a rerun draws the sizes that those files hold.
 ``make layout`` writes build/gds/lpf_core.gds, and ``make signoff`` builds it first.
-The core measures 327.2 um x 129.0 um (42215 um2).
+The core measures 326.1 um x 129.0 um (42075 um2).
 
 .. image:: lpf_core.png
 
@@ -224,9 +224,9 @@ Results
    * - lvs
      - 200 devices and 10 ports match
    * - pex
-     - 1715 fF of wiring, capacitance only
+     - 1710 fF of wiring, capacitance only
    * - spec, node1_capacitance
-     - met, 362.2 fF to 376.8 fF at tt, slow_cold and fast_hot
+     - met, 361.5 fF to 376.8 fF at tt, slow_cold and fast_hot
    * - faults, capacitor_half_not_turned
      - caught by lvs
 

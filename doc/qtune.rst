@@ -33,6 +33,7 @@ If the replica's differential output conductance is zero, no current flows in th
 A negative residual pushes the outputs apart and a positive one pulls them together.
 Two averaging dividers form 0.4 (outp + refn) and 0.4 (outn + refp), which keeps the error amplifier inputs under 0.5 V for the PMOS input pair at slow_cold.
 Four erramp cells in parallel drive the gate of the series device.
+The erramp's compensation node is named ``zero``, because ngspice treats a node named ``null`` as global, which once joined the compensation of every erramp on the chip.
 When the replica is over-cancelled, the gate rises and ``vregq`` falls, which weakens g3 and g6 until the null is reached.
 
 Two resistors from ``vreg`` into ``outp`` and from ``outn`` to ground shift the null by about +0.55 % of g, which centres the systematic error of the DC sensing between tt and the slow and fast corners.
@@ -65,10 +66,9 @@ Loop and margin
 
 The loop is the erramp bank, the series device, the 18 pF bypass from ``vregq`` to ``vreg`` with the g3 and g6 load of the ladder and the replica, and the replica's sensing path.
 The qloop bench cuts the loop at the series gate and combines voltage and current injection.
-At the top of the tune range the margin is 81 deg to 101 deg at every corner, with crossovers from 1.2 MHz to 5.8 MHz.
-At vtune = 0.25 V the cells are below threshold except at fast_hot, and the loop runs to its end (``vregq`` 362 mV under ``vreg`` at tt).
-The measured margin is then negative at tt, and at slow_cold and slow_hot the bench finds no loop gain to judge (wrong sign, or no crossing).
-Only fast_hot gives a margin at that end (113.8 deg at 93 kHz).
+At the top of the tune range the margin is 87.0 deg to 89.8 deg at every corner, with crossovers from 1.1 MHz to 2.9 MHz.
+At vtune = 0.25 V the cells are below threshold except at fast_hot, and the loop runs towards its end.
+At slow_hot the bench then finds 110.4 deg at 12.6 kHz, at tt and fast_hot the loop gain stays under one at every frequency, so there is no crossover to judge, and at slow_cold it reads the wrong sign at its lowest frequency.
 The row is pending at the low tune end.
 
 Rail bypass and ripple
@@ -86,55 +86,55 @@ The latch bench starts the tuned filter from a replica latched either way by ini
 Results
 -------
 
-All figures are on the schematic, at commit 8ad8c31 unless the row says otherwise.
+The figures are from the run of every row that ``signoff run signoff/haalf.toml --only faults`` makes on the unpatched design, with the ota bench on the schematic cell at the g of the drawn node 1 (0.619 mS) and the filter benches on the extracted core, except the Q loop margins, which are from ``signoff sim signoff/haalf.toml qloop --corner C``.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-     - Run
-   * - residual_pct, nominal
-     - -0.180 % tt, +1.092 % slow_cold, -0.348 % slow_hot, -0.125 % fast_hot
-     - ``signoff sim signoff/haalf.toml ota --corner C --samples 0``
-   * - drop_mv, nominal
-     - 10.0 tt, 18.1 slow_cold, 23.1 slow_hot, 1.6 fast_hot
-     - same runs
-   * - common_pct, sigma of 20 samples
-     - 1.31 % of g
-     - ``signoff sim signoff/haalf.toml ota --corner tt``
-   * - residual_pct, sigma of 20 samples
-     - 2.13 % of g
-     - same run
-   * - g_ms, sigma/mean of 20 samples
-     - 1.63 %
-     - same run
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - residual_pct, nominal (% of g)
+     - -0.19
+     - +1.05
+     - -0.34
+     - -0.19
+   * - common_pct, sigma of 20 samples (% of g)
+     - 1.09
+     - 0.96
+     -
+     -
+   * - residual_pct, sigma of 20 samples (% of g)
+     - 2.01
+     - 2.23
+     -
+     -
    * - q loop pm_deg, vtune 0.55
-     - 81.5 deg tt, 88.2 deg slow_cold, 81.4 deg slow_hot, 101.0 deg fast_hot
-     - ``signoff sim signoff/haalf.toml qloop --corner C --schematic``
+     - 87.0
+     - 88.8
+     - 89.8
+     - 88.3
    * - q loop pm_deg, vtune 0.25
-     - -7.7 deg tt, no value at slow_cold and slow_hot, 113.8 deg fast_hot
-     - same runs
-   * - recover_us, latched start
-     - 1.62 us slow_cold, 2.44 us fast_hot
-     - ``signoff sim signoff/haalf.toml latch --corner C --at vdd=1.71 --schematic``
-   * - thd_dbc
-     - -38.1 dBc
-     - ``signoff sim signoff/haalf.toml thd --corner tt --schematic``
+     - no crossover
+     - wrong sign at 10 Hz
+     - 110.4
+     - no crossover
+   * - recover_us, latched start at 1.71 V
+     - -
+     - 1.46
+     - -
+     - 1.85
    * - rail_difference_mv, 20 MHz
-     - 0.28 mV
-     - same run
+     - 0.39
+     - 0.62
+     - 0.61
+     - 0.04
    * - vreg_ripple_mv, 20 MHz
-     - 4.95 mV
-     - same run
-   * - op_settle_us, start-up
-     - 0 us (settled before the supply reaches 1.71 V)
-     - ``signoff sim signoff/haalf.toml startup --corner tt --schematic``
-   * - pass_gain_db, 10 MHz
-     - -0.166 dB
-     - ``signoff sim signoff/haalf.toml func --corner tt --schematic``
-   * - p_mw
-     - 7.51 mW
-     - ``signoff sim signoff/haalf.toml power --corner tt --schematic``
+     - 2.94
+     - 2.17
+     - 2.58
+     - 3.32
 
-Not yet run on this design: thd at the slow and fast corners, func and pass at the slow and fast corners, power at the other corners, and the ota mismatch run at slow_cold.
+At fast_hot the series device ends 1.6 mV under ``vreg`` at the 0.619 mS point, so that corner is at the edge of the loop's range.

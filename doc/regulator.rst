@@ -53,7 +53,7 @@ Devices
 - Pass device: pfet_01v8 800 um / 0.15 um (80 units of 10 um).
   It carries the filter, the next-stage cell and the Q replica at vtune = 0.55 V, which is 30.7 mA from the supply at fast_hot.
 - Input pair: pfet_01v8 40 um / 0.18 um, body to source.
-  The pfet_01v8 threshold rises with length, so a short wide pair keeps the tail in saturation at vtune = 0.55 V and slow_cold (doc/failure_regulator_input_range.rst).
+  The pfet_01v8 threshold rises with length, so a short wide pair keeps the tail in saturation at vtune = 0.55 V and slow_cold (the note "Error amplifier input out of its common-mode range").
 - Tail and bias mirrors: pfet_01v8 32 um / 1 um (20 uA) from a 16 um / 1 um diode, for a low overdrive.
 - Mirror load: nfet_01v8_lvt 2 um / 1 um. The output driver is five times the load (10 um / 1 um, 50 uA), which gives no systematic offset with a 50 uA PMOS source.
 - Bias resistor: res_high_po 0.35 um / 120 um, about 10 uA into the diode at tt.
@@ -72,7 +72,7 @@ The loop bench (``benches/loop.sp``) breaks the loop between vreg and the divide
 It injects a voltage in series and a current in shunt in two AC runs and combines them as T = (Tv Ti - 1)/(Tv + Ti + 2).
 This double injection is exact for any source and load impedance at the break.
 The phase margin is the angle between T and -1 where the magnitude of T falls through 1, read at the first and the last such crossing, and the smaller is printed.
-The phase is folded into -180 to 180 degrees first, because with the Q loop closed the phase of T can rise through +180 degrees (doc/failure_loop_margin_reading.rst).
+The phase is folded into -180 to 180 degrees first, because with the Q loop closed the phase of T can rise through +180 degrees (the note "Loop margin read past a half turn").
 A sweep with no crossing leaves ``pm_deg`` unprinted and the measures failed, so the run is void.
 A loop gain whose phase at 10 Hz is more than 90 degrees from zero (wrong polarity) is treated the same way.
 
@@ -162,15 +162,13 @@ Supply is the chip's supply current at the operating point (``supply_ma``).
      - 1.520 V
 
 At vtune = 0.55 V every point meets the 45 degree row, and the smallest margin is 61.7 degrees (slow_cold).
-At vtune = 0.25 V the row is missed at every corner, and it stands in signoff/pending.
-The regulator itself is not the limit there, because with the divider alone it keeps 69 to 79 degrees (Stand-in loads).
-With the filter and qtune on vreg the crossover moves from about 2 MHz to 11 MHz or 12 MHz at tt and slow_cold, where T passes within 10 degrees of -1, and at slow_hot and fast_hot T has the wrong sign at DC.
-The rail also stands 2 mV to 35 mV above 2.8 x vtune at that end, against 3 mV to 7 mV with the divider alone.
-The Q loop has no margin at vtune = 0.25 V either (qtune note).
+The table above was run while the erramp's compensation node was named ``null``, which ngspice treats as a global node, so the regulator's compensation was joined to that of the four Q erramps.
+That join, not the regulator, made the small margins and the wrong sign at vtune = 0.25 V in the table.
+With the node renamed ``zero`` the regulator keeps 103.2 deg to 108.0 deg at vtune = 0.25 V and 92.1 deg to 100.0 deg at 0.55 V at every corner and in both ranges (run of every row on the unpatched design by ``signoff run signoff/haalf.toml --only faults``, extracted core), and the row is met.
 
 At fast_hot and 1.71 V the pass device is deep in triode at vtune = 0.55 V, so vreg stands 20 mV under 2.8 x vtune.
 This costs only tuning range at a point far above 100 MHz.
-The 400 um device of the first cut had no loop left there (doc/failure_regulator_replica_load.rst).
+The 400 um device of the first cut had no loop left there (the note on the regulator's replica load).
 
 Dropout
 -------

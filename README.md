@@ -4,15 +4,22 @@ HAALF is a fourth-order Butterworth current-mode lowpass channel filter for the 
 It takes a differential current from the mixer and delivers a differential current to the next stage.
 Eight identical Nauta inverter transconductors form a leap-frog simulation of a singly terminated ladder, and their regulated supply tunes the cutoff, because an inverter's transconductance follows its rail.
 The tune voltage sets vreg = 2.8 x vtune, which puts the cutoff at 100 MHz in the fast range, and the range pin adds capacitance through transmission gates for a 25 MHz range.
+A second rail, vregq, feeds the cross-coupled inverters of every cell. qtune sets it from a replica of 16 cells so that the residual output conductance of the cells stays near zero (Nauta's Q tuning).
 
 ```
             vdd   vtune                         slow
              |      |                            |
         +----+------+-----+               +------+------+
-        |  tunereg        |--- vreg ---+  |  rangebuf   |
-        |  erramp, pass,  |            |  +------+------+
-        |  divider, decap |            |         | en, en_n
-        +-----------------+            v         v
+        |  tunereg        |--- vreg --+   |  rangebuf   |
+        |  erramp, pass,  |           |   +------+------+
+        |  divider, decap |           v          | en, en_n
+        +-----------------+   +---------------+  |
+                              | qtune: 16-cell|  |
+                              | replica, four |  |
+                              | erramps       |  |
+                              +-------+-------+  |
+                                vreg, | vregq    |
+                                      v          v
    iinp  ------>+------------------------------------------+-----> ioutp
    iinn  ------>|  lpf_core: 8 x ota, node capacitors,     |-----> ioutn
                 |  range capacitors behind tgate switches  |
@@ -30,47 +37,56 @@ The tune voltage sets vreg = 2.8 x vtune, which puts the cutoff at 100 MHz in th
 
 ## Results
 
-Every figure below comes from `signoff run signoff/haalf.toml` on the schematic (transistors with junction areas and estimated wire loads, no layout yet), with the kit's corners tt, slow_cold (ss, 1.71 V, -20 C), slow_hot (ss, 1.71 V, 85 C) and fast_hot (ff, 1.89 V, 85 C).
-Nothing here is extracted or from the model, which is not built yet.
-Rows marked pending are listed with their reasons in `signoff/pending`.
+Every figure below comes from the run of every row that `signoff run signoff/haalf.toml --only faults` makes on the unpatched design before it plants its fault, with the kit's corners tt, slow_cold (ss, 1.71 V, -20 C), slow_hot (ss, 1.71 V, 85 C) and fast_hot (ff, 1.89 V, 85 C).
+The filter benches (func, tune, pass, thd, noise, startup, latch, power, qloop) run the extracted core from `make layout` and `signoff/lpf_core.toml`, with the other blocks as schematics, and the ota and cm benches run the schematic cell.
+`signoff sim` labels every row "on the schematic" even where the core is extracted.
+Rows marked pending are listed with their reasons in `signoff/pending`, and nothing here is from the model, which is not built yet.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| 10 MHz gain, half scale (dB) | -1 to 1 | 0.17 | 1.36 | 1.24 | -1.75 | met at tt, pending at the others |
-| 400 MHz attenuation, half scale (dB) | 20 or more | 47.8 | 47.4 | 48.8 | 47.7 | met |
-| fc at vtune 0.25 V, fast range (MHz) | 80 or less | 0.01 | 0.0003 | 0.09 | 3.7 | met |
-| fc at vtune 0.55 V, fast range (MHz) | 120 or more | 412 | 150.0 | 355 | 628 | met |
-| fc at vtune 0.25 V, slow range (MHz) | 20 or less | 0.003 | 0.0001 | 0.02 | 0.96 | met |
-| fc at vtune 0.55 V, slow range (MHz) | 30 or more | 103 | 38.7 | 87 | 154 | met |
-| fc at vtune 0.55 V, stretch (MHz) | 140 or more | 412 | 150.0 | 355 | 628 | stretch, met |
-| passband error to 80 MHz, 20 samples, worst (dB) | 1 or less | 1.64 | 3.74 | 3.11 | 2.85 | pending |
-| attenuation at 200 MHz (dB) | 20 or more | 24.9 | 24.4 | 24.5 | 25.1 | met |
-| THD, full scale, 10 MHz (dBc) | -34 or less | -36.0 | -37.0 | -35.6 | -35.5 | met |
-| dynamic range (dB) | 48 or more | | | 48.9 | | met (stretch 52 missed) |
-| regulator phase margin, worst of both tune ends and ranges (deg) | 45 or more | 77.0 | 80.3 | 73.5 | 81.6 | met |
-| rail settling after the supply ramp (us) | 5 or less | 0 | 0 | 0.02 | 0.95 | met |
-| node common-mode settling (us) | 5 or less | 0 | 0 | 0.02 | 0 | met |
-| power, fast range at 100 MHz (mW) | 30 or less | 1.41 | | | | met |
+| 10 MHz gain, half scale (dB) | -1 to 1 | -0.02 | -0.27 | 0.11 | -0.19 | met |
+| 400 MHz attenuation, half scale (dB) | 20 or more | 48.3 | 47.1 | 48.3 | 49.6 | met |
+| fc at vtune 0.25 V, fast range (MHz) | 80 or less | 0.10 | 0.003 | 0.15 | 3.3 | met |
+| fc at vtune 0.55 V, fast range (MHz) | 120 or more | 383 | 135.2 | 320 | 614 | met |
+| fc at vtune 0.25 V, slow range (MHz) | 20 or less | 0.007 | 0.0008 | 0.04 | 0.89 | met |
+| fc at vtune 0.55 V, slow range (MHz) | 30 or more | 99.4 | 35.7 | 80.0 | 156.8 | met |
+| fc at vtune 0.55 V, stretch (MHz) | 140 or more | 383 | 135.2 | 320 | 614 | stretch, missed at slow_cold |
+| passband error to 80 MHz, 20 samples, worst (dB) | 1 or less | 1.70 | 2.08 | 1.74 | 1.44 | pending |
+| attenuation at 200 MHz (dB) | 20 or more | 25.1 | 24.7 | 24.7 | 25.7 | met |
+| THD, full scale, 10 MHz (dBc) | -34 or less | -42.4 | -44.6 | -51.0 | -40.4 | met |
+| dynamic range (dB) | 48 or more | | | 49.5 | | met (stretch 52 missed) |
+| regulator phase margin, worst of both tune ends and ranges (deg) | 45 or more | 95.2 | 100.0 | 92.1 | 94.1 | met |
+| rail settling after the supply ramp (us) | 5 or less | 0 | 0.05 | 0.02 | 0.95 | met |
+| node common-mode settling (us) | 5 or less | 0.24 | 0.14 | 0.05 | 0.86 | met |
+| power, fast range at 100 MHz (mW) | 30 or less | 7.86 | | | | met |
 | model cutoff agreement (%) | 5 or less | | | | | pending, no model yet |
+
+The passband error without mismatch is 0.17, 0.61, 0.21 and 0.34 dB at the four corners.
+The row is missed under mismatch in four recorded attempts, and the note on passband error under mismatch and the sizing study give the analysis.
 
 ![Tuned response at the four corners](doc/response.png)
 
-The plot comes from `python3 sweeps/plot_response.py` (schematic, no mismatch, tuned to 100 MHz and to 25 MHz at each corner).
-Its passband errors to 0.8 fc without mismatch are 0.46 dB at tt and 2.00 dB to 2.22 dB at the other corners in the fast range, and 0.36 dB at tt and 1.68 dB to 2.25 dB in the slow range.
-The offsets in the passband are the residual output conductance of the cells, which moves with the process corner.
+The plot comes from `python3 sweeps/plot_response.py` (schematic core, no mismatch, tuned to 100 MHz and to 25 MHz at each corner) and was made before the Q rail, so it shows the residual output conductance that moved with the process corner then (2.0 dB to 2.2 dB of passband error at the slow and fast corners).
 
-The project's own rows judge the transconductor and the common mode:
+The project's own rows judge the transconductor, the common mode and the Q rail:
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| residual output conductance (% of g) | -0.5 to 0.5 | -1.03 | -4.31 | -3.88 | 4.21 | pending |
-| g spread, 20 samples, sigma/mean (%) | 1.5 or less | 2.28 | 2.61 | | | pending |
-| residual spread, 20 samples, sigma (% of g) | 1.5 or less | 2.33 | 2.66 | | | pending |
-| common-mode conductance over g | 0.95 or more | 1.05 | 1.01 | 1.01 | 1.11 | met |
-| common-mode loop gain through node 4 | 0.9 or less | 0.62 | 0.69 | 0.69 | 0.53 | met |
-| vreg ripple at 20 MHz, full scale (mV) | 5 or less | 12.3 | 14.5 | 13.4 | 8.8 | pending |
+| residual output conductance, Q loop closed (% of g) | -0.5 to 0.5 | -0.19 | 1.05 | -0.34 | -0.19 | pending at slow_cold |
+| g spread, 20 samples, sigma/mean (%) | 1.5 or less | 1.60 | 1.89 | | | pending |
+| residual spread, 20 samples, sigma (% of g) | 1.5 or less | 2.01 | 2.23 | | | pending |
+| common part of the residual, 20 samples, sigma (% of g) | printed | 1.09 | 0.96 | | | printed |
+| common-mode conductance over g | 0.95 or more | 1.01 | 0.950 | 0.955 | 1.08 | met |
+| common-mode loop gain through node 4 | 0.9 or less | 0.69 | 0.86 | 0.84 | 0.57 | met |
+| vreg ripple at 20 MHz, full scale (mV) | 5 or less | 2.94 | 2.17 | 2.58 | 3.32 | met |
+| vreg minus vregq at 20 MHz, full scale (mV) | 1 or less | 0.39 | 0.62 | 0.61 | 0.04 | met |
+| recovery from a latched replica at 1.71 V (us) | 5 or less | | 1.46 | | 1.85 | met |
+| Q loop phase margin at vtune 0.55 and 0.25 (deg) | 45 or more | 87.0, none | 88.8, none | 89.8, 110.4 | 88.3, none | pending at vtune 0.25 |
 
-The design notes are in `doc/`: the transconductor and its length table (`doc/ota.rst`), the range switch (`doc/switch.rst`), the regulator (`doc/regulator.rst`), the start-up and power benches (`doc/startup.rst`), the transconductor sizing study (`doc/sizing.rst`), the design review (`doc/design_review.rst`) and one note for each design failure met so far.
+The Q loop margins come from `signoff sim signoff/haalf.toml qloop --corner C`; "none" means that the bench found no crossover or a wrong sign at its lowest frequency.
+The drawn core (`signoff run signoff/lpf_core.toml`) is DRC and LVS clean, 326.1 um x 129.0 um, with 376.8 fF per side at node 1 at tt against 435 fF.
+
+The design notes are in `doc/`: the transconductor and its length table (`doc/ota.rst`), the range switch (`doc/switch.rst`), the regulator (`doc/regulator.rst`), the start-up and power benches (`doc/startup.rst`), the Q rail (`doc/qtune.rst`), the drawn core (`doc/layout.rst`), the transconductor sizing study (`doc/sizing.rst`), the runs at the crossings of the corners (`doc/crossings.rst`), the design review (`doc/design_review.rst`) and one note for each design failure met so far.
 
 ## Set up and run
 
@@ -88,15 +104,16 @@ The tests of the measurement code run with `make test`.
 The project needs ngspice, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3.11 with numpy, scipy, control, matplotlib and pytest, and the sign-off command `signoff`.
 `signoff` judges every row of the specification at every corner, with mismatch samples where the row asks for them, and plants the faults listed in the configuration.
 Its last line is the verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of this first cut.
+SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells | one SPICE subcircuit a block: ota, tgate, rangebuf, erramp, lpf_core, tunereg, haalf |
+| cells | one SPICE subcircuit a block: ota, tgate, rangebuf, erramp, qtune, lpf_core, tunereg, haalf |
 | benches | ngspice decks and the Python command benches that tune to 100 MHz first |
-| haalf | measurement code: raw-file reader, cutoff, passband error, THD, noise, tuning search, testbench |
-| sweeps | design sweeps that are run by hand (`make sweeps`, `make sizing`) and feed the notes in doc |
+| haalf | measurement code (raw-file reader, cutoff, passband error, THD, noise, tuning search, testbench) and the ladder's node equations |
+| sweeps | design sweeps that are run by hand (`make sweeps`, `make sizing`, `make node_caps`, `make crossings`) and feed the notes in doc |
+| layout | the drawing script of lpf_core (`make layout`), which writes build/gds/lpf_core.gds for DRC, LVS and extraction |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | tests of the measurement code, their inputs in tests/cases and the planted faults in tests/faults |
