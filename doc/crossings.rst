@@ -37,7 +37,7 @@ It has these two corners, the project's library, drawn cell and benches, and no 
 Results
 -------
 
-Of the 32 runs, 22 met every row that applies, 6 missed a row and 4 failed to give a figure.
+Of the 32 runs, 26 met every row that applies, 2 missed a row and 4 failed to give a figure.
 A stretch row is printed and gates nothing.
 
 .. list-table::
@@ -54,42 +54,42 @@ A stretch row is printed and gates nothing.
      - ota
      - none
      - slow_cold
-     - g_ms 0.5809, vregq_v 1.464, drop_mv 18.09, common_pct 1.091, vreg_v 1.482, residual_pct 1.092, gc_ratio 0.952, cin_ff 42.6, cout_ff 73.14, gamma 1.09
+     - g_ms 0.619, vregq_v 1.471, drop_mv 18.61, common_pct 1.045, vreg_v 1.489, residual_pct 1.046, gc_ratio 0.9501, cin_ff 42.76, cout_ff 73.27, gamma 1.102
      - ota_g_spread (0.015 or less) not judged, the row is a mismatch statistic. ota_residual_conductance (-0.5 to 0.5) missed. ota_residual_spread (1.5 or less) not judged, the row is a mismatch statistic. ota_common_mode_conductance (0.95 or more) met.
      - missed
    * - lpf_core, tgate
      - tune
      - vtune 0.55, slow 0
      - slow_cold
-     - gain_low -0.1927, fc 1.34e+08, fc_mhz 134
+     - gain_low -0.1966, fc 1.352e+08, fc_mhz 135.2
      - tune_fast_high (120 or more) met. tune_fast_high_stretch (140 or more) stretch, missed.
      - met
    * - lpf_core, tgate
      - tune
      - vtune 0.55, slow 1
      - slow_cold
-     - gain_low -0.1927, fc 3.544e+07, fc_mhz 35.44
+     - gain_low -0.1966, fc 3.574e+07, fc_mhz 35.74
      - tune_slow_high (30 or more) met.
      - met
    * - tunereg, erramp
      - loop
      - vtune 0.25, slow 0
      - slow_cold
-     - erramp_out_v 0.8198, vreg_v 0.702, supply_ma 1.254, pm_first 9.501, pm_last 9.501, crossover_hz 1.137e+07, pm_deg 9.501, fc_mhz 11.37
-     - regulator_phase_margin (45 or more) missed.
-     - missed
+     - erramp_out_v 0.8197, vreg_v 0.7023, supply_ma 1.254, pm_first 105.4, pm_last 105.4, crossover_hz 1.941e+07, pm_deg 105.4, fc_mhz 19.41
+     - regulator_phase_margin (45 or more) met.
+     - met
    * - tunereg, erramp
      - loop
      - vtune 0.55, slow 0
      - slow_cold
-     - erramp_out_v 0.6024, vreg_v 1.54, supply_ma 5.397, pm_first 61.73, pm_last 61.73, crossover_hz 7.386e+06, pm_deg 61.73, fc_mhz 7.386
+     - erramp_out_v 0.6014, vreg_v 1.542, supply_ma 5.428, pm_first 99.97, pm_last 99.97, crossover_hz 2.327e+06, pm_deg 99.97, fc_mhz 2.327
      - regulator_phase_margin (45 or more) met.
      - met
    * - rangebuf
      - tune
      - vtune 0.55, slow 1
      - slow_cold
-     - gain_low -0.1927, fc 3.544e+07, fc_mhz 35.44
+     - gain_low -0.1966, fc 3.574e+07, fc_mhz 35.74
      - tune_slow_high (30 or more) met.
      - met
    * - qtune
@@ -97,111 +97,111 @@ A stretch row is printed and gates nothing.
      - vtune 0.25
      - slow_cold
      - 
-     - failed, the command of bench qloop exited with 1: qloop: loop gain phase -98.4 deg at the lowest frequency: wrong sign; see build/crossings/slow_cold/qloop_vdd1.71_vtune0.25/spec/qloop/slow_cold_vdd_1.71_vtune_0.25/command.log.
+     - failed, the command of bench qloop exited with 1: qloop: loop gain phase -103.0 deg at the lowest frequency: wrong sign; see build/crossings/slow_cold/qloop_vdd1.71_vtune0.25/spec/qloop/slow_cold_vdd_1.71_vtune_0.25/command.log.
      - failed
    * - qtune
      - qloop
      - vtune 0.55
      - slow_cold
-     - pm_deg 61.86, crossover_mhz 11.82, vreg_v 1.54, drop_mv 23.05, gate_v 0.6514
+     - pm_deg 88.84, crossover_mhz 2.44, vreg_v 1.542, drop_mv 23.25, gate_v 0.6526
      - q_loop_phase_margin (45 or more) met.
      - met
    * - ota
      - ota
      - none
      - fast_hot_low_supply
-     - g_ms 0.581, vregq_v 1.035, drop_mv 1.49, common_pct -0.1547, vreg_v 1.037, residual_pct -0.1474, gc_ratio 1.078, cin_ff 42.95, cout_ff 71.35, gamma 1.352
+     - g_ms 0.619, vregq_v 1.045, drop_mv 1.55, common_pct -0.226, vreg_v 1.046, residual_pct -0.2171, gc_ratio 1.078, cin_ff 43.1, cout_ff 71.46, gamma 1.368
      - ota_g_spread (0.015 or less) not judged, the row is a mismatch statistic. ota_residual_conductance (-0.5 to 0.5) met. ota_residual_spread (1.5 or less) not judged, the row is a mismatch statistic. ota_common_mode_conductance (0.95 or more) met.
      - met
    * - lpf_core, tgate
      - tune
      - vtune 0.55, slow 0
      - fast_hot_low_supply
-     - gain_low 0.1691, fc 5.944e+08, fc_mhz 594.4
+     - gain_low 0.1125, fc 6.102e+08, fc_mhz 610.2
      - tune_fast_high (120 or more) met. tune_fast_high_stretch (140 or more) stretch, met.
      - met
    * - lpf_core, tgate
      - tune
      - vtune 0.55, slow 1
      - fast_hot_low_supply
-     - gain_low 0.1691, fc 1.485e+08, fc_mhz 148.5
+     - gain_low 0.1125, fc 1.517e+08, fc_mhz 151.7
      - tune_slow_high (30 or more) met.
      - met
    * - tunereg, erramp
      - loop
      - vtune 0.25, slow 0
      - fast_hot_low_supply
-     - 
-     - failed, the measure pm_first, pm_last, crossover_hz found nothing, and other figures rest on it; see build/crossings/fast_hot_low_supply/loop_slow0_vdd1.71_vtune0.25/spec/loop/fast_hot_slow_0.0_vdd_1.71_vtune_0.25/run.log.
-     - failed
+     - erramp_out_v 1.237, vreg_v 0.7047, supply_ma 1.739, pm_first 99.96, pm_last 99.96, crossover_hz 6.497e+06, pm_deg 99.96, fc_mhz 6.497
+     - regulator_phase_margin (45 or more) met.
+     - met
    * - tunereg, erramp
      - loop
      - vtune 0.55, slow 0
      - fast_hot_low_supply
-     - erramp_out_v 0.3198, vreg_v 1.52, supply_ma 28.91, pm_first 124.2, pm_last 124.2, crossover_hz 6.734e+05, pm_deg 124.2, fc_mhz 0.6734
+     - erramp_out_v 0.1965, vreg_v 1.538, supply_ma 30.39, pm_first 113.9, pm_last 113.9, crossover_hz 2.436e+05, pm_deg 113.9, fc_mhz 0.2436
      - regulator_phase_margin (45 or more) met.
      - met
    * - rangebuf
      - tune
      - vtune 0.55, slow 1
      - fast_hot_low_supply
-     - gain_low 0.1691, fc 1.485e+08, fc_mhz 148.5
+     - gain_low 0.1125, fc 1.517e+08, fc_mhz 151.7
      - tune_slow_high (30 or more) met.
      - met
    * - qtune
      - qloop
      - vtune 0.25
      - fast_hot_low_supply
-     - pm_deg 11.08, crossover_mhz 11.91, vreg_v 0.731, drop_mv 40.05, gate_v 0.5132
-     - q_loop_phase_margin (45 or more) missed.
-     - missed
+     - 
+     - failed, the command of bench qloop exited with 1: qloop: the loop gain never falls through one; see build/crossings/fast_hot_low_supply/qloop_vdd1.71_vtune0.25/spec/qloop/fast_hot_vdd_1.71_vtune_0.25/command.log.
+     - failed
    * - qtune
      - qloop
      - vtune 0.55
      - fast_hot_low_supply
-     - pm_deg 98.06, crossover_mhz 0.9757, vreg_v 1.52, drop_mv 27.02, gate_v 0.7672
+     - pm_deg 88.8, crossover_mhz 0.9388, vreg_v 1.538, drop_mv 30.47, gate_v 0.797
      - q_loop_phase_margin (45 or more) met.
      - met
    * - ota
      - ota
      - none
      - slow_passives_low
-     - g_ms 0.5809, vregq_v 1.463, drop_mv 19, common_pct 1.413, vreg_v 1.482, residual_pct 1.413, gc_ratio 0.9486, cin_ff 42.6, cout_ff 73.13, gamma 1.088
+     - g_ms 0.619, vregq_v 1.47, drop_mv 19.48, common_pct 1.347, vreg_v 1.489, residual_pct 1.347, gc_ratio 0.9469, cin_ff 42.75, cout_ff 73.26, gamma 1.1
      - ota_g_spread (0.015 or less) not judged, the row is a mismatch statistic. ota_residual_conductance (-0.5 to 0.5) missed. ota_residual_spread (1.5 or less) not judged, the row is a mismatch statistic. ota_common_mode_conductance (0.95 or more) missed.
      - missed
    * - lpf_core, tgate
      - tune
      - vtune 0.55, slow 0
      - slow_passives_low
-     - gain_low -0.2577, fc 1.66e+08, fc_mhz 166
+     - gain_low -0.2658, fc 1.681e+08, fc_mhz 168.1
      - tune_fast_high (120 or more) met. tune_fast_high_stretch (140 or more) stretch, met.
      - met
    * - lpf_core, tgate
      - tune
      - vtune 0.55, slow 1
      - slow_passives_low
-     - gain_low -0.2577, fc 4.445e+07, fc_mhz 44.45
+     - gain_low -0.2658, fc 4.502e+07, fc_mhz 45.02
      - tune_slow_high (30 or more) met.
      - met
    * - tunereg, erramp
      - loop
      - vtune 0.25, slow 0
      - slow_passives_low
-     - erramp_out_v 0.8022, vreg_v 0.702, supply_ma 1.657, pm_first 10.79, pm_last 10.79, crossover_hz 1.585e+07, pm_deg 10.79, fc_mhz 15.85
-     - regulator_phase_margin (45 or more) missed.
-     - missed
+     - erramp_out_v 0.8021, vreg_v 0.7023, supply_ma 1.657, pm_first 100.6, pm_last 100.6, crossover_hz 2.536e+07, pm_deg 100.6, fc_mhz 25.36
+     - regulator_phase_margin (45 or more) met.
+     - met
    * - tunereg, erramp
      - loop
      - vtune 0.55, slow 0
      - slow_passives_low
-     - erramp_out_v 0.5874, vreg_v 1.54, supply_ma 6.154, pm_first 61.47, pm_last 61.47, crossover_hz 1.063e+07, pm_deg 61.47, fc_mhz 10.63
+     - erramp_out_v 0.5857, vreg_v 1.542, supply_ma 6.199, pm_first 97.66, pm_last 97.66, crossover_hz 3.615e+06, pm_deg 97.66, fc_mhz 3.615
      - regulator_phase_margin (45 or more) met.
      - met
    * - rangebuf
      - tune
      - vtune 0.55, slow 1
      - slow_passives_low
-     - gain_low -0.2577, fc 4.445e+07, fc_mhz 44.45
+     - gain_low -0.2658, fc 4.502e+07, fc_mhz 45.02
      - tune_slow_high (30 or more) met.
      - met
    * - qtune
@@ -209,69 +209,69 @@ A stretch row is printed and gates nothing.
      - vtune 0.25
      - slow_passives_low
      - 
-     - failed, the command of bench qloop exited with 1: qloop: loop gain phase -100.3 deg at the lowest frequency: wrong sign; see build/crossings/slow_passives_low/qloop_vtune0.25/spec/qloop/slow_cold_passives_low_vtune_0.25/command.log.
+     - failed, the command of bench qloop exited with 1: qloop: loop gain phase -100.5 deg at the lowest frequency: wrong sign; see build/crossings/slow_passives_low/qloop_vtune0.25/spec/qloop/slow_cold_passives_low_vtune_0.25/command.log.
      - failed
    * - qtune
      - qloop
      - vtune 0.55
      - slow_passives_low
-     - pm_deg 61.29, crossover_mhz 15.93, vreg_v 1.54, drop_mv 23.6, gate_v 0.6527
+     - pm_deg 84.62, crossover_mhz 3.271, vreg_v 1.542, drop_mv 23.9, gate_v 0.6545
      - q_loop_phase_margin (45 or more) met.
      - met
    * - ota
      - ota
      - none
      - fast_passives_high
-     - g_ms 0.581, vregq_v 1.036, drop_mv 1.38, common_pct -0.1851, vreg_v 1.037, residual_pct -0.1775, gc_ratio 1.079, cin_ff 42.95, cout_ff 71.35, gamma 1.352
+     - g_ms 0.619, vregq_v 1.045, drop_mv 1.45, common_pct -0.253, vreg_v 1.046, residual_pct -0.2465, gc_ratio 1.078, cin_ff 43.1, cout_ff 71.46, gamma 1.368
      - ota_g_spread (0.015 or less) not judged, the row is a mismatch statistic. ota_residual_conductance (-0.5 to 0.5) met. ota_residual_spread (1.5 or less) not judged, the row is a mismatch statistic. ota_common_mode_conductance (0.95 or more) met.
      - met
    * - lpf_core, tgate
      - tune
      - vtune 0.55, slow 0
      - fast_passives_high
-     - gain_low 0.1155, fc 4.899e+08, fc_mhz 489.9
+     - gain_low 0.1118, fc 4.912e+08, fc_mhz 491.2
      - tune_fast_high (120 or more) met. tune_fast_high_stretch (140 or more) stretch, met.
      - met
    * - lpf_core, tgate
      - tune
      - vtune 0.55, slow 1
      - fast_passives_high
-     - gain_low 0.1155, fc 1.235e+08, fc_mhz 123.5
+     - gain_low 0.1118, fc 1.238e+08, fc_mhz 123.8
      - tune_slow_high (30 or more) met.
      - met
    * - tunereg, erramp
      - loop
      - vtune 0.25, slow 0
      - fast_passives_high
-     - 
-     - failed, the measure pm_first, pm_last, crossover_hz found nothing, and other figures rest on it; see build/crossings/fast_passives_high/loop_slow0_vtune0.25/spec/loop/fast_hot_passives_high_slow_0.0_vtune_0.25/run.log.
-     - failed
+     - erramp_out_v 1.472, vreg_v 0.7055, supply_ma 1.409, pm_first 109.3, pm_last 109.3, crossover_hz 5.072e+06, pm_deg 109.3, fc_mhz 5.072
+     - regulator_phase_margin (45 or more) met.
+     - met
    * - tunereg, erramp
      - loop
      - vtune 0.55, slow 0
      - fast_passives_high
-     - erramp_out_v 0.7384, vreg_v 1.54, supply_ma 29.94, pm_first 85.63, pm_last 85.63, crossover_hz 2.94e+06, pm_deg 85.63, fc_mhz 2.94
+     - erramp_out_v 0.7351, vreg_v 1.542, supply_ma 30.08, pm_first 95.25, pm_last 95.25, crossover_hz 9.331e+05, pm_deg 95.25, fc_mhz 0.9331
      - regulator_phase_margin (45 or more) met.
      - met
    * - rangebuf
      - tune
      - vtune 0.55, slow 1
      - fast_passives_high
-     - gain_low 0.1155, fc 1.235e+08, fc_mhz 123.5
+     - gain_low 0.1118, fc 1.238e+08, fc_mhz 123.8
      - tune_slow_high (30 or more) met.
      - met
    * - qtune
      - qloop
      - vtune 0.25
      - fast_passives_high
-     - pm_deg 16.67, crossover_mhz 10.25, vreg_v 0.7336, drop_mv 29.05, gate_v 0.486
-     - q_loop_phase_margin (45 or more) missed.
-     - missed
+     - 
+     - failed, the command of bench qloop exited with 1: qloop: the loop gain never falls through one; see build/crossings/fast_passives_high/qloop_vtune0.25/spec/qloop/fast_hot_passives_high_vtune_0.25/command.log.
+     - failed
    * - qtune
      - qloop
      - vtune 0.55
      - fast_passives_high
-     - pm_deg 109.9, crossover_mhz 1.236, vreg_v 1.54, drop_mv 30.47, gate_v 0.7984
+     - pm_deg 89.84, crossover_mhz 0.8611, vreg_v 1.542, drop_mv 30.73, gate_v 0.8007
      - q_loop_phase_margin (45 or more) met.
      - met
 
