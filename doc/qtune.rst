@@ -55,7 +55,7 @@ The erramp offset is the largest of the three.
 Because the replica must stay stable against the sensing network, N times g times the sensing resistance is bounded, so a larger N lowers the first two sources but not the third.
 A larger swing lowers the offset terms but makes the sensed large-signal conductance depart further from the small-signal residual, most at slow_cold.
 We kept N = 16 and 2v = 0.11 vreg from the first cut.
-The common part is 1.31 % of g at tt, against a budget of 0.5 %, and a lower-offset sensing amplifier is needed to reach the budget.
+The common part is 1.09 % of g at tt and 0.96 % at slow_cold (ota, 20 samples, schematic, Results below), against a budget of 0.5 %, and a lower-offset sensing amplifier is needed to reach the budget.
 
 The output common mode of the replica is the other hazard.
 The residual follows the cell's output common mode steeply, and a stiff string pulls the replica's common mode toward a fixed fraction of ``vreg`` while the trip point moves with process.
