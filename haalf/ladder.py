@@ -36,6 +36,8 @@ CONNECTIONS = (
 )
 CELL_NAMES = tuple(name for name, *_ in CONNECTIONS)
 CELL_FIELDS = ("g", "go", "cin", "cout")
+COUPLING_FIELDS = ("cf", "cr")  # optional, zero when a parameter set leaves them out
+BOLTZMANN = 1.380649e-23
 
 
 class LadderError(Exception):
@@ -51,18 +53,25 @@ def _finite(name, value):
 
 @dataclasses.dataclass(frozen=True)
 class Cell:
-    """One transconductor, all per side: g and the residual output conductance go in S, cin and cout in F.
+    """One transconductor, all per side: g and the residual output conductance go in S, the rest in F.
 
-    A field may be an array, one entry a sample, and the ladder is then solved
-    for every sample at once.
+    cin and cout are the input and output capacitance with the other port
+    grounded. cf and cr are the transcapacitances between the ports: the
+    current the cell delivers into its output per input voltage is
+    -g + j w cf, and into its input per output voltage j w cr, so both equal
+    the input-to-output capacitance of a plain inverter. A field may be an
+    array, one entry a sample, and the ladder is then solved for every
+    sample at once.
     """
     g: object
     go: object = 0.0
     cin: object = 0.0
     cout: object = 0.0
+    cf: object = 0.0
+    cr: object = 0.0
 
     def __post_init__(self):
-        for field in CELL_FIELDS:
+        for field in CELL_FIELDS + COUPLING_FIELDS:
             try:
                 value = _finite(field, getattr(self, field))
             except (TypeError, ValueError) as error:
@@ -78,10 +87,10 @@ class Cell:
         if not isinstance(values, Mapping):
             raise LadderError(f"a cell is a table of {', '.join(CELL_FIELDS)}, not {values!r}")
         missing = [field for field in CELL_FIELDS if field not in values]
-        unknown = sorted(set(values) - set(CELL_FIELDS))
+        unknown = sorted(set(values) - set(CELL_FIELDS) - set(COUPLING_FIELDS))
         if missing or unknown:
             raise LadderError(f"cell parameters missing {missing}, unknown {unknown}")
-        return cls(**{field: values[field] for field in CELL_FIELDS})
+        return cls(**{field: values[field] for field in CELL_FIELDS + COUPLING_FIELDS if field in values})
 
     def scaled(self, factor):
         """The same cell on another rail: g and go follow the rail together, capacitances stay."""
@@ -93,9 +102,12 @@ class Ladder:
     """The leap-frog core with its mixer source and next-stage load.
 
     node_capacitance holds what each of nodes 1 to 4 carries per side besides
-    the cells and the source (MIM, switches, wires). common_residual is a
-    fraction of g added to the residual of every cell, the load included,
-    as the Q rail gives it.
+    the cells and the source (MIM, switches, wires). capacitance_matrix, if
+    given, adds the capacitance matrix per side of the passive core over
+    nodes 1 to 4 and OUT (an extracted core's capacitors, switches and wire
+    coupling), with the coupling between nodes off the diagonal.
+    common_residual is a fraction of g added to the residual of every cell,
+    the load included, as the Q rail gives it.
     """
     cells: Mapping
     node_capacitance: tuple
@@ -103,6 +115,7 @@ class Ladder:
     source_resistance: float = SOURCE_RESISTANCE  # inf for no source
     source_capacitance: float = SOURCE_CAPACITANCE
     common_residual: object = 0.0
+    capacitance_matrix: object = None
 
     def __post_init__(self):
         if not isinstance(self.cells, Mapping):
@@ -128,6 +141,16 @@ class Ladder:
         if not (np.isscalar(self.source_resistance) and self.source_resistance > 0):
             raise LadderError(f"source resistance of {self.source_resistance!r} is not a resistance")
         object.__setattr__(self, "common_residual", _finite("common residual", self.common_residual))
+        if self.capacitance_matrix is not None:
+            try:
+                matrix = _finite("capacitance matrix", self.capacitance_matrix)
+            except (TypeError, ValueError) as error:
+                raise LadderError(f"capacitance matrix is not numbers: {self.capacitance_matrix!r}") from error
+            if matrix.shape != (NODE_COUNT, NODE_COUNT):
+                raise LadderError(f"capacitance matrix must be {NODE_COUNT} by {NODE_COUNT}, not {matrix.shape}")
+            if np.any(np.diag(matrix) < 0):
+                raise LadderError(f"capacitance matrix has a negative diagonal: {np.diag(matrix)}")
+            object.__setattr__(self, "capacitance_matrix", matrix)
 
     def scaled(self, factor):
         factor = np.asarray(factor, dtype=float)
@@ -149,9 +172,10 @@ def ideal_ladder(g, cutoff=CUTOFF, residual=0.0):
 def from_parameters(parameters):
     """A ladder from a parameter set, such as one corner's block simulations read from TOML.
 
-    The set holds [cell] (g, go, cin, cout, used for all nine cells), [nodes]
-    capacitance (four values per side) and optionally output_capacitance,
-    [source] resistance and capacitance, and common_residual.
+    The set holds [cell] (g, go, cin, cout and optionally cf and cr, used for
+    all nine cells), [nodes] capacitance (four values per side) and
+    optionally output_capacitance and matrix (five rows of five), [source]
+    resistance and capacitance, and common_residual.
     """
     if not isinstance(parameters, Mapping):
         raise LadderError(f"a parameter set is a table, not {type(parameters).__name__}")
@@ -165,10 +189,12 @@ def from_parameters(parameters):
     nodes = parameters["nodes"]
     if not isinstance(nodes, Mapping) or "capacitance" not in nodes:
         raise LadderError("[nodes] needs capacitance, four values per side")
-    unknown = sorted(set(nodes) - {"capacitance", "output_capacitance"})
+    unknown = sorted(set(nodes) - {"capacitance", "output_capacitance", "matrix"})
     if unknown:
         raise LadderError(f"unknown [nodes] entries {unknown}")
     options = {"output_capacitance": nodes.get("output_capacitance", 0.0)}
+    if "matrix" in nodes:
+        options["capacitance_matrix"] = nodes["matrix"]
     source = parameters.get("source", {})
     if not isinstance(source, Mapping) or set(source) - {"resistance", "capacitance"}:
         raise LadderError(f"[source] takes resistance and capacitance, not {source!r}")
@@ -185,80 +211,160 @@ def from_parameters(parameters):
 
 # NODE EQUATIONS
 
-def node_matrices(ladder):
-    """C dV/dt = G V + b Iin and Iout = c V, per side, with leading sample axes where cells carry arrays.
+def _sample_shape(ladder):
+    return np.broadcast_shapes(np.shape(ladder.common_residual),
+                               *(np.shape(getattr(cell, field)) for cell in ladder.cells.values()
+                                 for field in CELL_FIELDS + COUPLING_FIELDS))
 
-    Iout is the current into the load cell, which sees V at OUT as its own input.
+
+def node_matrices(ladder):
+    """C dV/dt = G V + b Iin and Iout = c V + d dV/dt, per side, with leading sample axes where cells carry arrays.
+
+    Iout is the current into the load cell, which sees V at OUT as its own
+    input, so it carries the load's capacitive current d dV/dt as well.
     """
-    shape = np.broadcast_shapes(np.shape(ladder.common_residual),
-                                *(np.shape(getattr(cell, field)) for cell in ladder.cells.values()
-                                  for field in CELL_FIELDS))
+    shape = _sample_shape(ladder)
     capacitance = np.zeros(shape + (NODE_COUNT, NODE_COUNT))
     conductance = np.zeros(shape + (NODE_COUNT, NODE_COUNT))
 
     # CELLS
+    # A crossed cell's input is the other side of its input node, so its transcapacitances change sign.
     for name, source_node, drain_node, polarity in CONNECTIONS:
         cell = ladder.cells[name]
         conductance[..., drain_node, source_node] += polarity * cell.g
         conductance[..., drain_node, drain_node] -= cell.go + ladder.common_residual * cell.g
         capacitance[..., source_node, source_node] += cell.cin
         capacitance[..., drain_node, drain_node] += cell.cout
+        capacitance[..., drain_node, source_node] += polarity * cell.cf
+        capacitance[..., source_node, drain_node] += polarity * cell.cr
 
     # NODES AND SOURCE
     for node, value in enumerate(ladder.node_capacitance):
         capacitance[..., node, node] += value
     capacitance[..., OUT, OUT] += ladder.output_capacitance
+    if ladder.capacitance_matrix is not None:
+        capacitance += ladder.capacitance_matrix
     conductance[..., 0, 0] -= 2 / ladder.source_resistance  # half of the differential resistor per side
     capacitance[..., 0, 0] += ladder.source_capacitance
 
+    # OUTPUT
     inputs = np.zeros(NODE_COUNT)
     inputs[0] = 1.0
     load = ladder.cells["xload"]
+    polarity = dict((name, sign) for name, _, _, sign in CONNECTIONS)["xload"]
     outputs = np.zeros(shape + (NODE_COUNT,))
     outputs[..., OUT] = load.g + load.go + ladder.common_residual * load.g
-    return capacitance, conductance, inputs, outputs
+    charge = np.zeros(shape + (NODE_COUNT,))
+    charge[..., OUT] = load.cin + load.cout + polarity * (load.cf + load.cr)
+    return capacitance, conductance, inputs, outputs, charge
 
 
-def state_space(ladder):
-    """The ladder as a control.StateSpace, with nodes that carry no capacitance solved away."""
-    capacitance, conductance, inputs, outputs = node_matrices(ladder)
+def noise_inputs():
+    """Injection vectors of each cell's output noise current, and the direct share of it in Iout.
+
+    The load's own noise current is drawn from OUT inside the load, so it
+    also reaches Iout directly, with the opposite sign.
+    """
+    vectors = np.zeros((len(CONNECTIONS), NODE_COUNT))
+    direct = np.zeros(len(CONNECTIONS))
+    for index, (name, _, drain_node, _) in enumerate(CONNECTIONS):
+        vectors[index, drain_node] = 1.0
+        if name == "xload":
+            direct[index] = -1.0
+    return vectors, direct
+
+
+def state_space(ladder, noise=False):
+    """The ladder as a control.StateSpace, with nodes that carry no capacitance solved away.
+
+    Input 0 is Iin. With noise, one more input follows for each cell in the
+    order of CONNECTIONS, the current its output noise delivers into its
+    output node.
+    """
+    capacitance, conductance, inputs, outputs, charge = node_matrices(ladder)
     if capacitance.ndim != 2:
         raise LadderError("state_space takes one sample, not an array of them")
-    diagonal = np.diag(capacitance)
-    dynamic = np.flatnonzero(diagonal > 0)
-    static = np.flatnonzero(diagonal == 0)
+    injections = inputs[:, None]
+    direct = np.zeros((1, 1))
+    if noise:
+        vectors, through = noise_inputs()
+        injections = np.column_stack([inputs, vectors.T])
+        direct = np.concatenate([[0.0], through])[None, :]
+    stored = np.any(capacitance != 0, axis=0) | np.any(capacitance != 0, axis=1)
+    dynamic = np.flatnonzero(stored)
+    static = np.flatnonzero(~stored)
+    if inputs[static].any():
+        raise LadderError("node 1 must carry capacitance, because the source drives it")
+    if charge[static].any():
+        raise LadderError("the load's capacitance must sit on a node that stores charge")
 
     # KRON REDUCTION
-    # A node without capacitance obeys 0 = G V, so its voltage is a fixed mix of the others.
+    # A node without capacitance obeys 0 = G V + b u, so its voltage is a fixed mix of the others and the inputs.
+    mix = np.zeros((static.size, dynamic.size))
+    feed = np.zeros((static.size, injections.shape[1]))
     if static.size:
         block = conductance[np.ix_(static, static)]
         if abs(np.linalg.det(block)) < 1e-30:
             raise LadderError(f"nodes {static + 1} have neither capacitance nor a conductance to solve them")
         mix = -np.linalg.solve(block, conductance[np.ix_(static, dynamic)])
-        if np.any(inputs[static]):
-            raise LadderError("node 1 must carry capacitance, because the source drives it")
-        reduced = conductance[np.ix_(dynamic, dynamic)] + conductance[np.ix_(dynamic, static)] @ mix
-        output_row = outputs[dynamic] + outputs[static] @ mix
-    else:
-        reduced = conductance
-        output_row = outputs
+        feed = -np.linalg.solve(block, injections[static])
+    reduced = conductance[np.ix_(dynamic, dynamic)] + conductance[np.ix_(dynamic, static)] @ mix
+    driven = injections[dynamic] + conductance[np.ix_(dynamic, static)] @ feed
+    output_row = outputs[dynamic] + outputs[static] @ mix
+    direct = direct + outputs[static] @ feed
 
-    inverse = np.diag(1 / diagonal[dynamic])
-    return control.ss(inverse @ reduced, inverse @ inputs[dynamic, None], output_row[None, :], [[0.0]])
+    # STATE EQUATIONS
+    # Iout = c V + d dV/dt, and dV/dt is itself A V + B u.
+    inverse = np.linalg.inv(capacitance[np.ix_(dynamic, dynamic)])
+    a = inverse @ reduced
+    b = inverse @ driven
+    c = output_row[None, :] + charge[dynamic][None, :] @ a
+    d = direct + charge[dynamic][None, :] @ b
+    return control.ss(a, b, c, d)
+
+
+def _solve(ladder, frequency, right):
+    capacitance, conductance, _, outputs, charge = node_matrices(ladder)
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    system = 1j * omega[:, None, None] * capacitance[..., None, :, :] - conductance[..., None, :, :]
+    voltages = np.linalg.solve(system, np.broadcast_to(right, system.shape[:-1])[..., None])[..., 0]
+    reading = outputs[..., None, :] + 1j * omega[:, None] * charge[..., None, :]
+    return np.einsum("...fn,...fn->...f", reading, voltages)
 
 
 def frequency_response(ladder, frequency=SWEEP):
     """Iout/Iin at each frequency, from the node equations solved directly (every sample at once)."""
-    capacitance, conductance, inputs, outputs = node_matrices(ladder)
-    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
-    system = 1j * omega[:, None, None] * capacitance[..., None, :, :] - conductance[..., None, :, :]
-    right = np.broadcast_to(inputs, system.shape[:-1])[..., None]
-    voltages = np.linalg.solve(system, right)[..., 0]
-    return np.einsum("...n,...fn->...f", outputs, voltages)
+    return _solve(ladder, frequency, node_matrices(ladder)[2])
+
+
+def noise_gains(ladder, frequency=SWEEP):
+    """Squared transfer of each cell's output noise current to Iout, rows in the order of CONNECTIONS."""
+    vectors, direct = noise_inputs()
+    gains = [_solve(ladder, frequency, vector) + through for vector, through in zip(vectors, direct)]
+    return np.abs(np.stack(gains, axis=-2)) ** 2
+
+
+def output_noise_density(ladder, frequency, cell_density, temperature):
+    """Output noise current density in A/rtHz, with every cell and the source resistor.
+
+    cell_density is the short-circuit output noise of one cell in A/rtHz,
+    read as the differential current (outp minus outn) that a two-port
+    simulation gives, at each frequency. The source resistor across the
+    input pins acts as a differential input current of 16 kT/R.
+    """
+    density = np.broadcast_to(np.asarray(cell_density, dtype=float), np.shape(frequency))
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise LadderError("cell noise density must be finite and not negative")
+    if not temperature > 0:
+        raise LadderError(f"temperature of {temperature!r} K is not a temperature")
+    power = np.sum(noise_gains(ladder, frequency), axis=-2) * density ** 2
+    if math.isfinite(ladder.source_resistance):
+        power = power + np.abs(frequency_response(ladder, frequency)) ** 2 * 16 * BOLTZMANN * temperature / ladder.source_resistance
+    return np.sqrt(power)
 
 
 def dc_gain(ladder):
-    capacitance, conductance, inputs, outputs = node_matrices(ladder)
+    capacitance, conductance, inputs, outputs, _ = node_matrices(ladder)
     right = np.broadcast_to(inputs, outputs.shape)[..., None]
     return np.einsum("...n,...n->...", outputs, np.linalg.solve(-conductance, right)[..., 0])
 

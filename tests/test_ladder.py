@@ -62,7 +62,9 @@ def test_node_one_without_capacitance_fails():
 # PARASITICS AND SOURCE
 
 def test_cell_capacitance_lands_on_its_nodes():
-    # With each node's capacitor less its parasitics, only the output node's pole g/C remains.
+    # With each node's capacitor less its parasitics, only the output node remains. Iout is the load's
+    # whole current, so its own capacitance counts in Iout and xout's output capacitance and the wire
+    # take their share of the current away from it.
     g, cin, cout, wire = 0.6e-3, 40e-15, 70e-15, 10e-15
     ideal = ladder.ideal_ladder(g)
     parasitic = (2 * cin + 2 * cout, 2 * cin + 2 * cout, 2 * cin + 2 * cout, 2 * cin + cout)
@@ -70,8 +72,8 @@ def test_cell_capacitance_lands_on_its_nodes():
     filter_ = ladder.uniform_ladder(Cell(g=g, cin=cin, cout=cout), node_capacitance, output_capacitance=wire,
                                     source_resistance=math.inf, source_capacitance=0.0)
     frequency = np.array([1e6, 40e6, 80e6, 200e6])
-    output_pole = 1 + 2j * np.pi * frequency * (cout + cin + cout + wire) / g
-    expected = ladder.frequency_response(ideal, frequency) / output_pole
+    load = g + 2j * np.pi * frequency * (cin + cout)
+    expected = ladder.frequency_response(ideal, frequency) * load / (load + 2j * np.pi * frequency * (cout + wire))
     assert np.allclose(ladder.frequency_response(filter_, frequency), expected, rtol=1e-9)
 
 

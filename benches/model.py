@@ -1,0 +1,81 @@
+import os
+import tomllib
+from pathlib import Path
+
+from haalf import characterise, model
+from haalf.testbench import SimulationError, Testbench, report
+
+NETS = {
+    "inp": "iinp", "inn": "iinn",
+    "n2p": "xdut.xcore.n2p", "n2n": "xdut.xcore.n2n",
+    "n3p": "xdut.xcore.n3p", "n3n": "xdut.xcore.n3n",
+    "n4p": "xdut.xcore.n4p", "n4n": "xdut.xcore.n4n",
+    "outp": "ioutp", "outn": "ioutn",
+}
+
+
+def toml_value(value):
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    return repr(float(value))
+
+
+def write_parameters(path, parameters):
+    lines = [f"temperature = {toml_value(parameters['temperature'])}"]
+    for group in ("rails", "cell", "noise", "nodes", "source"):
+        lines.append(f"\n[{group}]")
+        lines += [f"{name} = {toml_value(value)}" for name, value in parameters[group].items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# TRANSISTOR FILTER
+# Tuned to 100 MHz in the fast range; its cutoff at that tune input is the reference.
+bench = Testbench()
+tuned = bench.tune()
+levels = bench.simulate("op", bench.circuit(tuned.vtune, [("dc 0", "dc 0")]), "op",
+                        ["v(vreg)", "v(xdut.vregq)"] + [f"v({net})" for net in NETS.values()]
+                        ).plot("operating point")
+vreg = float(levels["v(vreg)"][0].real)
+vregq = float(levels["v(xdut.vregq)"][0].real)
+
+# BLOCK SIMULATIONS
+# The cell at the filter's own rails, and the core's capacitors and switches from the same netlist.
+includes = [f".include {bench.header}", f".include {bench.netlist}"]
+try:
+    cell, noise, trip = characterise.cell_parameters(bench.folder, includes, vreg, vregq)
+    core = characterise.passive_core(bench.netlist.read_text())
+    capacitance, conductance = characterise.node_matrix(
+        bench.folder, [f".include {bench.header}"], core,
+        {net: float(levels[f"v({name})"][0].real) for net, name in NETS.items()},
+        vdd=bench.vdd, vreg=vreg, vregq=vregq, slow=0)
+except characterise.CharacterisationError as error:
+    raise SimulationError(str(error)) from None
+
+# MODEL
+parameters = {
+    "temperature": float(os.environ["SIGNOFF_TEMP"]) + 273.15,
+    "rails": {"vtune": tuned.vtune, "vreg": vreg, "vregq": vregq},
+    "cell": cell,
+    "noise": noise,
+    "nodes": {"capacitance": [0.0, 0.0, 0.0, 0.0], "matrix": capacitance.tolist()},
+    "source": {"resistance": 100e3, "capacitance": 0.1e-12},
+}
+record = Path(bench.folder) / "parameters.toml"
+write_parameters(record, parameters)
+with open(record, "rb") as handle:
+    prediction = model.predict(tomllib.load(handle))
+
+report(vtune_v=tuned.vtune,
+       vreg_v=vreg,
+       vregq_v=vregq,
+       g_ms=cell["g"] * 1e3,
+       residual_pct=100 * cell["go"] / cell["g"],
+       node1_ff=capacitance[0, 0] * 1e15,
+       switch_conductance_us=abs(conductance).max() * 1e6,
+       transistor_fc_mhz=tuned.cutoff / 1e6,
+       model_fc_mhz=prediction.cutoff / 1e6,
+       fc_err_pct=model.cutoff_error_pct(prediction.cutoff, tuned.cutoff),
+       model_err_db=prediction.passband_error_db,
+       model_dc_db=prediction.dc_gain_db,
+       model_noise_ua=prediction.noise_rms * 1e6,
+       model_dr_db=prediction.dynamic_range_db)
