@@ -2,8 +2,9 @@ import os
 import tomllib
 from pathlib import Path
 
-from haalf import characterise, model
+from haalf import characterise, measure, model
 from haalf.testbench import SimulationError, Testbench, report
+from haalf.tuning import TuneResult
 
 NETS = {
     "inp": "iinp", "inn": "iinn",
@@ -29,9 +30,21 @@ def write_parameters(path, parameters):
 
 
 # TRANSISTOR FILTER
-# Tuned to 100 MHz in the fast range; its cutoff at that tune input is the reference.
-bench = Testbench()
-tuned = bench.tune()
+# Tuned to 100 MHz in the fast range, its cutoff at that tune input is the reference. A run given a tune
+# input and a range (--at vtune=...,slow=...) takes the cutoff there, for the tuning curves, and reads the
+# blocks at 25 MHz in the slow range.
+fixed = "SIGNOFF_VTUNE" in os.environ
+slow = int(float(os.environ.get("SIGNOFF_SLOW", "0")))
+point = characterise.POINT / 4 if slow else characterise.POINT
+bench = Testbench(slow=slow)
+if fixed:
+    vtune = float(os.environ["SIGNOFF_VTUNE"])
+    frequency, gain = bench.response(vtune, start=1e4, stop=1e9, points=40, name="tune")
+    tuned = TuneResult(vtune=vtune, cutoff=measure.cutoff_frequency(frequency, gain), runs=1)
+else:
+    if slow:
+        raise SimulationError("the bench tunes to 100 MHz in the fast range only; give vtune for the slow range")
+    tuned = bench.tune()
 levels = bench.simulate("op", bench.circuit(tuned.vtune, [("dc 0", "dc 0")]), "op",
                         ["v(vreg)", "v(xdut.vregq)"] + [f"v({net})" for net in NETS.values()]
                         ).plot("operating point")
@@ -42,19 +55,19 @@ vregq = float(levels["v(xdut.vregq)"][0].real)
 # The cell at the filter's own rails, and the core's capacitors and switches from the same netlist.
 includes = [f".include {bench.header}", f".include {bench.netlist}"]
 try:
-    cell, noise, trip = characterise.cell_parameters(bench.folder, includes, vreg, vregq)
+    cell, noise, trip = characterise.cell_parameters(bench.folder, includes, vreg, vregq, point=point)
     core = characterise.passive_core(bench.netlist.read_text())
     capacitance, conductance = characterise.node_matrix(
         bench.folder, [f".include {bench.header}"], core,
         {net: float(levels[f"v({name})"][0].real) for net, name in NETS.items()},
-        vdd=bench.vdd, vreg=vreg, vregq=vregq, slow=0)
+        vdd=bench.vdd, vreg=vreg, vregq=vregq, slow=slow, point=point)
 except characterise.CharacterisationError as error:
     raise SimulationError(str(error)) from None
 
 # MODEL
 parameters = {
     "temperature": float(os.environ["SIGNOFF_TEMP"]) + 273.15,
-    "rails": {"vtune": tuned.vtune, "vreg": vreg, "vregq": vregq},
+    "rails": {"vtune": tuned.vtune, "vreg": vreg, "vregq": vregq, "slow": slow, "point": point},
     "cell": cell,
     "noise": noise,
     "nodes": {"capacitance": [0.0, 0.0, 0.0, 0.0], "matrix": capacitance.tolist()},
@@ -63,19 +76,21 @@ parameters = {
 record = Path(bench.folder) / "parameters.toml"
 write_parameters(record, parameters)
 with open(record, "rb") as handle:
-    prediction = model.predict(tomllib.load(handle))
+    stored = tomllib.load(handle)
 
-report(vtune_v=tuned.vtune,
-       vreg_v=vreg,
-       vregq_v=vregq,
-       g_ms=cell["g"] * 1e3,
-       residual_pct=100 * cell["go"] / cell["g"],
-       node1_ff=capacitance[0, 0] * 1e15,
-       switch_conductance_us=abs(conductance).max() * 1e6,
-       transistor_fc_mhz=tuned.cutoff / 1e6,
-       model_fc_mhz=prediction.cutoff / 1e6,
-       fc_err_pct=model.cutoff_error_pct(prediction.cutoff, tuned.cutoff),
-       model_err_db=prediction.passband_error_db,
-       model_dc_db=prediction.dc_gain_db,
-       model_noise_ua=prediction.noise_rms * 1e6,
-       model_dr_db=prediction.dynamic_range_db)
+figures = dict(vtune_v=tuned.vtune, vreg_v=vreg, vregq_v=vregq, g_ms=cell["g"] * 1e3,
+               residual_pct=100 * cell["go"] / cell["g"], node1_ff=capacitance[0, 0] * 1e15,
+               switch_conductance_us=abs(conductance).max() * 1e6, transistor_fc_mhz=tuned.cutoff / 1e6)
+if fixed:
+    model_cutoff = model.cutoff(stored)
+    report(**figures, model_fc_mhz=model_cutoff / 1e6,
+           fc_err_pct=model.cutoff_error_pct(model_cutoff, tuned.cutoff))
+else:
+    prediction = model.predict(stored)
+    report(**figures,
+           model_fc_mhz=prediction.cutoff / 1e6,
+           fc_err_pct=model.cutoff_error_pct(prediction.cutoff, tuned.cutoff),
+           model_err_db=prediction.passband_error_db,
+           model_dc_db=prediction.dc_gain_db,
+           model_noise_ua=prediction.noise_rms * 1e6,
+           model_dr_db=prediction.dynamic_range_db)

@@ -19,9 +19,9 @@ class ModelError(Exception):
 @dataclasses.dataclass(frozen=True)
 class Prediction:
     cutoff: float  # Hz, at the rails of the parameter set
-    scale: float  # g that puts the cutoff at TARGET, over the g of the set
-    dc_gain_db: float  # tuned to TARGET
-    passband_error_db: float  # tuned to TARGET, DC to the band edge, DC gain included
+    scale: float  # g that puts the cutoff at the target, over the g of the set
+    dc_gain_db: float  # tuned to the target
+    passband_error_db: float  # tuned to the target, DC to the band edge, DC gain included
     noise_rms: float  # A, output noise integrated to the tuned cutoff
     dynamic_range_db: float
 
@@ -115,20 +115,34 @@ def output_noise(filter_, noise, temperature, frequency=ladder.SWEEP):
     return np.sqrt(power)
 
 
-def predict(parameters, frequency=ladder.SWEEP):
-    filter_, noise, temperature = read(parameters)
+def cutoff(parameters, frequency=ladder.SWEEP):
+    """Cutoff of the ladder at the rails of the parameter set."""
+    filter_, _, _ = read(parameters)
     try:
-        cutoff = measure.cutoff_frequency(frequency, response(ladder.state_space(filter_), frequency)[0])
-        scale, tuned = ladder.tune(filter_, target=TARGET)
+        return measure.cutoff_frequency(frequency, response(ladder.state_space(filter_), frequency)[0])
+    except (LadderError, measure.MeasurementError) as error:
+        raise ModelError(str(error)) from None
+
+
+def predict(parameters, target=TARGET, frequency=ladder.SWEEP):
+    """Cutoff at the set's rails, then passband error and noise with every g scaled to put the cutoff at target.
+
+    The band edge scales with the target (80 MHz for 100 MHz).
+    """
+    filter_, noise, temperature = read(parameters)
+    band_edge = ladder.BAND_EDGE * target / TARGET
+    try:
+        at_rails = measure.cutoff_frequency(frequency, response(ladder.state_space(filter_), frequency)[0])
+        scale, tuned = ladder.tune(filter_, target=target)
         tuned_response = response(ladder.state_space(tuned), frequency)[0]
         tuned_cutoff = measure.cutoff_frequency(frequency, tuned_response)
-        error = measure.passband_error(frequency, tuned_response, cutoff=TARGET, band_edge=ladder.BAND_EDGE)
+        error = measure.passband_error(frequency, tuned_response, cutoff=target, band_edge=band_edge)
         noise_rms = measure.integrated_noise(frequency, output_noise(tuned, noise, temperature, frequency),
                                              upper=tuned_cutoff)
     except (LadderError, measure.MeasurementError) as error:
         raise ModelError(str(error)) from None
     return Prediction(
-        cutoff=float(cutoff),
+        cutoff=float(at_rails),
         scale=float(scale),
         dc_gain_db=float(20 * np.log10(abs(ladder.dc_gain(tuned)))),
         passband_error_db=float(error),
