@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test layout signoff sweeps crossings node_caps sizing clean
+.PHONY: all setup test layout signoff sweeps crossings node_caps sizing datasheet datasheet_plots clean
 
 all: signoff
 
@@ -33,6 +33,12 @@ node_caps: layout
 
 sizing:
 	$(PYTHON) sweeps/sizing.py
+
+datasheet:
+	$(PYTHON) sweeps/datasheet.py $(if $(RUN),--run $(RUN))
+
+datasheet_plots: layout
+	$(PYTHON) sweeps/datasheet_plots.py $(if $(RUN),--run $(RUN))
 
 clean:
 	rm -rf build
