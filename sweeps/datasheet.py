@@ -1,6 +1,7 @@
 import argparse
 import csv
 import fnmatch
+import json
 import math
 import re
 import string
@@ -36,24 +37,25 @@ SOURCES = {
     "startup": (EXTRACTED_CORE, "whole circuit, lpf_core extracted, other blocks schematic"),
     "latch": (EXTRACTED_CORE, "whole circuit, lpf_core extracted, other blocks schematic"),
     "power": (EXTRACTED_CORE, "whole circuit, lpf_core extracted, other blocks schematic"),
-    "qloop": (EXTRACTED_CORE, "whole circuit, lpf_core extracted, other blocks schematic"),
+    "qloop": (EXTRACTED_CORE, "whole circuit with the Q loop cut, lpf_core extracted, other blocks schematic"),
     "cm": (EXTRACTED_CORE, "deck cm.sp, extracted lpf_core with schematic probe and load cells"),
-    "ota": (SCHEMATIC_CELL, "deck ota.sp, one schematic ota cell with its own qtune"),
+    "ota": (SCHEMATIC_CELL, "deck ota.sp, schematic ota cells on a schematic qtune"),
     "model": (MODEL, "Python model, compared with the extracted core"),
 }
 
 # FIGURES
 # file in doc, title, sentence used when the PNG carries no Description of its own
+# The model's PNGs are listed once they exist, and their titles say that they come from the model.
 FIGURES = (
-    ("response_fast.png", "Tuned response at the four corners, fast range", None),
-    ("response_slow.png", "Tuned response at the four corners, slow range", None),
-    ("tuning.png", "Cutoff against vtune in both ranges", None),
-    ("noise.png", "Output noise density at slow_hot", None),
+    ("response_fast.png", "Tuned response at the four corners, fast range, transistors", None),
+    ("response_slow.png", "Tuned response at the four corners, slow range, transistors", None),
+    ("tuning.png", "Cutoff against vtune in both ranges, transistors", None),
+    ("noise.png", "Output noise density at slow_hot, transistors", None),
     ("lpf_core.png", "The drawn core",
      "Drawing of lpf_core as written by `make layout` (layout/lpf_core.py)."),
-    ("model_mismatch.png", "Passband error of the model under mismatch",
+    ("model_mismatch.png", "Passband error under mismatch, from the model",
      "From the Python model (haalf/model.py), not from a transistor run."),
-    ("model_tuning.png", "Cutoff against vtune from the model",
+    ("model_tuning.png", "Cutoff against vtune, from the model",
      "From the Python model (haalf/model.py), not from a transistor run."),
 )
 
@@ -88,6 +90,7 @@ class Row:
     values: list = field(default_factory=list)  # (corner, where, value)
     measured_status: str = ""
     pending: str = None
+    run_note: str = None  # what the run's report says of a row with no figure
 
     @property
     def bench(self):
@@ -275,6 +278,20 @@ def read_table(path, rows):
         row.measured_status = entry[-1]
 
 
+def read_report(path, rows):
+    """Notes of the run's report.json on rows left with no figure; the report is optional."""
+    if not path.is_file():
+        return
+    try:
+        items = json.loads(path.read_text())["checks"]["spec"]["items"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise DatasheetError(f"{path}: cannot read the spec items ({error})") from None
+    texts = {item.get("name"): item.get("text") for item in items}
+    for row in rows:
+        if not row.values and texts.get(row.name):
+            row.run_note = texts[row.name]
+
+
 def check_sources(run, rows):
     """Each bench's cells.spice in the run holds the extracted lpf_core exactly when the map says so."""
     for bench in sorted({row.bench for row in rows}):
@@ -383,7 +400,7 @@ def results_table(rows, corners):
         cells = [f"`{row.name}`", limit_text(row)]
         cells += [number(per_corner[corner][2]) if corner in per_corner else "" for corner in corners]
         if worst is None:
-            cells += ["no figure", "", status]
+            cells += ["no figure", "", f"{status} ({row.pending.split(';')[0]})"]
         else:
             cells += [number(margin), worst[1], status]
         cells.append(SOURCES[row.bench][0])
@@ -416,7 +433,12 @@ def definitions_table(rows):
 
 
 def pending_list(rows, others):
-    items = [f"- `{row.name}`: {row.pending}" for row in rows if row.pending is not None]
+    items = []
+    for row in rows:
+        if row.pending is None:
+            continue
+        note = f" The run reports: {row.run_note.rstrip('.')}." if row.run_note else ""
+        items.append(f"- `{row.name}`: {row.pending.rstrip('.')}.{note}")
     items += [f"- `{key}`: {reason}" for key, reason in others]
     return "\n".join(items) if items else "Nothing is pending."
 
@@ -471,6 +493,7 @@ def render(template, run, config_path, pending_path, doc):
     others = read_pending(pending_path, name, rows)
     read_values(run / "values.csv", corners, rows)
     read_table(run / "table.md", rows)
+    read_report(run.parent / "report.json", rows)
     check_sources(run, rows)
     points = tuned_points(run, [corner for corner in CORNERS if corner in corners])
     names = list(corners)

@@ -97,7 +97,7 @@ def plot_fast_response(run):
         axis.semilogx(frequency / 1e6, 20 * np.log10(np.abs(gain)), color=COLOURS[corner],
                       label=f"{corner}, vtune {figures['vtune_v']:.3f} V, error {figures['err_db']:.2f} dB")
     draw_ideal(axis, frequency, 100e6)
-    axis.set_title("Fast range, tuned to 100 MHz, extracted core")
+    axis.set_title("Fast range, tuned to 100 MHz, extracted core, error to 80 MHz")
     axis.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
     save(figure, "response_fast.png",
@@ -138,14 +138,14 @@ def plot_slow_response(run):
         axis.semilogx(frequency / 1e6, 20 * np.log10(np.abs(gain)), color=COLOURS[corner],
                       label=f"{corner}, vtune {tuned.vtune:.3f} V, error {error:.2f} dB")
     draw_ideal(axis, frequency, SLOW_TARGET)
-    axis.set_title("Slow range, tuned to 25 MHz, extracted core")
+    axis.set_title("Slow range, tuned to 25 MHz, extracted core, error to 20 MHz")
     axis.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
     save(figure, "response_slow.png",
          "`python3 sweeps/datasheet_plots.py` in build/datasheet/response_slow: the testbench of the pass bench "
          "with slow high, tuned to 25 MHz at each corner, on the corner header and netlist (extracted core) "
-         f"that the sign-off run in `{display(run)}` gave the pass bench, without mismatch. "
-         "The error in the legend is the passband error to 20 MHz against the ideal Butterworth (dashed).")
+         f"that the sign-off run in `{display(run)}` gave the pass bench, without mismatch, "
+         "against the ideal Butterworth (dashed).")
 
 
 # CUTOFF AGAINST vtune
@@ -200,17 +200,18 @@ def plot_tuning():
         axis.axhline(target, color="0.5", linewidth=0.8, linestyle=":")
     axis.plot([], [], "k-", label="fast range")
     axis.plot([], [], "k--", label="slow range")
+    axis.plot([], [], "ko", markersize=4, markerfacecolor="white", label=f"gain at 1 Hz under {LOW_GAIN_DB:g} dB")
+    axis.plot([], [], ":", color="0.5", label="100 MHz and 25 MHz")
     axis.set_xlabel("vtune (V)")
     axis.set_ylabel("cutoff (MHz)")
     axis.set_title("Cutoff against vtune, extracted core")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=7, loc="upper left")
+    axis.grid(True, which="major", alpha=0.3)
+    axis.legend(fontsize=7, loc="lower right")
     figure.tight_layout()
     save(figure, "tuning.png",
          "`signoff sim signoff/haalf.toml tune --corner CORNER -j 2 --at vtune=0.25,0.3,...,0.55 --at slow=0,1` "
-         "at each corner, into build/datasheet/tune_CORNER (extracted core). "
-         "The cutoff is the -3 dB point against the gain at 1 Hz, and open markers show points where that gain "
-         f"is more than {-LOW_GAIN_DB:g} dB below unity. The dotted lines mark 100 MHz and 25 MHz.")
+         "at each corner into build/datasheet/tune_CORNER (extracted core), with the cutoff taken as the -3 dB "
+         "point against the gain at 1 Hz.")
 
 
 # NOISE FROM THE SIGN-OFF RUN
@@ -238,9 +239,9 @@ def plot_noise(run):
     axis.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
     save(figure, "noise.png",
-         f"The noise bench of the sign-off run in `{display(run)}` at slow_hot, extracted core, fast range tuned "
-         f"to 100 MHz (vtune {figures['vtune_v']:.3f} V), differential output current noise. Integrated to the "
-         f"cutoff of {cutoff / 1e6:.1f} MHz it is {figures['noise_ua'] * 1e3:.0f} nA rms, "
+         f"The noise bench of the sign-off run in `{display(run)}` at slow_hot (extracted core, fast range tuned "
+         f"to 100 MHz at vtune {figures['vtune_v']:.3f} V), whose differential output current noise integrated to "
+         f"the marked cutoff of {cutoff / 1e6:.1f} MHz is {figures['noise_ua'] * 1e3:.0f} nA rms, "
          f"a dynamic range of {figures['dr_db']:.1f} dB.")
 
 

@@ -50,7 +50,7 @@ A corner column holds the worst value at that corner, taken over the tune points
 Rows with a statistic hold the statistic of the samples instead.
 The margin is the distance from the worst value of all corners to the nearest limit, in the unit of the limit, and it is negative when the limit is missed.
 Stretch rows are printed and gate nothing.
-A pending row is missed and stands on the pending list with its reason.
+A pending row is missed and stands on the pending list with its reason, and a row with no figure was not measured in the run.
 
 signoff labels every figure "schematic", even where the core is extracted.
 The source column follows the bench instead:
@@ -66,9 +66,9 @@ The source column follows the bench instead:
 | `startup` | extracted core | whole circuit, lpf_core extracted, other blocks schematic |
 | `latch` | extracted core | whole circuit, lpf_core extracted, other blocks schematic |
 | `power` | extracted core | whole circuit, lpf_core extracted, other blocks schematic |
-| `qloop` | extracted core | whole circuit, lpf_core extracted, other blocks schematic |
+| `qloop` | extracted core | whole circuit with the Q loop cut, lpf_core extracted, other blocks schematic |
 | `cm` | extracted core | deck cm.sp, extracted lpf_core with schematic probe and load cells |
-| `ota` | schematic cell | deck ota.sp, one schematic ota cell with its own qtune |
+| `ota` | schematic cell | deck ota.sp, schematic ota cells on a schematic qtune |
 | `model` | model against extracted core | Python model, compared with the extracted core |
 
 ### Specification rows
@@ -93,7 +93,7 @@ The source column follows the bench instead:
 | `startup_rail` | at most 5 us | 0 | 0.04716 | 0.01827 | 0.9531 | 4.047 | fast_hot | met | extracted core |
 | `startup_operating_point` | at most 5 us | 0.242 | 0.1447 | 0.04636 | 0.861 | 4.139 | fast_hot | met | extracted core |
 | `power` | at most 30 mW | 7.858 |  |  |  | 22.14 | tt | met | extracted core |
-| `model_cutoff_agreement` | at most 5 % |  |  |  |  | no figure |  | pending, no figure | model against extracted core |
+| `model_cutoff_agreement` | at most 5 % |  |  |  |  | no figure |  | pending, no figure (the Python model and its bench are not built yet) | model against extracted core |
 
 ### Rows of our own
 
@@ -107,7 +107,7 @@ These rows judge the transconductor, the common mode and the Q rail.
 | `ota_common_mode_conductance` | at least 0.95 | 1.01 | 0.9501 | 0.9553 | 1.078 | 0.000067 | slow_cold | met | schematic cell |
 | `common_mode_loop_gain` | at most 0.9 | 0.6909 | 0.8576 | 0.8359 | 0.5666 | 0.04237 | slow_cold | met | extracted core |
 | `regulator_ripple` | at most 5 mV | 2.937 | 2.171 | 2.582 | 3.323 | 1.677 | fast_hot | met | extracted core |
-| `q_loop_phase_margin` | at least 45 deg |  |  |  |  | no figure |  | pending, no figure | extracted core |
+| `q_loop_phase_margin` | at least 45 deg |  |  |  |  | no figure |  | pending, no figure (missed at vtune 0.25: 110.4 deg at slow_hot, but at tt and fast_hot the loop gain stays under one at every frequency and at slow_cold the bench reads a wrong sign at 10 Hz, so no margin is measured) | extracted core |
 | `q_rail_latched_start` | at most 5 us |  | 1.461 |  | 1.849 | 3.151 | fast_hot vdd=1.71 | met | extracted core |
 | `rail_difference_ripple` | at most 1 mV | 0.3934 | 0.6238 | 0.6079 | 0.03699 | 0.3762 | slow_cold | met | extracted core |
 
@@ -146,12 +146,12 @@ These rows judge the transconductor, the common mode and the Q rail.
 
 ### Pending
 
-- `passband_error`: missed in four recorded attempts and out of reach with this node 1 (the note on passband error under mismatch, the sizing study); best worst-of-20 1.53 dB tt, 2.08 dB slow_cold, 1.59 dB slow_hot, 1.44 dB fast_hot, against 1 dB; the design as it stands gives 1.70, 2.08, 1.74 and 1.44 dB (0.17 to 0.61 dB without mismatch, extracted core)
-- `model_cutoff_agreement`: the Python model and its bench are not built yet; the ladder's node equations (haalf/ladder.py) are its core
-- `ota_residual_conductance`: missed at slow_cold: +1.05 % of g with the Q loop closed (tt -0.19 %, slow_hot -0.34 %, fast_hot -0.19 %, schematic); the sensing string pulls the replica's common mode off the trip point, and the second sensing attempt that met every corner had a latched replica at slow_hot, vtune 0.55, 1.71 V
-- `ota_g_spread`: missed: sigma/mean 1.60 % at tt and 1.89 % at slow_cold against 1.5 % (20 samples, schematic); node 1 has no capacitor of its own, so a larger gate raises g and costs dynamic range (sizing study)
-- `ota_residual_spread`: missed: sigma 2.01 % of g at tt and 2.23 % at slow_cold against 1.5 %, of which 1.09 % and 0.96 % are common to the cells of a sample (replica mismatch, replica offset and erramp offset over the sensing gain)
-- `q_loop_phase_margin`: missed at vtune 0.25: 110.4 deg at slow_hot, but at tt and fast_hot the loop gain stays under one at every frequency and at slow_cold the bench reads a wrong sign at 10 Hz, so no margin is measured; 87.0 to 89.8 deg at vtune 0.55 at every corner (qloop, extracted core)
+- `passband_error`: missed in four recorded attempts and out of reach with this node 1 (the note on passband error under mismatch, the sizing study); best worst-of-20 1.53 dB tt, 2.08 dB slow_cold, 1.59 dB slow_hot, 1.44 dB fast_hot, against 1 dB; the design as it stands gives 1.70, 2.08, 1.74 and 1.44 dB (0.17 to 0.61 dB without mismatch, extracted core).
+- `model_cutoff_agreement`: the Python model and its bench are not built yet; the ladder's node equations (haalf/ladder.py) are its core. The run reports: there is no [[bench]] named model yet.
+- `ota_residual_conductance`: missed at slow_cold: +1.05 % of g with the Q loop closed (tt -0.19 %, slow_hot -0.34 %, fast_hot -0.19 %, schematic); the sensing string pulls the replica's common mode off the trip point, and the second sensing attempt that met every corner had a latched replica at slow_hot, vtune 0.55, 1.71 V.
+- `ota_g_spread`: missed: sigma/mean 1.60 % at tt and 1.89 % at slow_cold against 1.5 % (20 samples, schematic); node 1 has no capacitor of its own, so a larger gate raises g and costs dynamic range (sizing study).
+- `ota_residual_spread`: missed: sigma 2.01 % of g at tt and 2.23 % at slow_cold against 1.5 %, of which 1.09 % and 0.96 % are common to the cells of a sample (replica mismatch, replica offset and erramp offset over the sensing gain).
+- `q_loop_phase_margin`: missed at vtune 0.25: 110.4 deg at slow_hot, but at tt and fast_hot the loop gain stays under one at every frequency and at slow_cold the bench reads a wrong sign at 10 Hz, so no margin is measured; 87.0 to 89.8 deg at vtune 0.55 at every corner (qloop, extracted core). The run reports: 3 of 8 runs gave no value: at tt vtune=0.25, the command of bench qloop exited with 1: qloop: the loop gain never falls through one; see build/signoff/haalf/faults/clean-spec/run/spec/qloop/tt_vtune_0.25/command.log.
 - `model`: the Python model (cell g, output conductance and parasitics per corner, state-space ladder with the source admittance and the common residual) is not built yet
 - `fault_circuit_model`: the second planted circuit fault, one that moves a figure of the model, waits for the model
 
@@ -175,17 +175,24 @@ The tune range that matters is the part around the 100 MHz and 25 MHz points.
 
 ## Figures
 
-![Tuned response at the four corners, fast range](response_fast.png)
+A figure whose title names the model comes from the Python model, and every other figure comes from a transistor run or from the layout.
+Each sentence below names the run that made the figure.
+
+![Tuned response at the four corners, fast range, transistors](response_fast.png)
 
 The pass bench of the sign-off run in `build/signoff/haalf/faults/clean-spec/run/spec` (`signoff run signoff/haalf.toml`), extracted core without mismatch, tuned to 100 MHz at each corner, against the ideal Butterworth (dashed).
 
-![Cutoff against vtune in both ranges](tuning.png)
+![Tuned response at the four corners, slow range, transistors](response_slow.png)
 
-`signoff sim signoff/haalf.toml tune --corner CORNER -j 2 --at vtune=0.25,0.3,...,0.55 --at slow=0,1` at each corner, into build/datasheet/tune_CORNER (extracted core). The cutoff is the -3 dB point against the gain at 1 Hz, and open markers show points where that gain is more than 1 dB below unity. The dotted lines mark 100 MHz and 25 MHz.
+`python3 sweeps/datasheet_plots.py` in build/datasheet/response_slow: the testbench of the pass bench with slow high, tuned to 25 MHz at each corner, on the corner header and netlist (extracted core) that the sign-off run in `build/signoff/haalf/faults/clean-spec/run/spec` gave the pass bench, without mismatch, against the ideal Butterworth (dashed).
 
-![Output noise density at slow_hot](noise.png)
+![Cutoff against vtune in both ranges, transistors](tuning.png)
 
-The noise bench of the sign-off run in `build/signoff/haalf/faults/clean-spec/run/spec` at slow_hot, extracted core, fast range tuned to 100 MHz (vtune 0.452 V), differential output current noise. Integrated to the cutoff of 100.0 MHz it is 238 nA rms, a dynamic range of 49.5 dB.
+`signoff sim signoff/haalf.toml tune --corner CORNER -j 2 --at vtune=0.25,0.3,...,0.55 --at slow=0,1` at each corner into build/datasheet/tune_CORNER (extracted core), with the cutoff taken as the -3 dB point against the gain at 1 Hz.
+
+![Output noise density at slow_hot, transistors](noise.png)
+
+The noise bench of the sign-off run in `build/signoff/haalf/faults/clean-spec/run/spec` at slow_hot (extracted core, fast range tuned to 100 MHz at vtune 0.452 V), whose differential output current noise integrated to the marked cutoff of 100.0 MHz is 238 nA rms, a dynamic range of 49.5 dB.
 
 ![The drawn core](lpf_core.png)
 
