@@ -8,7 +8,8 @@ HAALF is a fourth-order Butterworth current-mode lowpass channel filter for the 
 It takes a differential current from the mixer and delivers a differential current to the next stage.
 Eight identical Nauta inverter transconductors form a leap-frog simulation of a singly terminated ladder.
 Their regulated supply vreg tunes the cutoff, because the transconductance of an inverter follows its rail.
-The tune input sets vreg = 2.8 x vtune, which places the cutoff at 100 MHz in the fast range, and the range bit adds capacitance through transmission gates for the 25 MHz range.
+The tune input sets vreg = 2.8 x vtune, and the fast range is tuned with it to a 100 MHz cutoff.
+The range bit adds capacitance through transmission gates for the 25 MHz range.
 A second rail, vregq, feeds the cross-coupled inverters of every cell.
 qtune sets it from a replica of 16 cells so that the residual output conductance of the cells stays near zero (Nauta's Q tuning).
 
@@ -34,7 +35,7 @@ The testbenches drive the inputs from a mixer model (100 kohm across the inputs 
 There is no trim, so every figure is stated after tuning.
 Unless a row says otherwise, the benches tune the fast range to 100 MHz by a counted search of vtune before they measure.
 
-Every row is judged at the four corners below, with the kit's process, resistor and capacitor corners.
+The rows are judged at the four corners below, with the kit's process, resistor and capacitor corners, unless their conditions name fewer.
 
 | Corner | Process | vdd (V) | Temperature (C) | res, cap |
 |---|---|---|---|---|
@@ -157,7 +158,8 @@ These rows judge the transconductor, the common mode and the Q rail.
 
 ## Tuning
 
-The regulator holds vreg at 2.8 x vtune, and g of every cell, so the cutoff, follows vreg.
+The regulator holds vreg at 2.8 x vtune.
+The g of every cell follows vreg, and the cutoff follows g.
 The pass bench of the run tuned the fast range to 100 MHz at each corner with the vtune below.
 The passband error here is the error of the filter without mismatch.
 
@@ -168,10 +170,10 @@ The passband error here is the error of the filter without mismatch.
 | slow_hot | 0.4521 | 1.266 | 100.00 | 0.21 |
 | fast_hot | 0.3650 | 1.022 | 100.01 | 0.34 |
 
-Across the tune range the cutoff spans far more than the 80 MHz to 120 MHz and 20 MHz to 30 MHz the specification asks for.
-At the low end of vtune the cells are near or below threshold.
-The filter then loses DC gain and the measured cutoff is only the -3 dB point of a filter that no longer works as a ladder.
-The tune range that matters is the part around the 100 MHz and 25 MHz points.
+The rows tune_fast_low to tune_slow_high hold the ends of the tune input to the cutoffs that the specification asks for (80 MHz to 120 MHz in the fast range, 20 MHz to 30 MHz in the slow range).
+The whole curve of cutoff against vtune in both ranges is in the figure "Cutoff against vtune" below.
+Toward the low end of vtune the cells approach threshold and the filter loses DC gain.
+The cutoff there is only the -3 dB point against that lower gain, so the curve need not rise steadily.
 
 ## Figures
 
