@@ -150,13 +150,14 @@ def plot_slow_response(run):
 
 # CUTOFF AGAINST vtune
 
-def tune_sweep(corner):
+def tune_sweep(corner, reuse):
     out = OUT / f"tune_{corner}"
     command = ["signoff", "sim", "signoff/haalf.toml", "tune", "--corner", corner, "-j", "2",
                "--out", str(out.relative_to(ROOT)),
                "--at", "vtune=" + ",".join(f"{value:g}" for value in VTUNE_POINTS), "--at", "slow=0,1"]
     values = out / "spec" / "values.csv"
-    if not values.is_file():
+    if not (reuse and values.is_file()):
+        values.unlink(missing_ok=True)
         print(" ".join(command))
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         (OUT / f"tune_{corner}.log").write_text(result.stdout + result.stderr)
@@ -183,10 +184,10 @@ def tune_sweep(corner):
     return points
 
 
-def plot_tuning():
+def plot_tuning(reuse):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        points = tune_sweep(corner)
+        points = tune_sweep(corner, reuse)
         for slow, style in ((0, "-"), (1, "--")):
             vtune = np.array(VTUNE_POINTS)
             cutoff = np.array([points[slow, value][0] for value in VTUNE_POINTS])
@@ -250,13 +251,14 @@ def main(argv=None):
     parser.add_argument("--run", type=Path, default=RUN, help="spec folder of the sign-off run")
     parser.add_argument("--only", nargs="+", choices=["fast", "slow", "tuning", "noise"],
                         default=["fast", "slow", "tuning", "noise"])
+    parser.add_argument("--reuse", action="store_true", help="plot the tune sweeps already in build/datasheet")
     arguments = parser.parse_args(argv)
     run = arguments.run if arguments.run.is_absolute() else ROOT / arguments.run
     if (run / "spec" / "values.csv").is_file():
         run = run / "spec"
     OUT.mkdir(parents=True, exist_ok=True)
     steps = {"fast": lambda: plot_fast_response(run), "slow": lambda: plot_slow_response(run),
-             "tuning": plot_tuning, "noise": lambda: plot_noise(run)}
+             "tuning": lambda: plot_tuning(arguments.reuse), "noise": lambda: plot_noise(run)}
     try:
         for name in arguments.only:
             steps[name]()
