@@ -10,6 +10,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from PIL import Image
+
 ROOT = Path(__file__).resolve().parent.parent
 RUN = Path("build/signoff/haalf/faults/clean-spec/run/spec")
 CONFIGURATION = Path("signoff/haalf.toml")
@@ -171,7 +173,6 @@ def read_pending(path, name, rows):
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
-    by_name = {row.name: row for row in rows}
     others = []
     for number, line in enumerate(lines, 1):
         if not line.strip() or line.lstrip().startswith("#"):
@@ -469,8 +470,6 @@ def tuning_table(points):
 
 
 def figure_description(path):
-    from PIL import Image
-
     with Image.open(path) as image:
         return image.info.get("Description")
 
