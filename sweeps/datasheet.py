@@ -538,10 +538,13 @@ def main(argv=None):
         except OSError as error:
             raise DatasheetError(f"cannot read {template}: {error.strerror}") from None
         datasheet = render(text, run, config, pending, output.parent)
+        try:
+            output.write_text(datasheet)
+        except OSError as error:
+            raise DatasheetError(f"cannot write {output}: {error.strerror}") from None
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    output.write_text(datasheet)
     print(f"wrote {display(output)} from {display(run)}")
     return 0
 
