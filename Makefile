@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test layout signoff sweeps crossings node_caps sizing datasheet datasheet_plots clean
+.PHONY: all setup test layout signoff sweeps crossings node_caps sizing datasheet datasheet_plots clean model_parameters model_spreads model_mismatch model_tuning
 
 all: signoff
 
@@ -42,3 +42,15 @@ datasheet_plots: layout
 
 clean:
 	rm -rf build
+
+model_parameters: layout
+	$(PYTHON) sweeps/model_records.py parameters
+
+model_spreads:
+	$(PYTHON) sweeps/model_records.py spreads
+
+model_mismatch:
+	$(PYTHON) sweeps/model_records.py mismatch
+
+model_tuning: layout
+	$(PYTHON) sweeps/model_records.py tuning

@@ -1,3 +1,4 @@
+import math
 import os
 import tomllib
 from pathlib import Path
@@ -52,27 +53,38 @@ vreg = float(levels["v(vreg)"][0].real)
 vregq = float(levels["v(xdut.vregq)"][0].real)
 
 # BLOCK SIMULATIONS
-# The cell at the filter's own rails, and the core's capacitors and switches from the same netlist.
+# The cell at the filter's own rails, and the core's capacitors and switches from the same netlist, read at
+# the 100 MHz point (25 MHz in the slow range). Where the model's cutoff lands more than 10 % away from the
+# point, as it does over the tuning curves, the blocks are read again at the model's cutoff, at most three
+# times more.
 includes = [f".include {bench.header}", f".include {bench.netlist}"]
 try:
-    cell, noise, trip = characterise.cell_parameters(bench.folder, includes, vreg, vregq, point=point)
     core = characterise.passive_core(bench.netlist.read_text())
-    capacitance, conductance = characterise.node_matrix(
-        bench.folder, [f".include {bench.header}"], core,
-        {net: float(levels[f"v({name})"][0].real) for net, name in NETS.items()},
-        vdd=bench.vdd, vreg=vreg, vregq=vregq, slow=slow, point=point)
 except characterise.CharacterisationError as error:
     raise SimulationError(str(error)) from None
+node_levels = {net: float(levels[f"v({name})"][0].real) for net, name in NETS.items()}
+for reading in range(4):
+    try:
+        cell, noise, trip = characterise.cell_parameters(bench.folder, includes, vreg, vregq, point=point)
+        capacitance, conductance = characterise.node_matrix(
+            bench.folder, [f".include {bench.header}"], core, node_levels,
+            vdd=bench.vdd, vreg=vreg, vregq=vregq, slow=slow, point=point)
+    except characterise.CharacterisationError as error:
+        raise SimulationError(str(error)) from None
+    parameters = {
+        "temperature": float(os.environ["SIGNOFF_TEMP"]) + 273.15,
+        "rails": {"vtune": tuned.vtune, "vreg": vreg, "vregq": vregq, "slow": slow, "point": point},
+        "cell": cell,
+        "noise": noise,
+        "nodes": {"capacitance": [0.0, 0.0, 0.0, 0.0], "matrix": capacitance.tolist(),
+                  "conductance": conductance.tolist()},
+        "source": {"resistance": 100e3, "capacitance": 0.1e-12},
+    }
+    model_cutoff = model.cutoff(parameters)
+    if abs(math.log(model_cutoff / point)) < math.log(1.1):
+        break
+    point = model_cutoff
 
-# MODEL
-parameters = {
-    "temperature": float(os.environ["SIGNOFF_TEMP"]) + 273.15,
-    "rails": {"vtune": tuned.vtune, "vreg": vreg, "vregq": vregq, "slow": slow, "point": point},
-    "cell": cell,
-    "noise": noise,
-    "nodes": {"capacitance": [0.0, 0.0, 0.0, 0.0], "matrix": capacitance.tolist()},
-    "source": {"resistance": 100e3, "capacitance": 0.1e-12},
-}
 record = Path(bench.folder) / "parameters.toml"
 write_parameters(record, parameters)
 with open(record, "rb") as handle:
@@ -80,7 +92,8 @@ with open(record, "rb") as handle:
 
 figures = dict(vtune_v=tuned.vtune, vreg_v=vreg, vregq_v=vregq, g_ms=cell["g"] * 1e3,
                residual_pct=100 * cell["go"] / cell["g"], node1_ff=capacitance[0, 0] * 1e15,
-               switch_conductance_us=abs(conductance).max() * 1e6, transistor_fc_mhz=tuned.cutoff / 1e6)
+               switch_conductance_us=abs(conductance).max() * 1e6, point_mhz=parameters["rails"]["point"] / 1e6,
+               transistor_fc_mhz=tuned.cutoff / 1e6)
 if fixed:
     model_cutoff = model.cutoff(stored)
     report(**figures, model_fc_mhz=model_cutoff / 1e6,

@@ -66,7 +66,7 @@ def cell_parameters(folder, includes, vreg, vregq, point=POINT):
         "set num_threads=1",
         "set filetype=binary",
         "op",
-        "write op.raw v(tripp) v(tripn)",
+        "write trip.raw v(tripp) v(tripn)",
         "let tp = v(tripp)",
         "let tn = v(tripn)",
         'set tp = "$&tp"',
@@ -102,11 +102,11 @@ def cell_parameters(folder, includes, vreg, vregq, point=POINT):
         "write noise.raw onoise_spectrum",
         ".endc",
     ]
-    for name in ("op.raw", "forward.raw", "reverse.raw", "noise.raw"):
+    for name in ("trip.raw", "forward.raw", "reverse.raw", "noise.raw"):
         (Path(folder) / name).unlink(missing_ok=True)
     _run(folder, "cell", lines)
 
-    trip = _read(folder, "op.raw", "operating point")
+    trip = _read(folder, "trip.raw", "operating point")
     tripp, tripn = float(trip["v(tripp)"][0].real), float(trip["v(tripn)"][0].real)
     if not (0.05 < tripp < vreg - 0.05 and 0.05 < tripn < vreg - 0.05):
         raise CharacterisationError(f"trip point {tripp:.3f} V, {tripn:.3f} V is outside the rail of {vreg:.3f} V")

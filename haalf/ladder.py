@@ -105,7 +105,9 @@ class Ladder:
     the cells and the source (MIM, switches, wires). capacitance_matrix, if
     given, adds the capacitance matrix per side of the passive core over
     nodes 1 to 4 and OUT (an extracted core's capacitors, switches and wire
-    coupling), with the coupling between nodes off the diagonal.
+    coupling), with the coupling between nodes off the diagonal, and
+    conductance_matrix the same network's loss (the range switches' channels
+    in the slow range).
     common_residual is a fraction of g added to the residual of every cell,
     the load included, as the Q rail gives it.
     """
@@ -116,6 +118,7 @@ class Ladder:
     source_capacitance: float = SOURCE_CAPACITANCE
     common_residual: object = 0.0
     capacitance_matrix: object = None
+    conductance_matrix: object = None
 
     def __post_init__(self):
         if not isinstance(self.cells, Mapping):
@@ -141,16 +144,20 @@ class Ladder:
         if not (np.isscalar(self.source_resistance) and self.source_resistance > 0):
             raise LadderError(f"source resistance of {self.source_resistance!r} is not a resistance")
         object.__setattr__(self, "common_residual", _finite("common residual", self.common_residual))
-        if self.capacitance_matrix is not None:
+        for name in ("capacitance_matrix", "conductance_matrix"):
+            value = getattr(self, name)
+            if value is None:
+                continue
+            label = name.replace("_", " ")
             try:
-                matrix = _finite("capacitance matrix", self.capacitance_matrix)
+                matrix = _finite(label, value)
             except (TypeError, ValueError) as error:
-                raise LadderError(f"capacitance matrix is not numbers: {self.capacitance_matrix!r}") from error
+                raise LadderError(f"{label} is not numbers: {value!r}") from error
             if matrix.shape != (NODE_COUNT, NODE_COUNT):
-                raise LadderError(f"capacitance matrix must be {NODE_COUNT} by {NODE_COUNT}, not {matrix.shape}")
+                raise LadderError(f"{label} must be {NODE_COUNT} by {NODE_COUNT}, not {matrix.shape}")
             if np.any(np.diag(matrix) < 0):
-                raise LadderError(f"capacitance matrix has a negative diagonal: {np.diag(matrix)}")
-            object.__setattr__(self, "capacitance_matrix", matrix)
+                raise LadderError(f"{label} has a negative diagonal: {np.diag(matrix)}")
+            object.__setattr__(self, name, matrix)
 
     def scaled(self, factor):
         factor = np.asarray(factor, dtype=float)
@@ -174,7 +181,8 @@ def from_parameters(parameters):
 
     The set holds [cell] (g, go, cin, cout and optionally cf and cr, used for
     all nine cells), [nodes] capacitance (four values per side) and
-    optionally output_capacitance and matrix (five rows of five), [source]
+    optionally output_capacitance, matrix and conductance (five rows of five
+    each, the passive core over nodes 1 to 4 and OUT), [source]
     resistance and capacitance, and common_residual.
     """
     if not isinstance(parameters, Mapping):
@@ -189,12 +197,14 @@ def from_parameters(parameters):
     nodes = parameters["nodes"]
     if not isinstance(nodes, Mapping) or "capacitance" not in nodes:
         raise LadderError("[nodes] needs capacitance, four values per side")
-    unknown = sorted(set(nodes) - {"capacitance", "output_capacitance", "matrix"})
+    unknown = sorted(set(nodes) - {"capacitance", "output_capacitance", "matrix", "conductance"})
     if unknown:
         raise LadderError(f"unknown [nodes] entries {unknown}")
     options = {"output_capacitance": nodes.get("output_capacitance", 0.0)}
     if "matrix" in nodes:
         options["capacitance_matrix"] = nodes["matrix"]
+    if "conductance" in nodes:
+        options["conductance_matrix"] = nodes["conductance"]
     source = parameters.get("source", {})
     if not isinstance(source, Mapping) or set(source) - {"resistance", "capacitance"}:
         raise LadderError(f"[source] takes resistance and capacitance, not {source!r}")
@@ -244,6 +254,8 @@ def node_matrices(ladder):
     capacitance[..., OUT, OUT] += ladder.output_capacitance
     if ladder.capacitance_matrix is not None:
         capacitance += ladder.capacitance_matrix
+    if ladder.conductance_matrix is not None:
+        conductance -= ladder.conductance_matrix
     conductance[..., 0, 0] -= 2 / ladder.source_resistance  # half of the differential resistor per side
     capacitance[..., 0, 0] += ladder.source_capacitance
 
