@@ -23,7 +23,6 @@ sweeps:
 	$(PYTHON) sweeps/device_table.py
 	$(PYTHON) sweeps/switch.py
 	$(PYTHON) sweeps/regulator_loop.py
-	$(PYTHON) sweeps/plot_response.py
 
 crossings:
 	$(PYTHON) sweeps/crossings.py

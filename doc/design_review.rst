@@ -22,7 +22,7 @@ Review of the plan
      - Dynamic range at slow_hot with g = 1 mS and gamma = 1 is 49.0 dB, and the budget assumed half the noise.
      - high
      - Full scale is 100 uA peak of iinp minus iinn, noise 16 kT gamma g per cell. Node 1 is all parasitic, so the tuned g follows from its capacitance. The 14 um cell tunes to 100 MHz at g = 0.581 mS. Its g3 to g6 make about half of the noise (gamma of the whole cell 1.13 to 1.38).
-     - noise bench at slow_hot: 48.9 dB against 48 dB. The model test of 8 x 16 kT gamma g fc waits for the model.
+     - noise bench at slow_hot: 49.46 dB against 48 dB (extracted core, ``signoff run signoff/haalf.toml``). The model's test of 8 x 16 kT gamma g fc for ideal cells passes, and the model's noise at the four corners is within 0.3 % of the noise bench's (the note on the Python model).
    * - R2
      - At vtune = 0.25 V the cells are off, the load is the divider alone and the loop loses its margin.
      - high
@@ -32,7 +32,7 @@ Review of the plan
      - A 20 kohm source adds conductance at node 1 and costs 0.83 dB of passband.
      - high
      - The benches model the mixer as 100 kohm differential with 0.1 pF per pin, and C1 absorbs the pin capacitance.
-     - pass bench at every corner with 20 samples. The model test with the source admittance waits for the model.
+     - pass bench at every corner with 20 samples. The model's test against the nine cells wired side by side carries the 100 kohm and 0.1 pF per pin, and another checks the resistor's 16 kT/R noise.
    * - R4
      - At vtune = 0.55 V and vdd = 1.71 V the plan's rail was in dropout.
      - high
@@ -76,7 +76,7 @@ Review of the plan
    * - R12
      - Rows that the specification sets on the extracted core (tuning range, passband, THD, dynamic range, model) are judged on the schematic. Drawn wiring with 5 % more capacitance than estimated would lose tune_fast_high at slow_cold while DRC and LVS pass.
      - high
-     - lpf_core has a configuration of kind analog, and tune, pass, thd, noise, func, startup, latch, power and qloop run on its extracted netlist against the same limits. The model will too once it is built.
+     - lpf_core has a configuration of kind analog, and tune, pass, thd, noise, func, startup, latch, power and qloop run on its extracted netlist against the same limits. The model bench reads the same extracted netlist.
      - lpf_core is drawn, DRC and LVS clean, and extracted (``signoff run signoff/lpf_core.toml``), and the filter benches run on the extraction: tune_fast_high 135.2 MHz at slow_cold, dynamic range 49.46 dB at slow_hot.
    * - R13
      - With settling measured against the end of a 15 us record, a rail still 1.8 % high at the end reads as settled.

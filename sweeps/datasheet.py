@@ -57,8 +57,8 @@ FIGURES = (
      "Drawing of lpf_core as written by `make layout` (layout/lpf_core.py)."),
     ("model_mismatch.png", "Passband error under mismatch, from the model",
      "From the Python model (haalf/model.py), not from a transistor run."),
-    ("model_tuning.png", "Cutoff against vtune, from the model",
-     "From the Python model (haalf/model.py), not from a transistor run."),
+    ("model_tuning.png", "Cutoff against vtune, from the model and the extracted core",
+     "From the Python model (haalf/model.py), with the extracted core's cutoffs beside it."),
 )
 
 WHERE = re.compile(
@@ -303,7 +303,7 @@ def check_sources(run, rows):
             continue
         text = netlists[0].read_text()
         extracted = bool(re.search(r"^\* lpf_core, extracted", text, re.MULTILINE))
-        if extracted != (SOURCES[bench][0] == EXTRACTED_CORE):
+        if extracted != (SOURCES[bench][0] in (EXTRACTED_CORE, MODEL)):
             state = "includes" if extracted else "lacks"
             raise DatasheetError(f"{netlists[0]} {state} the extracted lpf_core, against the source map")
 

@@ -132,7 +132,10 @@ def mismatch():
     axis.set_title("Passband error under mismatch, from the model")
     axis.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(kit.ROOT / "doc" / "model_mismatch.png")
+    figure.savefig(kit.ROOT / "doc" / "model_mismatch.png", metadata={"Description": (
+        f"From the Python model by `make model_mismatch`: {SETS} sets of {SAMPLES} samples a corner (seed {SEED}) "
+        "on the parameter sets of `make model_parameters` (model bench, extracted core) with the spreads of "
+        "`make model_spreads` (ota bench, 20 samples, schematic cell).")})
 
 
 # TUNING CURVES
@@ -174,7 +177,9 @@ def tuning():
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
-    figure.savefig(kit.ROOT / "doc" / "model_tuning.png")
+    figure.savefig(kit.ROOT / "doc" / "model_tuning.png", metadata={"Description": (
+        "Lines from the Python model and circles from the extracted core, both by `make model_tuning` "
+        f"({command}).")})
     worst = max(rows, key=lambda row: row[5])
     print(f"largest cutoff error {worst[5]:.2f} % at {worst[0]} slow={worst[1]} vtune={worst[2]:g}")
 

@@ -1,7 +1,6 @@
 import copy
 import dataclasses
 import math
-import shutil
 
 import numpy as np
 import pytest
@@ -246,10 +245,6 @@ def test_passive_core_rejects_what_it_cannot_read(edit, message):
 
 # BLOCK SIMULATIONS ON KNOWN CIRCUITS
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-
-
-@needs_ngspice
 def test_cell_reading_of_a_linear_cell(tmp_path):
     cell, noise, trip = characterise.cell_parameters(tmp_path, [f".include {CASES / 'linear_ota.spice'}"], 1.2, 1.2)
     assert trip == pytest.approx((0.6, 0.6), abs=1e-6)
@@ -261,7 +256,6 @@ def test_cell_reading_of_a_linear_cell(tmp_path):
     assert density ** 2 == pytest.approx(8 * BOLTZMANN * KELVIN / 100e3, rel=1e-3)
 
 
-@needs_ngspice
 def test_node_reading_of_known_capacitors(tmp_path):
     core = "\n".join([
         ".subckt lpf_core_passive inp inn outp outn en en_n vreg vregq vdd vss n2p n2n n3p n3n n4p n4n",

@@ -37,10 +37,12 @@ A second rail, vregq, feeds the cross-coupled inverters of every cell. qtune set
 
 ## Results
 
-Every figure below comes from the run of every row that `signoff run signoff/haalf.toml --only faults` makes on the unpatched design before it plants its fault, with the kit's corners tt, slow_cold (ss, 1.71 V, -20 C), slow_hot (ss, 1.71 V, 85 C) and fast_hot (ff, 1.89 V, 85 C).
-The filter benches (func, tune, pass, thd, noise, startup, latch, power, qloop) run the extracted core from `make layout` and `signoff/lpf_core.toml`, with the other blocks as schematics, and the ota and cm benches run the schematic cell.
+Every figure below comes from `signoff run signoff/haalf.toml` (`make signoff`) on the design as it stands, with the kit's corners tt, slow_cold (ss, 1.71 V, -20 C), slow_hot (ss, 1.71 V, 85 C) and fast_hot (ff, 1.89 V, 85 C).
+The filter benches (func, tune, pass, thd, noise, startup, latch, power, qloop, model) and the cm bench run the extracted core from `make layout` and `signoff/lpf_core.toml`, with the other blocks as schematics, and the ota bench runs the schematic cell.
 `signoff sim` labels every row "on the schematic" even where the core is extracted.
-Rows marked pending are listed with their reasons in `signoff/pending`, and nothing here is from the model, which is not built yet.
+Rows marked pending are listed with their reasons in `signoff/pending`.
+The model row compares the Python model with the extracted core, and every other figure is from transistors.
+The datasheet (`doc/datasheet.md`, written by `make datasheet` from the same run) holds every row with its margin.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|
@@ -59,14 +61,17 @@ Rows marked pending are listed with their reasons in `signoff/pending`, and noth
 | rail settling after the supply ramp (us) | 5 or less | 0 | 0.05 | 0.02 | 0.95 | met |
 | node common-mode settling (us) | 5 or less | 0.24 | 0.14 | 0.05 | 0.86 | met |
 | power, fast range at 100 MHz (mW) | 30 or less | 7.86 | | | | met |
-| model cutoff agreement (%) | 5 or less | | | | | pending, no model yet |
+| model cutoff against the extracted core, tuned to 100 MHz (%) | 5 or less | 0.002 | 0.67 | 0.48 | 0.45 | met |
 
 The passband error without mismatch is 0.17, 0.61, 0.21 and 0.34 dB at the four corners.
 The row is missed under mismatch in four recorded attempts, and the note on passband error under mismatch and the sizing study give the analysis.
+The model's run of 250 sets of 20 samples at each corner (`make model_mismatch`) puts the median worst of 20 at 1.57, 1.92, 1.41 and 1.18 dB, and 0.4 %, 0 %, 2.8 % and 16.4 % of the sets within 1 dB.
 
-![Tuned response at the four corners](doc/response.png)
+![Tuned response at the four corners, fast range](doc/response_fast.png)
 
-The plot comes from `python3 sweeps/plot_response.py` (schematic core, no mismatch, tuned to 100 MHz and to 25 MHz at each corner) and was made before the Q rail, so it shows the residual output conductance that moved with the process corner then (2.0 dB to 2.2 dB of passband error at the slow and fast corners).
+The plot is drawn by `make datasheet_plots` from the pass bench's nominal runs of the sign-off run (extracted core, no mismatch, tuned to 100 MHz).
+
+The Python model (`haalf/model.py`, the note on the Python model in `doc/model.rst`) agrees with the extracted core on the tuned cutoff to 0.67 % at worst, on the passband error without mismatch to 0.07 dB and on the output noise to 0.3 %.
 
 The project's own rows judge the transconductor, the common mode and the Q rail:
 
@@ -86,7 +91,7 @@ The project's own rows judge the transconductor, the common mode and the Q rail:
 The Q loop margins come from `signoff sim signoff/haalf.toml qloop --corner C`; "none" means that the bench found no crossover or a wrong sign at its lowest frequency.
 The drawn core (`signoff run signoff/lpf_core.toml`) is DRC and LVS clean, 326.1 um x 129.0 um, with 376.8 fF per side at node 1 at tt against 435 fF.
 
-The design notes are in `doc/`: the transconductor and its length table (`doc/ota.rst`), the range switch (`doc/switch.rst`), the regulator (`doc/regulator.rst`), the start-up and power benches (`doc/startup.rst`), the Q rail (`doc/qtune.rst`), the drawn core (`doc/layout.rst`), the transconductor sizing study (`doc/sizing.rst`), the runs at the crossings of the corners (`doc/crossings.rst`), the design review (`doc/design_review.rst`) and one note for each design failure met so far.
+The design notes are in `doc/`: the transconductor and its length table (`doc/ota.rst`), the range switch (`doc/switch.rst`), the regulator (`doc/regulator.rst`), the start-up and power benches (`doc/startup.rst`), the Q rail (`doc/qtune.rst`), the drawn core (`doc/layout.rst`), the transconductor sizing study (`doc/sizing.rst`), the runs at the crossings of the corners (`doc/crossings.rst`), the Python model and its records (`doc/model.rst`), the datasheet (`doc/datasheet.md`), the design review (`doc/design_review.rst`) and one note for each design failure met so far.
 
 ## Set up and run
 
@@ -112,8 +117,9 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 |---|---|
 | cells | one SPICE subcircuit a block: ota, tgate, rangebuf, erramp, qtune, lpf_core, tunereg, haalf |
 | benches | ngspice decks and the Python command benches that tune to 100 MHz first |
-| haalf | measurement code (raw-file reader, cutoff, passband error, THD, noise, tuning search, testbench) and the ladder's node equations |
-| sweeps | design sweeps that are run by hand (`make sweeps`, `make sizing`, `make node_caps`, `make crossings`) and feed the notes in doc |
+| haalf | measurement code (raw-file reader, cutoff, passband error, THD, noise, tuning search, testbench), the ladder's node equations, the Python model and the block readings that feed it |
+| sweeps | design sweeps and records that are run by hand (`make sweeps`, `make sizing`, `make node_caps`, `make crossings`, `make model_parameters`, `make model_spreads`, `make model_mismatch`, `make model_tuning`, `make datasheet_plots`, `make datasheet`) and feed the notes in doc |
 | layout | the drawing script of lpf_core (`make layout`), which writes build/gds/lpf_core.gds for DRC, LVS and extraction |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| tests | tests of the measurement code, their inputs in tests/cases and the planted faults in tests/faults |
+| doc | design notes, the datasheet and its plots, and the model's parameter sets, spreads and tuning record in doc/model (generated by sweeps/model_records.py) |
+| tests | tests of the measurement code and the model, their inputs in tests/cases and the planted faults in tests/faults (range enables crossed, diode loads at the pair's size) |
