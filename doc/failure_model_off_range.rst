@@ -17,5 +17,5 @@ follow the transistors.
   output levels from the filter's operating point.
 
 Neither place is where the filter is used: at each corner the tune input for 100 MHz (0.365 V to 0.536 V)
-and for 25 MHz lies where the record agrees within 1.7 %. The figures and the command are in the note on the
+and for 25 MHz lies where the record agrees within 2 %. The figures and the command are in the note on the
 Python model.
