@@ -3,7 +3,7 @@ import os
 import tomllib
 from pathlib import Path
 
-from haalf import characterise, measure, model
+from haalf import characterise, ladder, measure, model
 from haalf.testbench import SimulationError, Testbench, report
 from haalf.tuning import TuneResult
 
@@ -13,6 +13,7 @@ NETS = {
     "n3p": "xdut.xcore.n3p", "n3n": "xdut.xcore.n3n",
     "n4p": "xdut.xcore.n4p", "n4n": "xdut.xcore.n4n",
     "outp": "ioutp", "outn": "ioutn",
+    **{f"r{node}{side}": f"xdut.xcore.r{node}{side}" for node in range(1, 5) for side in "pn"},
 }
 
 
@@ -24,10 +25,21 @@ def toml_value(value):
 
 def write_parameters(path, parameters):
     lines = [f"temperature = {toml_value(parameters['temperature'])}"]
-    for group in ("rails", "cell", "noise", "nodes", "source"):
+    tables = [(group, parameters[group]) for group in ("rails", "cell", "noise", "nodes", "source")]
+    tables += [(f"cells.{name}", values) for name, values in parameters.get("cells", {}).items()]
+    for group, values in tables:
         lines.append(f"\n[{group}]")
-        lines += [f"{name} = {toml_value(value)}" for name, value in parameters[group].items()]
+        lines += [f"{name} = {toml_value(value)}" for name, value in values.items()]
     path.write_text("\n".join(lines) + "\n")
+
+
+def cell_bias(source_node, drain_node, polarity):
+    """DC levels of a cell's inp, inn, outp and outn, from the filter's node levels."""
+    positive, negative = characterise.NODE_NETS[source_node]
+    if polarity == ladder.CROSSED:
+        positive, negative = negative, positive
+    outp, outn = characterise.NODE_NETS[drain_node]
+    return tuple(node_levels[net] for net in (positive, negative, outp, outn))
 
 
 # TRANSISTOR FILTER
@@ -56,7 +68,8 @@ vregq = float(levels["v(xdut.vregq)"][0].real)
 # The cell at the filter's own rails, and the core's capacitors and switches from the same netlist, read at
 # the 100 MHz point (25 MHz in the slow range). Where the model's cutoff lands more than 10 % away from the
 # point, as it does over the tuning curves, the blocks are read again at the model's cutoff, at most three
-# times more.
+# times more. Where a node's DC level is more than 20 mV from the bias cell's trip point, the ladder's cells
+# no longer share one operating point, so each is read again at its own input and output levels.
 includes = [f".include {bench.header}", f".include {bench.netlist}"]
 try:
     core = characterise.passive_core(bench.netlist.read_text())
@@ -80,6 +93,18 @@ for reading in range(4):
                   "conductance": conductance.tolist()},
         "source": {"resistance": 100e3, "capacitance": 0.1e-12},
     }
+    ladder_nets = [net for pair in characterise.NODE_NETS for net in pair]
+    if max(abs(node_levels[net] - trip[0]) for net in ladder_nets) > 0.02:
+        parameters["cells"] = {}
+        for name, source_node, drain_node, polarity in ladder.CONNECTIONS:
+            try:
+                own, own_noise, _ = characterise.cell_parameters(
+                    bench.folder, includes, vreg, vregq, point=point, bias=cell_bias(source_node, drain_node, polarity))
+            except characterise.CharacterisationError as error:
+                raise SimulationError(f"{name}: {error}") from None
+            if own_noise["frequency"] != noise["frequency"]:
+                raise SimulationError(f"{name}: the noise sweep differs from the bias cell's")
+            parameters["cells"][name] = dict(own, density=own_noise["density"])
     model_cutoff = model.cutoff(parameters)
     if abs(math.log(model_cutoff / point)) < math.log(1.1):
         break
@@ -90,7 +115,8 @@ write_parameters(record, parameters)
 with open(record, "rb") as handle:
     stored = tomllib.load(handle)
 
-figures = dict(vtune_v=tuned.vtune, vreg_v=vreg, vregq_v=vregq, g_ms=cell["g"] * 1e3,
+figures = dict(vtune_v=tuned.vtune, vreg_v=vreg, vregq_v=vregq, cells_read=len(parameters.get("cells", {1: 0})),
+               g_ms=cell["g"] * 1e3,
                residual_pct=100 * cell["go"] / cell["g"], node1_ff=capacitance[0, 0] * 1e15,
                switch_conductance_us=abs(conductance).max() * 1e6, point_mhz=parameters["rails"]["point"] / 1e6,
                transistor_fc_mhz=tuned.cutoff / 1e6)

@@ -7,10 +7,11 @@ from haalf import kit, raw
 
 POINT = 100e6  # Hz, where the cell and the nodes are read
 CORE_PORTS = ("inp", "inn", "outp", "outn", "en", "en_n", "vreg", "vregq", "vdd", "vss")
-INNER_NODES = ("n2p", "n2n", "n3p", "n3n", "n4p", "n4n")
+INNER_NODES = ("n2p", "n2n", "n3p", "n3n", "n4p", "n4n", "r1p", "r1n", "r2p", "r2n", "r3p", "r3n", "r4p", "r4n")
 SWITCH_GATES = {"en", "en_n"}
-# Nodes 1 to 4 and OUT, each as its p and n net of the core.
+# Nodes 1 to 4 and OUT, each as its p and n net of the core, and the range capacitors' far plates.
 NODE_NETS = (("inp", "inn"), ("n2p", "n2n"), ("n3p", "n3n"), ("n4p", "n4n"), ("outp", "outn"))
+RANGE_NETS = (("r1p", "r1n"), ("r2p", "r2n"), ("r3p", "r3n"), ("r4p", "r4n"))
 
 
 class CharacterisationError(Exception):
@@ -43,13 +44,14 @@ def _at(frequency, values, point):
 
 # CELL
 
-def cell_parameters(folder, includes, vreg, vregq, point=POINT):
+def cell_parameters(folder, includes, vreg, vregq, point=POINT, bias=None):
     """Two-port figures of one cell per side at the given rails, and its output noise.
 
     The cell's ports sit on ideal sources at the trip point of a bias cell,
-    where the ladder's nodes sit. Returns g, go, cin, cout, cf, cr (S and F
-    per side) and the differential short-circuit output noise in A/rtHz
-    over frequency.
+    where the ladder's nodes sit, or at bias (inp, inn, outp, outn in V) when
+    given. Returns g, go, cin, cout, cf, cr (S and F per side), the
+    differential short-circuit output noise in A/rtHz over frequency, and
+    the trip point.
     """
     lines = list(includes) + [
         f"vreg vreg 0 {vreg:.6f}",
@@ -71,10 +73,9 @@ def cell_parameters(folder, includes, vreg, vregq, point=POINT):
         "let tn = v(tripn)",
         'set tp = "$&tp"',
         'set tn = "$&tn"',
-        "alter vinp dc=$tp",
-        "alter vinn dc=$tn",
-        "alter voutp dc=$tp",
-        "alter voutn dc=$tn",
+        *([f"alter {source} dc={level:.6f}" for source, level in zip(("vinp", "vinn", "voutp", "voutn"), bias)]
+          if bias is not None else
+          ["alter vinp dc=$tp", "alter vinn dc=$tn", "alter voutp dc=$tp", "alter voutn dc=$tn"]),
 
         "* FORWARD",
         "alter vinp acmag=0.5",
@@ -203,9 +204,15 @@ def node_matrix(folder, includes, core_text, levels, vdd, vreg, vregq, slow=0, p
 
     Each node pair is driven differentially in turn while the others are
     held, at the DC levels the filter gives them, so the columns are those
-    of the admittance matrix. levels maps each net of NODE_NETS to volts.
+    of the admittance matrix. levels maps each net of NODE_NETS to volts. In
+    the slow range the range capacitors' far plates (RANGE_NETS) are held
+    and read as four more nodes, so the switches' channels come out as
+    conductances and the range capacitors as capacitances, which hold at
+    every frequency, where one reading of the node alone would fit them at
+    one frequency only.
     """
-    nets = [net for pair in NODE_NETS for net in pair]
+    pairs = NODE_NETS + (RANGE_NETS if slow else ())
+    nets = [net for pair in pairs for net in pair]
     missing = [net for net in nets if net not in levels]
     if missing:
         raise CharacterisationError(f"no DC level for {missing}")
@@ -216,24 +223,24 @@ def node_matrix(folder, includes, core_text, levels, vdd, vreg, vregq, slow=0, p
                               f"ven en 0 {slow * vdd:.6f}",
                               f"ven_n en_n 0 {(1 - slow) * vdd:.6f}"]
     lines += [f"vhold{net} {net} 0 dc {levels[net]:.6f} ac 0" for net in nets]
-    lines += ["xcore inp inn outp outn en en_n vreg vregq vdd 0 n2p n2n n3p n3n n4p n4n lpf_core_passive",
+    lines += [f"xcore inp inn outp outn en en_n vreg vregq vdd 0 {' '.join(INNER_NODES)} lpf_core_passive",
               ".control", "set num_threads=1", "set filetype=binary", "op"]
     currents = " ".join(f"i(vhold{net})" for net in nets)
-    for index, (positive, negative) in enumerate(NODE_NETS):
+    for index, (positive, negative) in enumerate(pairs):
         lines += [f"alter vhold{positive} acmag=0.5", f"alter vhold{negative} acmag=0.5",
                   f"alter vhold{negative} acphase=180", f"ac lin 1 {point:g} {point:g}",
                   f"write node{index + 1}.raw {currents}",
                   f"alter vhold{positive} acmag=0", f"alter vhold{negative} acmag=0"]
     lines.append(".endc")
-    for index in range(len(NODE_NETS)):
+    for index in range(len(pairs)):
         (Path(folder) / f"node{index + 1}.raw").unlink(missing_ok=True)
     _run(folder, "nodes", lines)
 
     # The network draws -i(vhold) from each held net.
-    admittance = np.zeros((len(NODE_NETS), len(NODE_NETS)), dtype=complex)
-    for column in range(len(NODE_NETS)):
+    admittance = np.zeros((len(pairs), len(pairs)), dtype=complex)
+    for column in range(len(pairs)):
         plot = _read(folder, f"node{column + 1}.raw", "ac analysis")
-        for row, (positive, negative) in enumerate(NODE_NETS):
+        for row, (positive, negative) in enumerate(pairs):
             admittance[row, column] = -(plot[f"i(vhold{positive})"][0] - plot[f"i(vhold{negative})"][0])
     omega = 2 * np.pi * point
     return admittance.imag / omega, admittance.real

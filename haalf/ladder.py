@@ -15,7 +15,8 @@ SOURCE_CAPACITANCE = 0.1e-12  # F, each pin to ground
 SWEEP = np.unique(np.concatenate((np.logspace(4, 9, 201), np.linspace(1e6, BAND_EDGE, 80))))
 
 # NODES
-# Nodes 1 to 4 are the integrator nodes, and OUT is the next stage's input.
+# Nodes 1 to 4 are the integrator nodes, and OUT is the next stage's input. A passive core's matrices may
+# carry more nodes after these (the range capacitors behind their switches), which no cell touches.
 NODE_COUNT = 5
 OUT = 4
 STRAIGHT = -1  # an inverting cell drives its own side
@@ -153,11 +154,15 @@ class Ladder:
                 matrix = _finite(label, value)
             except (TypeError, ValueError) as error:
                 raise LadderError(f"{label} is not numbers: {value!r}") from error
-            if matrix.shape != (NODE_COUNT, NODE_COUNT):
-                raise LadderError(f"{label} must be {NODE_COUNT} by {NODE_COUNT}, not {matrix.shape}")
+            if matrix.ndim != 2 or matrix.shape[0] != matrix.shape[1] or matrix.shape[0] < NODE_COUNT:
+                raise LadderError(f"{label} must be square and at least {NODE_COUNT} by {NODE_COUNT}, "
+                                  f"not {matrix.shape}")
             if np.any(np.diag(matrix) < 0):
                 raise LadderError(f"{label} has a negative diagonal: {np.diag(matrix)}")
             object.__setattr__(self, name, matrix)
+        sizes = {len(matrix) for matrix in (self.capacitance_matrix, self.conductance_matrix) if matrix is not None}
+        if len(sizes) > 1:
+            raise LadderError(f"the capacitance and conductance matrices differ in size: {sorted(sizes)}")
 
     def scaled(self, factor):
         factor = np.asarray(factor, dtype=float)
@@ -227,6 +232,13 @@ def _sample_shape(ladder):
                                  for field in CELL_FIELDS + COUPLING_FIELDS))
 
 
+def node_count(ladder):
+    for matrix in (ladder.capacitance_matrix, ladder.conductance_matrix):
+        if matrix is not None:
+            return len(matrix)
+    return NODE_COUNT
+
+
 def node_matrices(ladder):
     """C dV/dt = G V + b Iin and Iout = c V + d dV/dt, per side, with leading sample axes where cells carry arrays.
 
@@ -234,8 +246,9 @@ def node_matrices(ladder):
     input, so it carries the load's capacitive current d dV/dt as well.
     """
     shape = _sample_shape(ladder)
-    capacitance = np.zeros(shape + (NODE_COUNT, NODE_COUNT))
-    conductance = np.zeros(shape + (NODE_COUNT, NODE_COUNT))
+    count = node_count(ladder)
+    capacitance = np.zeros(shape + (count, count))
+    conductance = np.zeros(shape + (count, count))
 
     # CELLS
     # A crossed cell's input is the other side of its input node, so its transcapacitances change sign.
@@ -260,24 +273,24 @@ def node_matrices(ladder):
     capacitance[..., 0, 0] += ladder.source_capacitance
 
     # OUTPUT
-    inputs = np.zeros(NODE_COUNT)
+    inputs = np.zeros(count)
     inputs[0] = 1.0
     load = ladder.cells["xload"]
     polarity = dict((name, sign) for name, _, _, sign in CONNECTIONS)["xload"]
-    outputs = np.zeros(shape + (NODE_COUNT,))
+    outputs = np.zeros(shape + (count,))
     outputs[..., OUT] = load.g + load.go + ladder.common_residual * load.g
-    charge = np.zeros(shape + (NODE_COUNT,))
+    charge = np.zeros(shape + (count,))
     charge[..., OUT] = load.cin + load.cout + polarity * (load.cf + load.cr)
     return capacitance, conductance, inputs, outputs, charge
 
 
-def noise_inputs():
+def noise_inputs(count=NODE_COUNT):
     """Injection vectors of each cell's output noise current, and the direct share of it in Iout.
 
     The load's own noise current is drawn from OUT inside the load, so it
     also reaches Iout directly, with the opposite sign.
     """
-    vectors = np.zeros((len(CONNECTIONS), NODE_COUNT))
+    vectors = np.zeros((len(CONNECTIONS), count))
     direct = np.zeros(len(CONNECTIONS))
     for index, (name, _, drain_node, _) in enumerate(CONNECTIONS):
         vectors[index, drain_node] = 1.0
@@ -299,7 +312,7 @@ def state_space(ladder, noise=False):
     injections = inputs[:, None]
     direct = np.zeros((1, 1))
     if noise:
-        vectors, through = noise_inputs()
+        vectors, through = noise_inputs(len(inputs))
         injections = np.column_stack([inputs, vectors.T])
         direct = np.concatenate([[0.0], through])[None, :]
     stored = np.any(capacitance != 0, axis=0) | np.any(capacitance != 0, axis=1)
@@ -351,7 +364,7 @@ def frequency_response(ladder, frequency=SWEEP):
 
 def noise_gains(ladder, frequency=SWEEP):
     """Squared transfer of each cell's output noise current to Iout, rows in the order of CONNECTIONS."""
-    vectors, direct = noise_inputs()
+    vectors, direct = noise_inputs(node_count(ladder))
     gains = [_solve(ladder, frequency, vector) + through for vector, through in zip(vectors, direct)]
     return np.abs(np.stack(gains, axis=-2)) ** 2
 

@@ -9,7 +9,8 @@ from haalf import ladder, measure
 from haalf.ladder import LadderError
 
 TARGET = ladder.CUTOFF
-GROUPS = {"temperature", "rails", "cell", "noise", "nodes", "source", "common_residual"}
+GROUPS = {"temperature", "rails", "cell", "cells", "noise", "nodes", "source", "common_residual"}
+FIELDS = ladder.CELL_FIELDS + ladder.COUPLING_FIELDS
 
 
 class ModelError(Exception):
@@ -48,15 +49,24 @@ def read_noise(parameters):
     return frequency, density
 
 
+def _cell(group, values):
+    if not isinstance(values, Mapping) or set(values) != set(FIELDS):
+        raise ModelError(f"[{group}] needs exactly {', '.join(FIELDS)}")
+    return {name: _number(group, name, value) for name, value in values.items()}
+
+
 def read(parameters):
-    """The ladder, the cell noise and the temperature of one parameter set.
+    """The ladder, the noise of each cell and the temperature of one parameter set.
 
     A set holds temperature (K), [cell] (g, go, cin, cout, cf, cr of one
     cell per side at the filter's rails), [noise] (the cell's differential
     short-circuit output noise over frequency), [nodes] (the passive core's
-    capacitance, four diagonal values and a matrix over nodes 1 to 4 and
+    capacitance, four diagonal values and matrices over nodes 1 to 4 and
     OUT), [source], optionally [rails] (vreg, vregq, vtune, for the record)
-    and common_residual.
+    and common_residual. Where the ladder's nodes sit at different DC
+    levels, [cells] holds a table for each of the nine cells, read at its
+    own input and output levels, with its noise density on the frequencies
+    of [noise], and these take the place of [cell].
     """
     if not isinstance(parameters, Mapping):
         raise ModelError(f"a parameter set is a table, not {type(parameters).__name__}")
@@ -69,23 +79,40 @@ def read(parameters):
     temperature = _number("set", "temperature", parameters["temperature"])
     if not 200 < temperature < 450:
         raise ModelError(f"temperature of {temperature} K is outside the kit's range")
-    cell = parameters["cell"]
-    if not isinstance(cell, Mapping) or set(cell) != set(ladder.CELL_FIELDS + ladder.COUPLING_FIELDS):
-        raise ModelError(f"[cell] needs exactly {', '.join(ladder.CELL_FIELDS + ladder.COUPLING_FIELDS)}")
-    for name, value in cell.items():
-        _number("cell", name, value)
+    _cell("cell", parameters["cell"])
     rails = parameters.get("rails", {})
     if not isinstance(rails, Mapping):
         raise ModelError("[rails] is a table")
     for name, value in rails.items():
         _number("rails", name, value)
     frequency, density = read_noise(parameters)
+    densities = np.tile(density, (len(ladder.CELL_NAMES), 1))
     ladder_part = {key: parameters[key] for key in ("cell", "nodes", "source", "common_residual") if key in parameters}
     try:
         filter_ = ladder.from_parameters(ladder_part)
     except (LadderError, TypeError, ValueError) as error:
         raise ModelError(str(error)) from None
-    return filter_, (frequency, density), temperature
+
+    # CELLS AT THEIR OWN LEVELS
+    if "cells" in parameters:
+        cells = parameters["cells"]
+        if not isinstance(cells, Mapping) or set(cells) != set(ladder.CELL_NAMES):
+            raise ModelError(f"[cells] needs a table for each of {', '.join(ladder.CELL_NAMES)}")
+        own = {}
+        for index, name in enumerate(ladder.CELL_NAMES):
+            values = dict(cells[name]) if isinstance(cells[name], Mapping) else {}
+            listed = values.pop("density", None)
+            try:
+                own[name] = ladder.Cell(**_cell(f"cells.{name}", values))
+            except LadderError as error:
+                raise ModelError(f"cells.{name}: {error}") from None
+            if not isinstance(listed, list) or len(listed) != frequency.size:
+                raise ModelError(f"cells.{name} needs a density at each of the {frequency.size} noise frequencies")
+            densities[index] = [_number(f"cells.{name}", "density", value) for value in listed]
+            if np.any(densities[index] <= 0):
+                raise ModelError(f"cells.{name} has a density that is not positive")
+        filter_ = dataclasses.replace(filter_, cells=own)
+    return filter_, (frequency, densities), temperature
 
 
 # PREDICTIONS
@@ -96,9 +123,10 @@ def response(system, frequency):
 
 
 def cell_density(noise, frequency):
-    """The cell's noise density at each frequency, interpolated in log-log and held flat beyond the ends."""
-    points, density = noise
-    return np.exp(np.interp(np.log(frequency), np.log(points), np.log(density)))
+    """Each cell's noise density at each frequency, interpolated in log-log and held flat beyond the ends."""
+    points, densities = noise
+    return np.array([np.exp(np.interp(np.log(frequency), np.log(points), np.log(row)))
+                     for row in np.atleast_2d(densities)])
 
 
 def output_noise(filter_, noise, temperature, frequency=ladder.SWEEP):
@@ -109,7 +137,7 @@ def output_noise(filter_, noise, temperature, frequency=ladder.SWEEP):
     response.
     """
     transfer = response(ladder.state_space(filter_, noise=True), frequency)
-    power = np.sum(np.abs(transfer[1:]) ** 2, axis=0) * cell_density(noise, frequency) ** 2
+    power = np.sum(np.abs(transfer[1:]) ** 2 * cell_density(noise, frequency) ** 2, axis=0)
     if math.isfinite(filter_.source_resistance):
         power += np.abs(transfer[0]) ** 2 * 16 * ladder.BOLTZMANN * temperature / filter_.source_resistance
     return np.sqrt(power)

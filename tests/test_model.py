@@ -222,7 +222,8 @@ def test_a_filter_without_cutoff_fails():
 def test_passive_core_keeps_capacitors_and_switches():
     text = characterise.passive_core((CASES / "passive_core.spice").read_text())
     lines = text.splitlines()
-    assert lines[0] == ".subckt lpf_core_passive inp inn outp outn en en_n vreg vregq vdd vss n2p n2n n3p n3n n4p n4n"
+    assert lines[0] == (".subckt lpf_core_passive inp inn outp outn en en_n vreg vregq vdd vss n2p n2n n3p n3n n4p n4n "
+                        "r1p r1n r2p r2n r3p r3n r4p r4n")
     names = [line.split()[0] for line in lines[1:-1]]
     assert names == ["X0", "X3", "X70", "Cw0", "Cw3"]
     assert "as=7 ps=29" in lines[3]
@@ -258,7 +259,8 @@ def test_cell_reading_of_a_linear_cell(tmp_path):
 
 def test_node_reading_of_known_capacitors(tmp_path):
     core = "\n".join([
-        ".subckt lpf_core_passive inp inn outp outn en en_n vreg vregq vdd vss n2p n2n n3p n3n n4p n4n",
+        ".subckt lpf_core_passive inp inn outp outn en en_n vreg vregq vdd vss n2p n2n n3p n3n n4p n4n "
+        "r1p r1n r2p r2n r3p r3n r4p r4n",
         "c1 inp inn 10f",
         "c2 n2p 0 30f", "c3 n2n 0 30f",
         "c4 n2p n3p 4f", "c5 n2n n3n 4f",
@@ -278,3 +280,37 @@ def test_node_reading_of_known_capacitors(tmp_path):
     ])
     assert np.allclose(capacitance, expected, atol=1e-19)
     assert np.allclose(conductance, 0.0, atol=1e-12)
+
+    # In the slow range the range nets are read as nodes 6 to 9, behind their switches.
+    core = core.replace("rleak en en_n 1meg", "rleak en en_n 1meg\nrs1 n2p r2p 200\nrs2 n2n r2n 200\ncr r2p r2n 50f")
+    levels.update({name: 0.6 for pair in characterise.RANGE_NETS for name in pair})
+    capacitance, conductance = characterise.node_matrix(tmp_path, [], core, levels, vdd=1.8, vreg=1.2, vregq=1.2,
+                                                        slow=1)
+    assert capacitance.shape == (9, 9)
+    assert capacitance[6, 6] == pytest.approx(100e-15, rel=1e-6)
+    assert conductance[1, 1] == pytest.approx(1 / 200, rel=1e-6)
+    assert conductance[1, 6] == pytest.approx(-1 / 200, rel=1e-6)
+    assert capacitance[1, 1] == pytest.approx(34e-15, rel=1e-6)
+
+
+@pytest.mark.parametrize("resistance", [1e-3, 50.0])
+def test_range_node_behind_a_switch(resistance):
+    # A range capacitor behind a switch of almost no resistance is the same capacitance on its node.
+    ideal = ladder.ideal_ladder(G)
+    range_capacitance = 0.3e-12
+    capacitance = np.zeros((6, 6))
+    capacitance[5, 5] = range_capacitance
+    conductance = np.zeros((6, 6))
+    conductance[[1, 5], [1, 5]] = 1 / resistance
+    conductance[1, 5] = conductance[5, 1] = -1 / resistance
+    behind = dataclasses.replace(ideal, capacitance_matrix=capacitance, conductance_matrix=conductance)
+    direct = dataclasses.replace(ideal, node_capacitance=(ideal.node_capacitance[0],
+                                                          ideal.node_capacitance[1] + range_capacitance)
+                                 + ideal.node_capacitance[2:])
+    frequency = np.array([1e6, 50e6, 90e6])
+    close = np.allclose(ladder.frequency_response(behind, frequency), ladder.frequency_response(direct, frequency),
+                        rtol=1e-6)
+    assert close == (resistance < 1)
+    assert ladder.state_space(behind).nstates == 5
+    from_states = model.response(ladder.state_space(behind), frequency)[0]
+    assert np.allclose(from_states, ladder.frequency_response(behind, frequency), rtol=1e-7)
