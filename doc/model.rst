@@ -57,9 +57,9 @@ signoff gives it, with the extracted core:
 * The parameter set is written as ``parameters.toml`` in the run folder. ``make model_parameters`` keeps the
   four corners' sets in ``doc/model/``.
 
-In the slow range the blocks are read at 25 MHz. Where the model's cutoff lands more than 10 % from the
-reading point (over the tuning curves), the blocks are read again at the model's cutoff, at most three times
-more.
+In the slow range the blocks are read at 25 MHz, with the range capacitors' far plates held as four more
+nodes. Where the model's cutoff lands more than 10 % from the reading point (over the tuning curves), the
+blocks are read again at the model's cutoff, at most three times more.
 
 Agreement with the transistors
 ------------------------------
@@ -120,19 +120,19 @@ gives the transistor filter's cutoff at that tune input and the model's.
 
 .. image:: model_tuning.png
 
-* Fast range at tt, slow_hot and fast_hot: within 0.6 % wherever the cutoff is above 10 MHz, and within
-  3.3 % down to the cells' threshold (fast_hot 2.6 % at 0.25 V, slow_hot 3.2 % at 0.25 V).
-* Slow range: within 1.7 % up to 30 MHz, then growing to 3.1 % (tt, 99.5 MHz), 4.5 % (fast_hot, 157 MHz)
-  and 5.6 % (slow_hot, 80 MHz) at the top of the tune input. The range capacitors reach the nodes through the
-  switches' on-resistance, and the model takes that branch as the capacitance and conductance it shows at one
-  frequency. The fit is exact at the reading point but not across the band, so the error grows with the
-  frequency at which the range's RC corner is approached. A series R-C branch per node would follow it.
-* slow_cold below 0.5 V in both ranges, and tt in the slow range at 0.25 V: misses of 29 % to 109 %. There the
-  Q loop has pulled vregq far below vreg (0.655 V at 1.122 V for slow_cold at 0.40 V), the cells have little
-  DC gain and the ladder's nodes no longer sit at one trip point (0.51 V, 0.27 V, 0.56 V, 0.25 V and 0.52 V at
-  nodes 1 to 4 and OUT, against the bias cell's 0.44 V). The model reads one cell at the trip point for all
-  nine, so it does not follow. These points are outside the range the filter tunes to at that corner
-  (100 MHz needs 0.536 V at slow_cold). A cell read at its own input and output levels would follow them.
+All 56 points agree within 3.9 %. The largest errors are near the cells' threshold at the bottom of the tune
+input (slow_cold 3.9 % at 0.35 V in the fast range, 84 kHz; slow_hot 3.2 % at 0.25 V; fast_hot 2.6 % at
+0.25 V), and wherever the cutoff is above 10 MHz the error is under 1 % at every corner in both ranges.
+The slow_cold curve is not monotonic between 0.30 V and 0.45 V: there the Q loop pulls vregq far below vreg,
+the cells lose DC gain and the -3 dB point falls on a different part of the response, and the model follows
+the transistors through it. Two readings made this possible (the note on the model away from the working
+tune range):
+
+* In the slow range the range capacitors' far plates are read as four more nodes, so the switches' channels
+  enter as conductances and the range capacitors as capacitances.
+* Where a node of the filter sits more than 20 mV from the bias cell's trip point, each of the nine cells is
+  read at its own input and output levels (``[cells]`` in the parameter set). At the tuned points of the four
+  corners the nodes sit at the trip point and one reading serves all nine.
 
 Passband error under mismatch
 -----------------------------

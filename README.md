@@ -71,7 +71,7 @@ The model's run of 250 sets of 20 samples at each corner (`make model_mismatch`)
 
 The plot is drawn by `make datasheet_plots` from the pass bench's nominal runs of the sign-off run (extracted core, no mismatch, tuned to 100 MHz).
 
-The Python model (`haalf/model.py`, the note on the Python model in `doc/model.rst`) agrees with the extracted core on the tuned cutoff to 0.67 % at worst, on the passband error without mismatch to 0.07 dB and on the output noise to 0.3 %.
+The Python model (`haalf/model.py`, the note on the Python model in `doc/model.rst`) agrees with the extracted core on the tuned cutoff to 0.67 % at worst, on the passband error without mismatch to 0.07 dB and on the output noise to 0.3 %, and over the whole tune input in both ranges at the four corners to 3.9 % (`make model_tuning`).
 
 The project's own rows judge the transconductor, the common mode and the Q rail:
 
