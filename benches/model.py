@@ -7,14 +7,10 @@ from haalf import characterise, ladder, measure, model
 from haalf.testbench import SimulationError, Testbench, report
 from haalf.tuning import TuneResult
 
-NETS = {
-    "inp": "iinp", "inn": "iinn",
-    "n2p": "xdut.xcore.n2p", "n2n": "xdut.xcore.n2n",
-    "n3p": "xdut.xcore.n3p", "n3n": "xdut.xcore.n3n",
-    "n4p": "xdut.xcore.n4p", "n4n": "xdut.xcore.n4n",
-    "outp": "ioutp", "outn": "ioutn",
-    **{f"r{node}{side}": f"xdut.xcore.r{node}{side}" for node in range(1, 5) for side in "pn"},
-}
+# Probes of the core's nets in the testbench: its pins are the filter's pins, the rest are inside it.
+PINS = {"inp": "iinp", "inn": "iinn", "outp": "ioutp", "outn": "ioutn"}
+NETS = {net: PINS.get(net, f"xdut.xcore.{net}")
+        for pair in characterise.NODE_NETS + characterise.RANGE_NETS for net in pair}
 
 
 def toml_value(value):
@@ -112,20 +108,19 @@ for reading in range(4):
 
 record = Path(bench.folder) / "parameters.toml"
 write_parameters(record, parameters)
-with open(record, "rb") as handle:
-    stored = tomllib.load(handle)
 
-figures = dict(vtune_v=tuned.vtune, vreg_v=vreg, vregq_v=vregq, cells_read=len(parameters.get("cells", {1: 0})),
+figures = dict(vtune_v=tuned.vtune, vreg_v=vreg, vregq_v=vregq, cells_read=len(parameters.get("cells", ())) or 1,
                g_ms=cell["g"] * 1e3,
                residual_pct=100 * cell["go"] / cell["g"], node1_ff=capacitance[0, 0] * 1e15,
                switch_conductance_us=abs(conductance).max() * 1e6, point_mhz=parameters["rails"]["point"] / 1e6,
                transistor_fc_mhz=tuned.cutoff / 1e6)
 if fixed:
-    model_cutoff = model.cutoff(stored)
     report(**figures, model_fc_mhz=model_cutoff / 1e6,
            fc_err_pct=model.cutoff_error_pct(model_cutoff, tuned.cutoff))
 else:
-    prediction = model.predict(stored)
+    # The prediction reads the record back, so the record holds exactly what the model used.
+    with open(record, "rb") as handle:
+        prediction = model.predict(tomllib.load(handle))
     report(**figures,
            model_fc_mhz=prediction.cutoff / 1e6,
            fc_err_pct=model.cutoff_error_pct(prediction.cutoff, tuned.cutoff),

@@ -34,14 +34,6 @@ def _read(folder, name, plot):
     return raw.read_raw(path).plot(plot)
 
 
-def _at(frequency, values, point):
-    frequency = np.asarray(frequency).real
-    index = int(np.argmin(np.abs(np.log(frequency / point))))
-    if abs(frequency[index] / point - 1) > 1e-6:
-        raise CharacterisationError(f"no point at {point:g} Hz in the sweep")
-    return values[index]
-
-
 # CELL
 
 def cell_parameters(folder, includes, vreg, vregq, point=POINT, bias=None):

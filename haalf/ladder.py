@@ -369,25 +369,6 @@ def noise_gains(ladder, frequency=SWEEP):
     return np.abs(np.stack(gains, axis=-2)) ** 2
 
 
-def output_noise_density(ladder, frequency, cell_density, temperature):
-    """Output noise current density in A/rtHz, with every cell and the source resistor.
-
-    cell_density is the short-circuit output noise of one cell in A/rtHz,
-    read as the differential current (outp minus outn) that a two-port
-    simulation gives, at each frequency. The source resistor across the
-    input pins acts as a differential input current of 16 kT/R.
-    """
-    density = np.broadcast_to(np.asarray(cell_density, dtype=float), np.shape(frequency))
-    if np.any(density < 0) or not np.all(np.isfinite(density)):
-        raise LadderError("cell noise density must be finite and not negative")
-    if not temperature > 0:
-        raise LadderError(f"temperature of {temperature!r} K is not a temperature")
-    power = np.sum(noise_gains(ladder, frequency), axis=-2) * density ** 2
-    if math.isfinite(ladder.source_resistance):
-        power = power + np.abs(frequency_response(ladder, frequency)) ** 2 * 16 * BOLTZMANN * temperature / ladder.source_resistance
-    return np.sqrt(power)
-
-
 def dc_gain(ladder):
     capacitance, conductance, inputs, outputs, _ = node_matrices(ladder)
     right = np.broadcast_to(inputs, outputs.shape)[..., None]

@@ -122,6 +122,11 @@ def response(system, frequency):
     return control.frequency_response(system, 2 * np.pi * np.asarray(frequency), squeeze=False).complex[0]
 
 
+def signal_response(filter_, frequency):
+    """Iout/Iin of the ladder, from its state-space system."""
+    return response(ladder.state_space(filter_), frequency)[0]
+
+
 def cell_density(noise, frequency):
     """Each cell's noise density at each frequency, interpolated in log-log and held flat beyond the ends."""
     points, densities = noise
@@ -147,7 +152,7 @@ def cutoff(parameters, frequency=ladder.SWEEP):
     """Cutoff of the ladder at the rails of the parameter set."""
     filter_, _, _ = read(parameters)
     try:
-        return measure.cutoff_frequency(frequency, response(ladder.state_space(filter_), frequency)[0])
+        return measure.cutoff_frequency(frequency, signal_response(filter_, frequency))
     except (LadderError, measure.MeasurementError) as error:
         raise ModelError(str(error)) from None
 
@@ -160,9 +165,9 @@ def predict(parameters, target=TARGET, frequency=ladder.SWEEP):
     filter_, noise, temperature = read(parameters)
     band_edge = ladder.BAND_EDGE * target / TARGET
     try:
-        at_rails = measure.cutoff_frequency(frequency, response(ladder.state_space(filter_), frequency)[0])
+        at_rails = measure.cutoff_frequency(frequency, signal_response(filter_, frequency))
         scale, tuned = ladder.tune(filter_, target=target)
-        tuned_response = response(ladder.state_space(tuned), frequency)[0]
+        tuned_response = signal_response(tuned, frequency)
         tuned_cutoff = measure.cutoff_frequency(frequency, tuned_response)
         error = measure.passband_error(frequency, tuned_response, cutoff=target, band_edge=band_edge)
         noise_rms = measure.integrated_noise(frequency, output_noise(tuned, noise, temperature, frequency),

@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from haalf import measure, raw
 from haalf.testbench import Testbench
+from datasheet import display
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = Path("build/signoff/haalf/faults/clean-spec/run/spec")
@@ -32,14 +33,6 @@ FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 
 class PlotError(Exception):
     pass
-
-
-def display(path):
-    path = Path(path).resolve()
-    try:
-        return str(path.relative_to(ROOT))
-    except ValueError:
-        return str(path)
 
 
 def log_figures(path):
