@@ -147,7 +147,7 @@ The far terminals of the two units meet through a 0.548 pF capacitor, node 1's r
 Units per node
 --------------
 
-The unit counts follow the ladder, whose node capacitances per side are 0.35, 1.00, 1.46 and 1.42 pF (parasitics included).
+The unit counts follow the ladder, whose node capacitances per side are 0.365, 1.034, 1.506 and 1.462 pF at the planned g of 0.6 mS (parasitics included).
 The on-resistance limit is the phase lead 2.25 w Ron Ci of 0.02 rad at 30 MHz.
 Ron is the worst unit figure (slow_hot, 0.75 V) divided by the count.
 The off capacitance is the worst unit figure (slow_hot, 0.35 V) times the count.
@@ -164,27 +164,27 @@ The off capacitance is the worst unit figure (slow_hot, 0.35 V) times the count.
    * - 1
      - 1
      - 116.1
-     - 133
+     - 124
      - 16.3
-     - 4.6 %
+     - 4.5 %
    * - 2
      - 3
      - 38.7
-     - 47
+     - 44
      - 48.9
-     - 4.9 %
+     - 4.7 %
    * - 3
      - 4
      - 29.0
-     - 32
-     - 65.2
-     - 4.5 %
+     - 30
+     - 65.1
+     - 4.3 %
    * - 4
      - 4
      - 29.0
-     - 33
-     - 65.2
-     - 4.6 %
+     - 31
+     - 65.1
+     - 4.5 %
 
 Ron meets the requirement at every node, but the off share exceeds the 3 % budget at every node.
 No width meets both limits, as described in the note "Range switch off capacitance over budget".
@@ -209,33 +209,33 @@ Edges are taken from 10 % to 90 % of vdd, and delays from slow to en at 50 %.
      - slow to en, on
      - slow to en, off
    * - tt
-     - 0.77
-     - 0.67
+     - 0.78
+     - 0.66
      - 0.12
      - 0.09
      - 0.37
-     - 0.60
+     - 0.59
    * - slow_cold
-     - 0.91
-     - 0.64
+     - 0.92
+     - 0.67
      - 0.14
      - 0.10
-     - 0.44
-     - 0.61
+     - 0.45
+     - 0.64
    * - slow_hot
-     - 0.88
-     - 0.88
-     - 0.13
+     - 0.89
+     - 0.84
+     - 0.14
      - 0.12
      - 0.44
-     - 0.73
+     - 0.72
    * - fast_hot
-     - 0.71
-     - 0.76
+     - 0.70
+     - 0.67
      - 0.11
      - 0.09
-     - 0.34
-     - 0.61
+     - 0.33
+     - 0.55
 
 The wires to the four nodes are not included.
 
@@ -287,12 +287,16 @@ We measured squares of 5 um and 10 um from the AC current at 100 MHz and fitted 
 
 The slow corners carry cap high and fast_hot carries cap low.
 The capacitor sweeps load the corner's own passive parameter files, as sign-off does.
-With the nominal files, every corner gives 2.060 fF/um2 for the 10 um square.
+The sweep's last MIM column, headed nominal files, repeats the corner's own figure (2.060, 2.341, 2.341 and 1.800 fF/um2 for the 10 um square), because kit.model_header already loads the corner's passive files and the sweep's swap to the nominal files does not act.
+No run with the nominal files was made, so this note gives no figure for them.
 
 Runs
 ----
 
-All figures come from ``python3 sweeps/switch.py``, run from the repository root at tt, slow_cold, slow_hot and fast_hot.
+All figures come from ``python3 sweeps/switch.py``, run from the repository root at tt, slow_cold, slow_hot and fast_hot, with the kit models in ngspice's HSPICE compatibility mode as in sign-off.
+The earlier figures of this note were made before the sweep wrote that start-up file.
+Against them, the on-resistance, off capacitance and MIM figures are unchanged, and the range buffer's edges and delays moved by up to 0.09 ns (en fall at fast_hot, 0.76 ns to 0.67 ns).
+The earlier units table quoted node capacitances of 0.35, 1.00, 1.46 and 1.42 pF, not the sweep's, and its required on-resistance, off load and off share now follow the sweep's run.
 The schematics are cells/tgate.spice and cells/rangebuf.spice.
 The decks and logs are written to build/switch.
 The choice of device type, length and folding was made from one-off probe decks that were not kept in the project, so this note gives no figures from them.

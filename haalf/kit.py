@@ -6,6 +6,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "haalf.limits.toml"
 
+# The start-up settings of the sign-off runs. The kit's models need the HSPICE compatibility of
+# ngspice, and print gives ten digits to the sweeps that read printed values back.
+SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
 
 def corners():
     with open(LIMITS, "rb") as handle:
@@ -44,6 +48,13 @@ def model_header(corner_name, seed=None):
         f".param vdd={corner['vdd']}",
     ]
     return "\n".join(lines) + "\n"
+
+
+def write_spice_init(folder):
+    """ngspice start-up file for the decks of a folder that are run outside sign-off (by run_ngspice)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICE_INIT)
 
 
 def run_ngspice(deck_path, timeout=600):

@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from haalf import measure, raw
+from haalf import kit, measure, raw
 from haalf.testbench import Testbench
 from datasheet import display
 
@@ -25,7 +25,6 @@ COLOURS = {"tt": "tab:blue", "slow_cold": "tab:cyan", "slow_hot": "tab:orange", 
 VTUNE_POINTS = (0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55)
 SLOW_TARGET = 25e6
 SIZE = (6.4, 4.0)  # inches at 100 dpi
-SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 LOW_GAIN_DB = -1.0  # tune points below this gain at 1 Hz are drawn open
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
@@ -109,7 +108,7 @@ def slow_bench(run, corner):
         if not (source / name).is_file():
             raise PlotError(f"{source / name} does not exist")
         (folder / name).write_text((source / name).read_text())
-    (folder / ".spiceinit").write_text(SPICE_INIT)
+    kit.write_spice_init(folder)
     vdd = re.search(r"^\.param vdd=(\S+)", (folder / "header.spice").read_text(), re.MULTILINE)
     if not vdd:
         raise PlotError(f"{source / 'header.spice'} sets no vdd")

@@ -65,15 +65,16 @@ def cell_with_lengths(length_n, length_p):
 
 
 def deck_text(title, corner, length_n, length_p, control):
+    # vregq is tied to the rail, which holds the pair at the over-cancellation it has before the Q loop acts.
     return (
         f"{title}\n"
         + kit.model_header(corner)
         + cell_with_lengths(length_n, length_p)
         + "vrail rail 0 1.2\n"
-        + "xbias trip trip trip trip rail 0 ota\n"
+        + "xbias trip trip trip trip rail rail 0 ota\n"
         + "vinp inp 0 dc 0.6 ac 0.5\nvinn inn 0 dc 0.6 ac 0.5 180\n"
         + "voutp outp 0 dc 0.6 ac 0\nvoutn outn 0 dc 0.6 ac 0\n"
-        + "xdut inp inn outp outn rail 0 ota\n"
+        + "xdut inp inn outp outn rail rail 0 ota\n"
         + ".control\nset num_threads=1\n"
         + f"save trip @{NMOS_DEVICE}[vth] @{PMOS_DEVICE}[vth] vinp#branch vinn#branch voutp#branch voutn#branch\n"
         + control
@@ -83,7 +84,7 @@ def deck_text(title, corner, length_n, length_p, control):
 
 def search_rail(folder, length_n, length_p):
     """The tt rail at which a cell of these lengths gives TARGET_G, by bisection."""
-    folder.mkdir(parents=True, exist_ok=True)
+    kit.write_spice_init(folder)
     deck = folder / "search.sp"
     deck.write_text(deck_text(
         "ota cell, rail search at tt", "tt", length_n, length_p,
@@ -108,7 +109,7 @@ def search_rail(folder, length_n, length_p):
 def sweep(corner, length_n, length_p, rails):
     """Threshold sum, g and the cell's differential input and output capacitance at each rail."""
     folder = RUN / f"{corner}_n{length_n}_p{length_p}"
-    folder.mkdir(parents=True, exist_ok=True)
+    kit.write_spice_init(folder)
     deck = folder / "sweep.sp"
     deck.write_text(deck_text(
         "ota cell at the table's rails", corner, length_n, length_p,

@@ -132,8 +132,7 @@ def header(corner):
 
 
 def simulate(name, text):
-    FOLDER.mkdir(parents=True, exist_ok=True)
-    (FOLDER / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    kit.write_spice_init(FOLDER)
     deck = FOLDER / f"{name}.sp"
     deck.write_text(text)
     log = kit.run_ngspice(deck)

@@ -96,9 +96,6 @@ CANDIDATES = (
 )
 
 
-SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
-
-
 class SizingError(Exception):
     pass
 
@@ -239,10 +236,7 @@ def third_harmonic(transfer, swing):
 
 
 def simulate(folder, corner, cell_text, duts, seed, rail, rail_q, noise=False, swing=None):
-    folder.mkdir(parents=True, exist_ok=True)
-    # The kit's models need ngspice's HSPICE compatibility, which only a start-up file in the deck's folder
-    # gives a run made outside the sign-off tool.
-    (folder / ".spiceinit").write_text(SPICE_INIT)
+    kit.write_spice_init(folder)
     deck = folder / "point.sp"
     deck.write_text(deck_text(corner, cell_text, duts, seed, rail, rail_q, noise, swing))
     log = kit.run_ngspice(deck)

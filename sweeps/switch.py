@@ -152,7 +152,7 @@ def table(header, rows):
 
 
 def main():
-    RUN.mkdir(parents=True, exist_ok=True)
+    kit.write_spice_init(RUN)
     ron = {corner: on_resistance(corner) for corner in CORNERS}
     coff = {corner: off_capacitance(corner) for corner in CORNERS}
     edges = {corner: buffer_edges(corner) for corner in CORNERS}
