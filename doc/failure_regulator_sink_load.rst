@@ -23,10 +23,11 @@ The nulling resistor went from 12.1 kohm to 8.2 kohm, which lowers the flat gain
 An 11 pF bypass capacitor straight on vreg rolls the loop off above 20 MHz.
 With a 4 mA sink and 0.5 pF the smallest margins were then 84 degrees and 7.8 dB (tt), and the divider-only load kept at least 70.6 degrees.
 
-With the present 14 um cell and the 2.8 x vtune divider, with a 4 mA sink and 0.5 pF the smallest margins are now 100.7 degrees (slow_hot) and 9.5 dB (tt, crossover 37 MHz), and the divider-only load keeps at least 70.0 degrees.
+With the 14 um cell and the 2.8 x vtune divider, a 4 mA sink and 0.5 pF gave smallest margins of 100.7 degrees (slow_hot) and 9.5 dB (tt, crossover 37 MHz), and the divider-only load kept at least 70.0 degrees.
+With the design as it stands they are 78.5 degrees and 8.7 dB (both tt, crossover 59.5 MHz), and the divider-only load keeps at least 69.2 degrees (slow_hot).
 
 Runs
 ----
 
 - ``python3 sweeps/regulator_loop.py --cload 0.5p`` and ``--cload 30p``, all four corners, schematics cells/erramp.spice and cells/tunereg.spice, before and after the change.
-- Present figures: ``python3 sweeps/regulator_loop.py --cload 0.5p``, all four corners, schematics cells/erramp.spice, cells/tunereg.spice (28-unit divider) and cells/ota.spice (14 um cell).
+- Present figures: ``python3 sweeps/regulator_loop.py --cload 0.5p``, all four corners, schematics cells/erramp.spice, cells/tunereg.spice (28-unit divider, 800 um pass device) and cells/ota.spice (14 um cell).

@@ -211,9 +211,11 @@ Stand-in loads
 --------------
 
 ``python3 sweeps/regulator_loop.py --cload C`` runs the same loop with the divider alone, a 4 mA current sink and the 26 self-biased cells, with C on vreg.
+It reads the two injections from raw files and takes the loop gain and the phase margin (the smallest over every fall through unity) from the project's measurement code, as the qloop bench does, so a loop of the wrong sign or without a crossing stops the sweep.
+The gain margin is the loop gain where its unwrapped phase first crosses -180 degrees.
 Both 0.5 pF and 30 pF were run.
 
-- With the divider alone at vtune = 0.25 V the margin is 69.3 to 78.9 degrees with 0.5 pF and 54.1 to 58.8 degrees with 30 pF.
+- With the divider alone at vtune = 0.25 V the margin is 69.2 to 78.9 degrees with 0.5 pF and 54.1 to 58.8 degrees with 30 pF.
 - With 30 pF the smallest margin of any load is 54.1 degrees (fast_hot, vtune = 0.25 V).
 - With the 26 cells the margin is 93.2 degrees or more with either capacitance.
 - The 4 mA sink is the hardest load for gain margin because it adds no conductance.
@@ -224,7 +226,7 @@ Probe accuracy
 
 On a test loop of known return ratio (gain 1000, a 2 kohm source with 100 pF to ground, a 5 kohm return with 10 pF), the double injection agrees with the exact T to 1.8e-13.
 Voltage injection alone is off by up to 40 % on the same loop.
-On the regulator with the divider alone and 0.5 pF, voltage injection alone overstates the margin by up to 4.1 degrees (slow_hot, vtune = 0.25 V: 73.4 against 69.3 degrees), so the bench uses the double injection.
+On the regulator with the divider alone and 0.5 pF, voltage injection alone overstates the margin by up to 4.1 degrees (slow_hot, vtune = 0.25 V: 73.4 against 69.2 degrees), so the bench uses the double injection.
 
 Ripple
 ------
@@ -268,4 +270,7 @@ The sweep uses cells/erramp.spice, cells/tunereg.spice and cells/ota.spice.
 - Loop with the filter: ``signoff sim signoff/haalf.toml loop --corner CORNER --at vtune=0.25,0.55 --at slow=0,1 -j 1 --samples 0`` for tt, slow_cold, slow_hot and fast_hot, and at fast_hot with ``--at vdd=1.71`` as well.
 - Stand-in loads, dropout, probe check and output impedance: ``python3 sweeps/regulator_loop.py --cload 0.5p`` and ``python3 sweeps/regulator_loop.py --cload 30p``, all four corners.
   The dropout decks hold 30 pF on vreg in both runs and give the same figures.
+  The 0.5 pF figures are from a run after the sweep moved its loop gain and margins from ngspice measures to the measurement code.
+  Against a 0.5 pF run of the earlier sweep, which gave the figures of this note as they stood, margins moved by 0.014 degrees or less, crossovers by 0.08 % or less and gain margins by under 0.001 dB, which takes the smallest divider margin from 69.3 to 69.2 degrees in the rounding.
+  The 30 pF figures are from the earlier sweep and were not run again.
 - Ripple: ``signoff sim signoff/haalf.toml thd --corner CORNER -j 1 --samples 0`` for tt, slow_cold, slow_hot and fast_hot.

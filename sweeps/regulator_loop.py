@@ -3,9 +3,11 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from haalf import kit  # noqa: E402
+from haalf import kit, measure, raw  # noqa: E402
 
 FOLDER = ROOT / "build" / "regulator" / "sweep"
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
@@ -40,6 +42,7 @@ cload lload 0 {cload}
 LOOP = """
 .control
 set num_threads=1
+set filetype=binary
 save vreg vreg_sense vprobe#branch xreg.gate vsupply#branch vload#branch
 op
 let erramp_out_v = v(xreg.gate)
@@ -47,27 +50,8 @@ let vreg_v = v(vreg)
 let iq_ua = (-i(vsupply) - i(vload))*1e6
 let load_ma = i(vload)*1e3
 print erramp_out_v vreg_v iq_ua load_ma
-ac dec 40 10 1g
-let tv = -v(vreg)/v(vreg_sense)
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 40 10 1g
-let iy = -i(vprobe)
-let ti = (1 - iy)/iy
-let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let tmag = mag(t)
-let phase = cph(t)*180/pi
-let pmvec = 180 - abs(phase - 360*floor((phase + 180)/360))
-let tvmag = mag(ac1.tv)
-let phasev = cph(ac1.tv)*180/pi
-let pmvvec = 180 - abs(phasev - 360*floor((phasev + 180)/360))
-let phdeg = cph(t)*180/pi
+{injections}
 let zout = mag(v(vreg))
-meas ac pm_first find pmvec when tmag=1 fall=1
-meas ac pm_last find pmvec when tmag=1 fall=last
-meas ac fc_hz when tmag=1 fall=1
-meas ac pm_voltage_deg find pmvvec when tvmag=1 fall=last
-meas ac gain_margin_db find vdb(t) when phdeg=-180 cross=1
 meas ac zout_20meg find zout at=20e6
 .endc
 .end
@@ -100,22 +84,8 @@ rreturn y 0 5k
 creturn y 0 10p
 .control
 set num_threads=1
-ac dec 20 1 1g
-let tv = -v(x)/v(y)
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 20 1 1g
-let iy = -i(vprobe)
-let ti = (1 - iy)/iy
-let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let s = 2*pi*frequency*j(1)
-let zsource = 2k/(1 + s*2k*100p)
-let zreturn = 5k/(1 + s*5k*10p)
-let exact = 1000/(1 + s*2k*100p)*zreturn/(zsource + zreturn)
-let error_double = mag(t/exact - 1)
-let error_voltage = mag(ac1.tv/exact - 1)
-meas ac double_error max error_double
-meas ac voltage_error max error_voltage
+set filetype=binary
+{injections}
 .endc
 .end
 """
@@ -131,8 +101,42 @@ def header(corner):
     return text
 
 
+def injections(name, sweep, output, sense):
+    """The two AC runs of the double injection at the break from sense to output, one raw file each."""
+    return "\n".join([
+        sweep, f"write {name}_voltage.raw v({output}) v({sense})",
+        "alter vprobe acmag=0", "alter iprobe acmag=1",
+        sweep, f"write {name}_current.raw i(vprobe)",
+    ])
+
+
+def return_ratios(name, output, sense):
+    """Frequency and the voltage and current return ratios that the two injection runs of a deck wrote."""
+    voltage = raw.read_raw(FOLDER / f"{name}_voltage.raw", require=[f"v({output})", f"v({sense})"]).plot("ac analysis")
+    current = raw.read_raw(FOLDER / f"{name}_current.raw", require=["i(vprobe)"]).plot("ac analysis")
+    frequency = voltage["frequency"].real
+    if not np.array_equal(frequency, current["frequency"].real):
+        raise RuntimeError(f"the two injection runs of {name} cover different sweeps")
+    shunt = -current["i(vprobe)"]
+    return frequency, -voltage[f"v({output})"] / voltage[f"v({sense})"], (1 - shunt) / shunt
+
+
+def gain_margin(frequency, gain):
+    """Loop gain in dB where its unwrapped phase first crosses -180 degrees, negative for a stable loop."""
+    phase = np.degrees(np.unwrap(np.angle(gain))) + 180
+    crossings = np.flatnonzero(np.sign(phase[:-1]) != np.sign(phase[1:]))
+    if crossings.size == 0:
+        raise measure.MeasurementError("the loop gain phase never crosses -180 degrees")
+    index = crossings[0]
+    fraction = phase[index] / (phase[index] - phase[index + 1])
+    level_db = 20 * np.log10(np.abs(gain[index:index + 2]))
+    return float(level_db[0] + fraction * (level_db[1] - level_db[0]))
+
+
 def simulate(name, text):
     kit.write_spice_init(FOLDER)
+    for stale in FOLDER.glob(f"{name}_*.raw"):
+        stale.unlink()
     deck = FOLDER / f"{name}.sp"
     deck.write_text(text)
     log = kit.run_ngspice(deck)
@@ -146,7 +150,27 @@ def circuit(corner, vtune, load, cload):
 
 
 def loop(corner, vtune, load, cload="30p"):
-    return simulate(f"loop_{corner}_{vtune}_{load}_{cload}", f"* loop {corner}\n" + circuit(corner, vtune, load, cload) + LOOP)
+    name = f"loop_{corner}_{vtune}_{load}_{cload}"
+    control = LOOP.format(injections=injections(name, "ac dec 40 10 1g", "vreg", "vreg_sense"))
+    figures = simulate(name, f"* loop {corner}\n" + circuit(corner, vtune, load, cload) + control)
+    frequency, voltage_ratio, current_ratio = return_ratios(name, "vreg", "vreg_sense")
+    gain = measure.loop_gain(voltage_ratio, current_ratio)
+    figures["pm_deg"], figures["fc_hz"] = measure.phase_margin(frequency, gain)
+    figures["pm_voltage_deg"] = measure.phase_margin(frequency, voltage_ratio)[0]
+    figures["gain_margin_db"] = gain_margin(frequency, gain)
+    return figures
+
+
+def probe_check():
+    """Largest relative error of the double injection, and of the voltage injection alone, on the test loop."""
+    simulate("probe", PROBE.format(injections=injections("probe", "ac dec 20 1 1g", "x", "y")))
+    frequency, voltage_ratio, current_ratio = return_ratios("probe", "x", "y")
+    s = 2j * np.pi * frequency
+    source = 2e3 / (1 + s * 2e3 * 100e-12)
+    load = 5e3 / (1 + s * 5e3 * 10e-12)
+    exact = 1000 / (1 + s * 2e3 * 100e-12) * load / (source + load)
+    double = np.max(np.abs(measure.loop_gain(voltage_ratio, current_ratio) / exact - 1))
+    return float(double), float(np.max(np.abs(voltage_ratio / exact - 1)))
 
 
 def dropout(corner, load):
@@ -164,8 +188,8 @@ def main():
     corners = options.corners.split(",")
     FOLDER = ROOT / options.folder
 
-    probe = simulate("probe", PROBE)
-    print(f"probe check: double injection error {probe['double_error']:.1e}, voltage injection error {probe['voltage_error']:.2f}")
+    double_error, voltage_error = probe_check()
+    print(f"probe check: double injection error {double_error:.1e}, voltage injection error {voltage_error:.2f}")
 
     print(f"\nloop, cell capacitance {options.cload}")
     print(f"{'corner':10} {'vtune':>5} {'load':8} {'i_load':>7} {'pm':>6} {'pm_v':>6} {'gm_db':>6} {'fc_MHz':>7} "
@@ -173,7 +197,6 @@ def main():
     for corner in corners:
         for vtune, load in ((0.25, "divider"), (0.55, "divider"), (0.55, "sink"), (0.55, "cells")):
             r = loop(corner, vtune, load, options.cload)
-            r["pm_deg"] = min(r["pm_first"], r["pm_last"])
             print(f"{corner:10} {vtune:5.2f} {load:8} {r['load_ma']:7.2f} {r['pm_deg']:6.1f} {r['pm_voltage_deg']:6.1f} "
                   f"{r['gain_margin_db']:6.1f} {r['fc_hz'] / 1e6:7.2f} {r['erramp_out_v']:6.3f} {r['vreg_v']:6.3f} "
                   f"{r['iq_ua']:6.1f} {r['zout_20meg']:7.1f}")

@@ -385,12 +385,14 @@ def plain_cancellation(folder, width, length_n, target_g, pmos_ratio=1.0):
         cell_text = scaled_cell(width, length_n, pair, pmos_ratio=pmos_ratio)
         residuals = []
         for corner in ("slow_cold", "fast_hot"):
-            def g_error(rail, corner=corner):
-                return np.log(simulate(folder / f"{corner}_{pair:g}", corner, cell_text, 1, None, rail, rail)["g"][0]
-                              / target_g)
+            # brentq returns one of the rails it tried, so the cell's residual there is kept from that run.
+            runs = {}
+
+            def g_error(rail, corner=corner, runs=runs):
+                runs[rail] = simulate(folder / f"{corner}_{pair:g}", corner, cell_text, 1, None, rail, rail)
+                return np.log(runs[rail]["g"][0] / target_g)
             rail = optimize.brentq(g_error, 0.9, TOP_RAIL + 0.2, xtol=1e-4)
-            residuals.append(simulate(folder / f"{corner}_{pair:g}", corner, cell_text, 1, None, rail, rail)
-                             ["residual"][0])
+            residuals.append(runs[rail]["residual"][0])
         centre.append(np.mean(residuals))
     slope = (centre[1] - centre[0]) / (trial[1] - trial[0])
     if slope >= 0:

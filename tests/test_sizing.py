@@ -183,3 +183,23 @@ def test_a_failed_candidate_keeps_its_name_and_reason(monkeypatch):
 
 def test_choice_of_no_eligible_cell_is_none():
     assert sizing.choose([figures("wide", 1.2, eligible=False)]) is None
+
+
+# PLAIN CANCELLATION
+
+def test_plain_cancellation_reads_the_residual_from_the_root_search(monkeypatch, tmp_path):
+    # A cell whose g reaches the target at 1.2 V and whose residual falls linearly with the pair width.
+    offsets = {"slow_cold": 0.35, "fast_hot": 0.376}
+    target = 0.6e-3
+    calls = []
+
+    def simulate(folder, corner, cell_text, duts, seed, rail, rail_q, noise=False, swing=None):
+        pair = float(re.search(r"^xn3 .*? w=(\S+)", cell_text, re.M)[1])
+        calls.append((corner, pair, rail))
+        return {"g": np.array([target * (rail / 1.2) ** 2]),
+                "residual": np.array([offsets[corner] - 0.05 * pair + 0.01 * rail])}
+
+    monkeypatch.setattr(sizing, "simulate", simulate)
+    plain = sizing.plain_cancellation(tmp_path, 14.0, 0.35, target)
+    assert plain == pytest.approx((0.363 + 0.012) / 0.05, abs=1e-3)
+    assert len(calls) == len(set(calls))
