@@ -67,7 +67,7 @@ WHERE = re.compile(
     r"|(?: sample (?P<sample>\d+))?(?P<at>(?: \w+=[^\s=,]+)*))$"
 )
 TABLE_LINE = re.compile(r"^\|(.*)\|$")
-LOG_FIGURE = re.compile(r"^(\w+) = (\S+)$")
+LOG_FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$")  # a bench's report, or an ngspice measure padded to its column
 
 
 class DatasheetError(Exception):
@@ -309,6 +309,7 @@ def check_sources(run, rows):
 
 
 def read_log(path):
+    """Figures printed as "name = value" in a bench's log; a value that is not a number fails."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:

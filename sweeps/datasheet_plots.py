@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from haalf import kit, measure, raw
 from haalf.testbench import Testbench
-from datasheet import display
+from datasheet import DatasheetError, display, read_log
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = Path("build/signoff/haalf/faults/clean-spec/run/spec")
@@ -27,25 +27,9 @@ SLOW_TARGET = 25e6
 SIZE = (6.4, 4.0)  # inches at 100 dpi
 LOW_GAIN_DB = -1.0  # tune points below this gain at 1 Hz are drawn open
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
-
 
 class PlotError(Exception):
     pass
-
-
-def log_figures(path):
-    if not path.is_file():
-        raise PlotError(f"{path} does not exist")
-    figures = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match[1]] = float(match[2])
-            except ValueError:
-                pass
-    return figures
 
 
 def differential_gain(path):
@@ -84,7 +68,7 @@ def plot_fast_response(run):
     figure, axis = response_axes(100e6)
     for corner in CORNERS:
         folder = run / "pass" / corner
-        figures = log_figures(folder / "command.log")
+        figures = read_log(folder / "command.log")
         frequency, gain = differential_gain(folder / "pass.raw")
         axis.semilogx(frequency / 1e6, 20 * np.log10(np.abs(gain)), color=COLOURS[corner],
                       label=f"{corner}, vtune {figures['vtune_v']:.3f} V, error {figures['err_db']:.2f} dB")
@@ -166,7 +150,7 @@ def tune_sweep(corner, reuse):
                 raise PlotError(f"{values}: cannot read where {record['where']!r}")
             slow, vtune = int(float(match[1])), float(match[2])
             folder = out / "spec" / "tune" / f"{corner}_slow_{match[1]}_vtune_{match[2]}"
-            gain = log_figures(folder / "run.log").get("gain_low")
+            gain = read_log(folder / "run.log").get("gain_low")
             if gain is None:
                 raise PlotError(f"{folder / 'run.log'} prints no gain_low")
             points[slow, vtune] = (float(record["value"]), gain)
@@ -211,7 +195,7 @@ def plot_tuning(reuse):
 
 def plot_noise(run):
     folder = run / "noise" / "slow_hot"
-    figures = log_figures(folder / "command.log")
+    figures = read_log(folder / "command.log")
     data = raw.read_raw(folder / "noise.raw").plot("noise spectral density curves")
     frequency = data["frequency"].real
     density = data["onoise_spectrum"].real
@@ -254,7 +238,7 @@ def main(argv=None):
     try:
         for name in arguments.only:
             steps[name]()
-    except (PlotError, raw.RawFileError, measure.MeasurementError) as error:
+    except (PlotError, DatasheetError, raw.RawFileError, measure.MeasurementError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,5 +1,6 @@
 import importlib.util
 import shutil
+import sys
 
 import pytest
 
@@ -8,6 +9,12 @@ from conftest import CASES, ROOT
 spec = importlib.util.spec_from_file_location("datasheet", ROOT / "sweeps" / "datasheet.py")
 datasheet = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(datasheet)
+
+# The plots import the generator by its name, as they do when run from sweeps.
+sys.path.insert(0, str(ROOT / "sweeps"))
+spec = importlib.util.spec_from_file_location("datasheet_plots", ROOT / "sweeps" / "datasheet_plots.py")
+datasheet_plots = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(datasheet_plots)
 
 CASE = CASES / "datasheet"
 CONFIGURATION = CASE / "demo.toml"
@@ -119,6 +126,34 @@ def test_unmeasured_row_off_the_pending_list_fails(run, capsys):
     status, _, error = generate(run, capsys)
     assert status == 1
     assert "row model_agreement has no value" in error
+
+
+# BENCH LOGS
+
+def test_log_reader_takes_reports_and_padded_measures(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Note: Compatibility modes selected: hs a\n"
+                   "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+                   "gain_low            =  5.884014e-02\n"
+                   "fc_mhz = 84.7776\n")
+    assert datasheet.read_log(log) == {"gain_low": pytest.approx(0.05884014), "fc_mhz": pytest.approx(84.7776)}
+
+
+def test_garbled_log_line_fails(run, capsys):
+    edit(run / "pass" / "tt" / "command.log", "err_db = 0.17", "err_db = 0.1.7")
+    status, _, error = generate(run, capsys)
+    assert status == 1
+    assert "cannot read 'err_db = 0.1.7'" in error
+
+
+def test_garbled_log_line_fails_the_plots(tmp_path, monkeypatch, capsys):
+    folder = tmp_path / "spec" / "noise" / "slow_hot"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("vtune_v = 0.45x\nnoise_ua = 0.237\ndr_db = 49.5\n")
+    monkeypatch.setattr(datasheet_plots, "OUT", tmp_path / "plots")
+    status = datasheet_plots.main(["--run", str(tmp_path / "spec"), "--only", "noise"])
+    assert status == 1
+    assert "cannot read 'vtune_v = 0.45x'" in capsys.readouterr().err
 
 
 # PLACING AND JUDGING
