@@ -27,7 +27,7 @@ A cell twice as wide would also need the node capacitors doubled for the same cu
 
 The sizing study (the note "Transconductor sizing", ``python3 sweeps/sizing.py``, schematic cells) swept 15 cells of other widths, NMOS lengths and PMOS widths.
 Of those that keep node 1 under 435 fF, 48 dB of dynamic range and the headroom, w14_ln045 (NMOS L 0.45 um) spreads least, by 1.73 % for g at tt and 2.06 % at slow_cold (100 cells).
-No cell that fits node 1 reaches 1.5 %, and the passband row would need 1.29 % per cell with qtune's common part at 0.5 %.
+No cell that fits node 1 reaches 1.5 %, and the passband row would need 1.29 % per cell with qtune's common part at 0.5 % (ladder equations before Iout counted the next-stage load's capacitive current).
 The state is unchanged: the drawn cell stays, and both spread rows and passband_error stay pending.
 
 Runs

@@ -51,7 +51,7 @@ Two parts add up.
   The ota bench now judges the cell at the g of the drawn node 1 (0.619 mS) instead of the planned 0.581 mS.
 - The mismatch part is set by the spread of each cell (about 1.6 % to 2.3 % sigma of g, 1.7 % to 1.9 % of residual per cell) and by the residual common to the cells of a sample, which the replica's mismatch and the sensing offsets make (1.09 % to 1.50 % sigma in the ota bench runs at tt).
 
-The sizing study (the note "Transconductor sizing") carries measured spreads through the ladder equations.
+The sizing study (the note "Transconductor sizing") carries measured spreads through the ladder equations, as they stood before Iout counted the next-stage load's capacitive current.
 With the drawn cell the median worst of 20 is 2.00 dB at 1.31 % common and 1.55 dB at 0.5 % common.
 The best cell that fits node 1, the dynamic range and the headroom (NMOS at 0.45 um) gives 1.85 dB and 1.37 dB.
 The row needs a common part of 0.5 % or less and a per-cell spread of 1.29 % or less, and no cell that fits node 1 comes near that spread, because node 1 has no capacitor of its own and every femtofarad of gate raises the g that the dynamic range pays for.

@@ -51,6 +51,10 @@ Every transistor figure comes from ``python3 sweeps/sizing.py`` (``make sizing``
   Each cell draws its g and residual from the larger of the tt and slow_cold spreads, and each sample draws one common residual for all its cells, 1.31 % of g (qtune now) or 0.5 % (its budget).
   The table gives the median over 200 sets of the worst of 20 samples, every sample tuned to 100 MHz, and in parentheses the share of sets whose 20 samples all stay within 1 dB.
 
+Every ladder prediction in this note was made before the ladder equations counted the capacitive current of the next-stage load cell (its Cin and Cout) in Iout, a change that came with the model of the note "Python model", and none has been run again since.
+This covers the passband error table, the spread needed, the figures of the choice and the model figures under Drawn cell on its benches.
+The transistor figures of each candidate that feed the ladder (g, Cin, Cout and node 1) were not kept, so a rerun of the predictions needs the transistor sweep again, and that was not done.
+
 Results
 -------
 
