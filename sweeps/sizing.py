@@ -96,9 +96,6 @@ CANDIDATES = (
 )
 
 
-SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
-
-
 class SizingError(Exception):
     pass
 
@@ -239,10 +236,7 @@ def third_harmonic(transfer, swing):
 
 
 def simulate(folder, corner, cell_text, duts, seed, rail, rail_q, noise=False, swing=None):
-    folder.mkdir(parents=True, exist_ok=True)
-    # The kit's models need ngspice's HSPICE compatibility, which only a start-up file in the deck's folder
-    # gives a run made outside the sign-off tool.
-    (folder / ".spiceinit").write_text(SPICE_INIT)
+    kit.write_spice_init(folder)
     deck = folder / "point.sp"
     deck.write_text(deck_text(corner, cell_text, duts, seed, rail, rail_q, noise, swing))
     log = kit.run_ngspice(deck)
@@ -391,12 +385,14 @@ def plain_cancellation(folder, width, length_n, target_g, pmos_ratio=1.0):
         cell_text = scaled_cell(width, length_n, pair, pmos_ratio=pmos_ratio)
         residuals = []
         for corner in ("slow_cold", "fast_hot"):
-            def g_error(rail, corner=corner):
-                return np.log(simulate(folder / f"{corner}_{pair:g}", corner, cell_text, 1, None, rail, rail)["g"][0]
-                              / target_g)
+            # brentq returns one of the rails it tried, so the cell's residual there is kept from that run.
+            runs = {}
+
+            def g_error(rail, corner=corner, runs=runs):
+                runs[rail] = simulate(folder / f"{corner}_{pair:g}", corner, cell_text, 1, None, rail, rail)
+                return np.log(runs[rail]["g"][0] / target_g)
             rail = optimize.brentq(g_error, 0.9, TOP_RAIL + 0.2, xtol=1e-4)
-            residuals.append(simulate(folder / f"{corner}_{pair:g}", corner, cell_text, 1, None, rail, rail)
-                             ["residual"][0])
+            residuals.append(runs[rail]["residual"][0])
         centre.append(np.mean(residuals))
     slope = (centre[1] - centre[0]) / (trial[1] - trial[0])
     if slope >= 0:
