@@ -7,8 +7,7 @@ xamp feedback vtune gate vdd vss erramp
 xpass vreg gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=80 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 800 um, carries the filter and the Q replica at ff, 1.71 V and vreg 1.52 V with the gate 0.32 V off ground
 
 * DIVIDER
-* Twenty units over eleven give the tap at sense/2.818 with heads and bodies in the same ratio at every corner.
-* The ratio is 31/11 rather than 2.8, so the top of the tune input reaches 1.550 V and the fast range 140 MHz at slow_cold.
+* Eighteen units over ten give the tap at sense/2.8 with heads and bodies in the same ratio at every corner.
 xrtop1 sense t1 vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
 xrtop2 t1 t2 vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
 xrtop3 t2 t3 vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
@@ -26,9 +25,7 @@ xrtop14 t13 t14 vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
 xrtop15 t14 t15 vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
 xrtop16 t15 t16 vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
 xrtop17 t16 t17 vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
-xrtop18 t17 t18 vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
-xrtop19 t18 t19 vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
-xrtop20 t19 feedback vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
+xrtop18 t17 feedback vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
 xrbot1 feedback b1 vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
 xrbot2 b1 b2 vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
 xrbot3 b2 b3 vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
@@ -38,8 +35,7 @@ xrbot6 b5 b6 vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
 xrbot7 b6 b7 vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
 xrbot8 b7 b8 vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
 xrbot9 b8 b9 vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
-xrbot10 b9 b10 vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
-xrbot11 b10 vss vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
+xrbot10 b9 vss vss sky130_fd_pr__res_high_po w=5 l=6 $ unit
 
 * DECOUPLING
 * MIM rather than MOS gate capacitance because a gate on vreg is near threshold at 0.70 V and would lose its capacitance at the light-load end.
