@@ -36,8 +36,38 @@ It has been missed in every attempt so far.
      - 1.74 (0.21)
      - 1.44 (0.34)
 
-Every figure is from ``signoff sim signoff/haalf.toml pass --corner C -j 2`` (20 samples, seed fixed by the configuration), except attempt 1, which is the sign-off run before the Q rail.
-Attempt 2 is commit ef7cc8b, attempt 3 commit 505eb78 (described in the note on Q rail sensing), and attempt 4 is the run of every row on the unpatched design that ``signoff run signoff/haalf.toml --only faults`` makes before it plants its fault, on the design as it stands.
+Attempts 2 to 4 are the three records that the passband_error row names, in that order.
+Each was run at its own commit in a worktree of its own, after ``make layout`` there, with ``signoff sim signoff/haalf.toml pass --corner C -j 3`` at each of the four corners (extracted core, other blocks as schematics, 20 samples with the seeds fixed by the configuration), and the record keeps what signoff printed.
+The records give the figures of the earlier runs of the same commits to the last digit shown, so the table is unchanged.
+Attempt 1 is the sign-off run before the Q rail and has no record.
+
+.. list-table:: Samples over 1 dB, of 20
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - 2, commit ef7cc8b
+     - 4
+     - 6
+     - 4
+     - 7
+   * - 3, commit 505eb78
+     - 10
+     - 13
+     - 8
+     - 6
+   * - 4, commit 4859e9b
+     - 5
+     - 7
+     - 4
+     - 2
+
+Attempt 2 is the first cut of the Q rail, whose erramp compensation node was still named ``null``, with the 400 um pass device.
+Attempt 3 is the second Q rail attempt, described in the note on Q rail sensing.
+Attempt 4 is the design as it stands, the first cut with the node renamed ``zero`` and the 800 um pass device.
 
 Cause
 -----
@@ -49,7 +79,7 @@ Two parts add up.
   The DC gain of the tuned filter at fast_hot is then 0.968 (-0.28 dB), which the ladder equations give for a uniform residual of +0.8 % of g, while the ota bench read -0.13 %.
   These figures come from operating points of the deck that ``signoff sim signoff/haalf.toml func --corner fast_hot --schematic`` wrote for attempt 2, run again with 1 uA of DC in place of the tones, and of the ota deck with vreg held at the core's rail; those two decks were edited by hand and are not kept.
   The ota bench now judges the cell at the g of the drawn node 1 (0.619 mS) instead of the planned 0.581 mS.
-- The mismatch part is set by the spread of each cell (about 1.6 % to 2.3 % sigma of g, 1.7 % to 1.9 % of residual per cell) and by the residual common to the cells of a sample, which the replica's mismatch and the sensing offsets make (1.09 % to 1.50 % sigma in the ota bench runs at tt).
+- The mismatch part is set by the spread of each cell (for the drawn cell about 1.6 % to 1.9 % sigma of g and 1.7 % to 2.0 % of residual per cell at tt and slow_cold, from the records of the two spread rows in the note "Transconductor mismatch spread") and by the residual common to the cells of a sample, which the replica's mismatch and the sensing offsets make (1.09 % to 1.50 % sigma in the ota bench runs at tt).
 
 The sizing study (the note "Transconductor sizing") carries measured spreads through the ladder equations.
 With the drawn cell the median worst of 20 is 2.00 dB at 1.31 % common and 1.55 dB at 0.5 % common.
@@ -60,5 +90,6 @@ Fix
 ---
 
 None within the architecture.
-The row stays pending with its best figures: 1.53 dB at tt and 1.59 dB at slow_hot (attempt 2), 2.08 dB at slow_cold and 1.44 dB at fast_hot (attempt 4).
+The row is out of reach with this node 1 and stays on the pending list with its best figures: 1.53 dB at tt and 1.59 dB at slow_hot (attempt 2), 2.08 dB at slow_cold and 1.44 dB at fast_hot (attempt 4).
+Attempt 4, the design as it stands, has the lowest worst corner of the three records (2.08 dB at slow_cold).
 A lower common part needs a sensing scheme without the DC offsets of the replica and the erramp (chopping, which needs a clock), and a lower per-cell spread needs a node 1 with room for larger gates, for example a lower noise per cell that lets the dynamic range absorb a larger C1.
