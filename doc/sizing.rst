@@ -584,7 +584,8 @@ A wider PMOS alone changes little (w12_ln035_p15 against the drawn cell), so the
 We recommend keeping the drawn cell for now.
 w14_ln045 gains 0.15 dB at 1.31 % common and 0.18 dB at 0.5 %, against 0.85 dB and 0.37 dB still missing, and the change costs what the next section lists.
 The row first needs qtune's common part at 0.5 % or less and then a per-cell spread of 1.29 % or less, and no cell that fits node 1 comes near that (w14_ln045 spreads by 1.73 % and 2.06 % at tt and slow_cold, 100 cells).
-The passband_error row therefore stays pending, and this study is one of the three recorded attempts that the architecture (Mismatch) asks for before the row can be called out of reach.
+The passband_error row therefore stays pending as out of reach, with the records of three attempts on the filter (the note on passband error under mismatch).
+w14_ln045 is also the third cell in the records of the two spread rows (the note "Transconductor mismatch spread").
 
 Cost of a change of cell
 ------------------------
@@ -595,7 +596,7 @@ A change to w14_ln045 would cost the following.
 - Node 1. It rises from 378 fF to 423 fF per side at tt, and g from 0.621 mS to 0.694 mS. That is over the 0.634 mS that one range switch unit carries, so node 1 needs a second unit (counted in the 423 fF).
 - Node capacitors. C2 to C4 follow g and grow by 12 % in total per side. In the model, their capacitance per side less the cells and the drawn wiring goes from 721 fF, 1185 fF and 1224 fF to 817 fF, 1339 fF and 1381 fF (13 %), so the MIM arrays gain units, and the range capacitors, which divide the cutoff by four, grow with them.
 - Rails and targets. The ota bench's gtarget goes from 0.619 mS, set from the drawn node 1, to 0.694 mS. vreg at 100 MHz rises from 1.285 V to 1.304 V at tt and from 1.490 V to 1.504 V at slow_cold, the headroom falls from 1.51 to 1.32, and vregq sits 15.8 mV under vreg at tt instead of 11.1 mV.
-- qtune. Its sensing is centred again for the new cell, and its common part is measured again, because the replica's own spread changes with the cell.
+- qtune. Its sensing is centred again for the new cell, and its common part is measured again, because the replica's own spread changes with the cell. On the ota bench with qtune as drawn, the cell's nominal residual and its common-mode conductance at slow_cold fall outside their rows (the note "Transconductor mismatch spread").
 - Power. It rises with g, by about 12 %.
 
 Drawn cell on its benches
