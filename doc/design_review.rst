@@ -199,3 +199,30 @@ Figures are on the drawn cell (g1 14 um, g3 and g6 8.1 um, two fingers a device)
      - low
      - C2 to C4 follow Cf = (Ci - Cpar)/2 per side, with Cpar read from the drawn and extracted nodes.
      - tune and pass on the extracted core at every corner: tune_fast_high 135.2 MHz at slow_cold against 120 MHz, passband error without mismatch 0.17 dB to 0.61 dB.
+
+Review of the tune-law change
+-----------------------------
+
+To reach the fast-range stretch at slow_cold we proposed raising the tune law from 2.8 x vtune to 17/6 x vtune (divider 22 units over 12), so the top of the input gives 1.558 V.
+The change was read against the specification and the plan with the measured tune and loop figures at hand, and no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 50
+
+   * - Id
+     - Failing case
+     - Severity
+     - Outcome
+   * - S1
+     - The plan's ports table and regulator section state 2.8, which is 1.19 % (18.3 mV of vreg at vtune 0.55 V, about 19 MHz at slow_cold) off the changed law, so any bench, limit or model that copies the constant disagrees with the transistors.
+     - low
+     - Moot, because the change was not made. No bench or model of the project takes the law as a constant. The datasheet's tuning table prints 2.8 x vtune as a label only.
+   * - S2
+     - The tuning loop's lock span, precharge and step count are stated in volts of vtune, and each moves by 2.8/2.833 (span 0.361 V to 0.530 V, farthest lock point 89.3 mV from a 0.45 V precharge, about 47 updates).
+     - low
+     - Moot, because the change was not made. The lock time stays inside its budget either way.
+   * - S3
+     - At ff, 1.71 V, 85 C the chip draws about 31 mA at the top of the tune input and the pass device gets about 136 mV, 6 % less than with the old law for about twice the current of slow_hot, so the regulator may fall into dropout there.
+     - medium
+     - Confirmed by ``signoff sim signoff/haalf.toml loop --corner fast_hot --at vdd=1.71 --at vtune=0.55``: with 17/6 the rail is 1.546 V against 1.558 V, the erramp output at its floor (0.121 V) and the loop has no crossover, and with 31/11, the smaller step the review proposed, 1.543 V against 1.550 V at 0.148 V, again no crossover. The 2.8 law keeps 113.9 deg there. The law stays 2.8 x vtune and the stretch row stays missed (the note "Fast-range stretch against regulator dropout").
