@@ -217,7 +217,7 @@ The change was read against the specification and the plan with the measured tun
    * - S1
      - The plan's ports table and regulator section state 2.8, which is 1.19 % (18.3 mV of vreg at vtune 0.55 V, about 19 MHz at slow_cold) off the changed law, so any bench, limit or model that copies the constant disagrees with the transistors.
      - low
-     - Moot, because the change was not made. No bench or model of the project takes the law as a constant. The datasheet's tuning table prints 2.8 x vtune as a label only.
+     - Moot, because the change was not made. No bench or model of the project takes the law as a constant. The datasheet generator computes a 2.8 x vtune column from the printed tune input, for display only.
    * - S2
      - The tuning loop's lock span, precharge and step count are stated in volts of vtune, and each moves by 2.8/2.833 (span 0.361 V to 0.530 V, farthest lock point 89.3 mV from a 0.45 V precharge, about 47 updates).
      - low
