@@ -4,6 +4,7 @@ import sys
 from haalf import kit, measure
 from haalf.raw import RawFileError
 from haalf.testbench import SimulationError, Testbench, report
+from haalf.tuning import TuningError
 
 SWEEP = "ac dec 40 10 1g"
 DRIVE = " gate vdd vss erramp"
@@ -26,12 +27,25 @@ def broken_qtune(folder):
     return path
 
 
-def main():
+def tune_point(bench):
+    """Tune voltage from the row: a target cutoff in the fast range (SIGNOFF_FC_MHZ) or a tune voltage (SIGNOFF_VTUNE)."""
+    target = os.environ.get("SIGNOFF_FC_MHZ")
+    given = os.environ.get("SIGNOFF_VTUNE")
+    if (target is None) == (given is None):
+        raise LoopBenchError("the row must give exactly one of fc_mhz and vtune by at")
     try:
-        vtune = float(os.environ["SIGNOFF_VTUNE"])
-    except (KeyError, ValueError):
-        raise LoopBenchError("SIGNOFF_VTUNE is not set: the row must give vtune by at") from None
+        value = float(target if target is not None else given)
+    except ValueError:
+        raise LoopBenchError(f"unreadable tune setting {target or given!r}") from None
+    if target is None:
+        return value, None
+    tuned = bench.tune(target=value * 1e6)
+    return tuned.vtune, tuned.cutoff
+
+
+def main():
     bench = Testbench()
+    vtune, cutoff = tune_point(bench)
     cell = broken_qtune(bench.folder)
     circuit = bench.circuit(vtune, [("dc 0", "dc 0")])
     original = f".include {kit.ROOT / 'cells' / 'qtune.spice'}"
@@ -58,7 +72,9 @@ def main():
     point = bench.simulate("qloop_op", ".param probe_voltage=0 probe_current=0\n" + circuit, "op",
                            ["v(vreg)", "v(xdut.vregq)", "v(xdut.xq.gate)"]).plot("operating point")
     vreg = float(point["v(vreg)"][0].real)
-    report(pm_deg=margin, crossover_mhz=crossover / 1e6, vreg_v=vreg,
+    if cutoff is not None:
+        report(fc_mhz=cutoff / 1e6)
+    report(pm_deg=margin, crossover_mhz=crossover / 1e6, vtune_v=vtune, vreg_v=vreg,
            drop_mv=1e3 * (vreg - float(point["v(xdut.vregq)"][0].real)),
            gate_v=float(point["v(xdut.xq.gate)"][0].real))
 
@@ -66,5 +82,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, LoopBenchError, RawFileError, measure.MeasurementError) as error:
+    except (SimulationError, LoopBenchError, RawFileError, TuningError, measure.MeasurementError) as error:
         sys.exit(f"qloop: {error}")

@@ -53,7 +53,7 @@ The datasheet (`doc/datasheet.md`, written by `make datasheet` from the same run
 | fc at vtune 0.25 V, slow range (MHz) | 20 or less | 0.007 | 0.0008 | 0.04 | 0.89 | met |
 | fc at vtune 0.55 V, slow range (MHz) | 30 or more | 99.4 | 35.7 | 80.0 | 156.8 | met |
 | fc at vtune 0.55 V, stretch (MHz) | 140 or more | 383 | 135.2 | 320 | 614 | stretch, missed at slow_cold |
-| passband error to 80 MHz, 20 samples, worst (dB) | 1 or less | 1.70 | 2.08 | 1.74 | 1.44 | pending |
+| passband error to 80 MHz, 20 samples, worst (dB) | 1 or less | 1.70 | 2.08 | 1.74 | 1.44 | out of reach |
 | attenuation at 200 MHz (dB) | 20 or more | 25.1 | 24.7 | 24.7 | 25.7 | met |
 | THD, full scale, 10 MHz (dBc) | -34 or less | -42.4 | -44.6 | -51.0 | -40.4 | met |
 | dynamic range (dB) | 48 or more | | | 49.5 | | met (stretch 52 missed) |
@@ -64,8 +64,12 @@ The datasheet (`doc/datasheet.md`, written by `make datasheet` from the same run
 | model cutoff against the extracted core, tuned to 100 MHz (%) | 5 or less | 0.002 | 0.67 | 0.48 | 0.45 | met |
 
 The passband error without mismatch is 0.17, 0.61, 0.21 and 0.34 dB at the four corners.
-The row is missed under mismatch in four recorded attempts, and the note on passband error under mismatch and the sizing study give the analysis.
+The row is missed under mismatch in every recorded attempt, and it stands as out of reach with the records of three of them (doc/records/passband_error_1.txt to _3.txt, each the pass bench at the four corners with 20 samples on one design). The note on passband error under mismatch and the sizing study give the analysis.
 The model's run of 250 sets of 20 samples at each corner (`make model_mismatch`) puts the median worst of 20 at 1.57, 1.92, 1.41 and 1.18 dB, and 0.4 %, 0 %, 2.8 % and 16.4 % of the sets within 1 dB.
+
+Both stretch rows are missed.
+The fast range reaches 135.2 MHz at slow_cold against 140 MHz. Two higher tune laws (17/6 and 31/11 of vtune) reached 154.4 MHz and 145.7 MHz there, but both put the regulator into dropout at the crossing ff, 1.71 V, 85 C at the top of the tune input, so the law stays 2.8 x vtune (the note "Fast-range stretch against regulator dropout").
+The dynamic range is 49.46 dB at slow_hot against the 52 dB stretch, and it is out of reach by the same node-1 analysis as the passband row: the output noise current at a fixed cutoff rises as the square root of g, so 52 dB would need g 1.8 times lower, and g is set by C1, which is all parasitic already.
 
 ![Tuned response at the four corners, fast range](doc/response_fast.png)
 
@@ -91,7 +95,7 @@ The project's own rows judge the transconductor, the common mode and the Q rail:
 The Q loop margins come from `signoff sim signoff/haalf.toml qloop --corner C`; "none" means that the bench found no crossover or a wrong sign at its lowest frequency.
 The drawn core (`signoff run signoff/lpf_core.toml`) is DRC and LVS clean, 326.1 um x 129.0 um, with 376.8 fF per side at node 1 at tt against 435 fF.
 
-The design notes are in `doc/`: the transconductor and its length table (`doc/ota.rst`), the range switch (`doc/switch.rst`), the regulator (`doc/regulator.rst`), the start-up and power benches (`doc/startup.rst`), the Q rail (`doc/qtune.rst`), the drawn core (`doc/layout.rst`), the transconductor sizing study (`doc/sizing.rst`), the runs at the crossings of the corners (`doc/crossings.rst`), the Python model and its records (`doc/model.rst`), the datasheet (`doc/datasheet.md`), the design review (`doc/design_review.rst`) and one note for each design failure met so far.
+The design notes are in `doc/`: the transconductor and its length table (`doc/ota.rst`), the range switch (`doc/switch.rst`), the regulator (`doc/regulator.rst`), the start-up and power benches (`doc/startup.rst`), the Q rail (`doc/qtune.rst`), the drawn core (`doc/layout.rst`), the transconductor sizing study (`doc/sizing.rst`), the runs at the crossings of the corners (`doc/crossings.rst`), the Python model and its records (`doc/model.rst`), the datasheet (`doc/datasheet.md`), the design review (`doc/design_review.rst`), the out-of-reach records (`doc/records`) and one note for each design failure met so far, among them the Q loop at its off end in the middle of the tune input at slow_cold (`doc/failure_slow_cold_mid_tune.rst`) and the stretch attempts (`doc/failure_stretch_dropout.rst`).
 
 ## Set up and run
 
