@@ -200,6 +200,32 @@ Figures are on the drawn cell (g1 14 um, g3 and g6 8.1 um, two fingers a device)
      - C2 to C4 follow Cf = (Ci - Cpar)/2 per side, with Cpar read from the drawn and extracted nodes.
      - tune and pass on the extracted core at every corner: tune_fast_high 135.2 MHz at slow_cold against 120 MHz, passband error without mismatch 0.17 dB to 0.61 dB.
 
+Findings from the built design's runs
+-------------------------------------
+
+R23 and R24 came from reading the runs of the built design rather than the plan.
+Figures are from ``signoff run signoff/haalf.toml --release`` (extracted core, qloop and ota benches).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with the figure where run
+   * - R23
+     - The residual is judged at one g, and at fast_hot the filter tunes to a rail where the Q loop has run out of range (series device fully on, DC gain -0.28 dB).
+     - high
+     - Partly built. The locked Q row now tunes the filter to 80 MHz and to 120 MHz before the loop is cut, and at fast_hot it finds the loop gain under one at both points, which is the out-of-range case. The residual bench at the filter's own rails and the third Q rail attempt are not landed, so the residual is still judged at 0.619 mS.
+     - qloop at 80 and 120 MHz: 88.2 deg to 90.3 deg at tt, slow_cold and slow_hot, no crossover at fast_hot (pending). ota: +1.05 % of g at slow_cold (pending).
+   * - R24
+     - At vtune 0.25 the Q loop gain stays under one at tt and fast_hot, and reads a wrong sign at 10 Hz at slow_cold, so the margin row can neither pass nor fail.
+     - medium
+     - The locked row judges the margin at 80 and 120 MHz, the span that the filter uses. The tune-end row stays, renamed q_loop_margin_tune_ends. At slow_cold the wrong sign goes with the Q loop sitting at its off end below vtune 0.46 V (the note on the Q loop at its off end at slow_cold). The min ``|1 + T|`` row for the tune ends is not landed.
+     - qloop at the tune ends: 87.0 deg to 89.8 deg at vtune 0.55, 110.4 deg at vtune 0.25 at slow_hot, no figure at vtune 0.25 elsewhere (pending).
+
 Review of the tune-law change
 -----------------------------
 

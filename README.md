@@ -37,7 +37,7 @@ A second rail, vregq, feeds the cross-coupled inverters of every cell. qtune set
 
 ## Results
 
-Every figure below comes from `signoff run signoff/haalf.toml` (`make signoff`) on the design as it stands, with the kit's corners tt, slow_cold (ss, 1.71 V, -20 C), slow_hot (ss, 1.71 V, 85 C) and fast_hot (ff, 1.89 V, 85 C).
+Every figure below comes from `signoff run signoff/haalf.toml` (`make signoff`, and the same figures from its `--release` run) on the design as it stands, with the kit's corners tt, slow_cold (ss, 1.71 V, -20 C), slow_hot (ss, 1.71 V, 85 C) and fast_hot (ff, 1.89 V, 85 C).
 The filter benches (func, tune, pass, thd, noise, startup, latch, power, qloop, model) and the cm bench run the extracted core from `make layout` and `signoff/lpf_core.toml`, with the other blocks as schematics, and the ota bench runs the schematic cell.
 `signoff sim` labels every row "on the schematic" even where the core is extracted.
 Rows marked pending are listed with their reasons in `signoff/pending`.
@@ -62,6 +62,7 @@ The datasheet (`doc/datasheet.md`, written by `make datasheet` from the same run
 | node common-mode settling (us) | 5 or less | 0.24 | 0.14 | 0.05 | 0.86 | met |
 | power, fast range at 100 MHz (mW) | 30 or less | 7.86 | | | | met |
 | model cutoff against the extracted core, tuned to 100 MHz (%) | 5 or less | 0.002 | 0.67 | 0.48 | 0.45 | met |
+| Q loop phase margin, tuned to 80 and 120 MHz (deg) | 45 or more | 90.3, 89.5 | 89.3, 88.6 | 89.2, 88.2 | none, none | pending at fast_hot |
 
 The passband error without mismatch is 0.17, 0.61, 0.21 and 0.34 dB at the four corners.
 The row is missed under mismatch in every recorded attempt, and it stands as out of reach with the records of three of them (doc/records/passband_error_1.txt to _3.txt, each the pass bench at the four corners with 20 samples on one design). The note on passband error under mismatch and the sizing study give the analysis.
@@ -90,9 +91,9 @@ The project's own rows judge the transconductor, the common mode and the Q rail:
 | vreg ripple at 20 MHz, full scale (mV) | 5 or less | 2.94 | 2.17 | 2.58 | 3.32 | met |
 | vreg minus vregq at 20 MHz, full scale (mV) | 1 or less | 0.39 | 0.62 | 0.61 | 0.04 | met |
 | recovery from a latched replica at 1.71 V (us) | 5 or less | | 1.46 | | 1.85 | met |
-| Q loop phase margin at vtune 0.55 and 0.25 (deg) | 45 or more | 87.0, none | 88.8, none | 89.8, 110.4 | 88.3, none | pending at vtune 0.25 |
+| Q loop phase margin at the tune ends, vtune 0.55 and 0.25 (deg) | 45 or more | 87.0, none | 88.8, none | 89.8, 110.4 | 88.3, none | pending at vtune 0.25 |
 
-The Q loop margins come from `signoff sim signoff/haalf.toml qloop --corner C`; "none" means that the bench found no crossover or a wrong sign at its lowest frequency.
+The Q loop margins come from the qloop bench in the release run (`signoff run signoff/haalf.toml --release`, extracted core). "none" means that the bench found no crossover or a wrong sign at its lowest frequency. At fast_hot the Q loop is at its fully-on end at the filter's 80 MHz and 120 MHz rails, so its gain stays under one there.
 The drawn core (`signoff run signoff/lpf_core.toml`) is DRC and LVS clean, 326.1 um x 129.0 um, with 376.8 fF per side at node 1 at tt against 435 fF.
 
 The design notes are in `doc/`: the transconductor and its length table (`doc/ota.rst`), the range switch (`doc/switch.rst`), the regulator (`doc/regulator.rst`), the start-up and power benches (`doc/startup.rst`), the Q rail (`doc/qtune.rst`), the drawn core (`doc/layout.rst`), the transconductor sizing study (`doc/sizing.rst`), the runs at the crossings of the corners (`doc/crossings.rst`), the Python model and its records (`doc/model.rst`), the datasheet (`doc/datasheet.md`), the design review (`doc/design_review.rst`), the out-of-reach records (`doc/records`) and one note for each design failure met so far, among them the Q loop at its off end in the middle of the tune input at slow_cold (`doc/failure_slow_cold_mid_tune.rst`) and the stretch attempts (`doc/failure_stretch_dropout.rst`).

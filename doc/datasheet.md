@@ -94,6 +94,7 @@ The source column follows the bench instead:
 | `startup_rail` | at most 5 us | 0 | 0.04716 | 0.01827 | 0.9531 | 4.047 | fast_hot | met | extracted core |
 | `startup_operating_point` | at most 5 us | 0.242 | 0.1447 | 0.04636 | 0.861 | 4.139 | fast_hot | met | extracted core |
 | `power` | at most 30 mW | 7.858 |  |  |  | 22.14 | tt | met | extracted core |
+| `q_loop_phase_margin` | at least 45 deg |  |  |  |  | no figure |  | pending, no figure (missed at fast_hot: at the 80 MHz and 120 MHz points the Q loop gain stays under one at every frequency, so no margin exists, because the series device is at its fully-on end there (the design review's R23)) | extracted core |
 | `model_cutoff_agreement` | at most 5 % | 0.001865 | 0.6671 | 0.4764 | 0.449 | 4.333 | slow_cold | met | model against extracted core |
 
 ### Rows of our own
@@ -108,7 +109,7 @@ These rows judge the transconductor, the common mode and the Q rail.
 | `ota_common_mode_conductance` | at least 0.95 | 1.01 | 0.9501 | 0.9553 | 1.078 | 0.000067 | slow_cold | met | schematic cell |
 | `common_mode_loop_gain` | at most 0.9 | 0.6909 | 0.8576 | 0.8359 | 0.5666 | 0.04237 | slow_cold | met | extracted core |
 | `regulator_ripple` | at most 5 mV | 2.937 | 2.171 | 2.582 | 3.323 | 1.677 | fast_hot | met | extracted core |
-| `q_loop_phase_margin` | at least 45 deg |  |  |  |  | no figure |  | pending, no figure (missed at vtune 0.25: 110.4 deg at slow_hot, but at tt and fast_hot the loop gain stays under one at every frequency and at slow_cold the bench reads a wrong sign at 10 Hz, so no margin is measured) | extracted core |
+| `q_loop_margin_tune_ends` | at least 45 deg |  |  |  |  | no figure |  | pending, no figure (missed at vtune 0.25: 110.4 deg at slow_hot, but at tt and fast_hot the loop gain stays under one at every frequency and at slow_cold the bench reads a wrong sign at 10 Hz (the Q loop at its off end, the note on the Q loop at its off end at slow_cold), so no margin exists) | extracted core |
 | `q_rail_latched_start` | at most 5 us |  | 1.461 |  | 1.849 | 3.151 | fast_hot vdd=1.71 | met | extracted core |
 | `rail_difference_ripple` | at most 1 mV | 0.3934 | 0.6238 | 0.6079 | 0.03699 | 0.3762 | slow_cold | met | extracted core |
 
@@ -134,6 +135,7 @@ These rows judge the transconductor, the common mode and the Q rail.
 | `startup_rail` | regulated rail within 1% of final, from the supply reaching 1.71 V on a 10 us ramp, tuned to 100 MHz | `startup.vreg_settle_us` | every corner |
 | `startup_operating_point` | filter node common mode within 1% of final, from the supply reaching 1.71 V on a 10 us ramp, tuned to 100 MHz | `startup.op_settle_us` | every corner |
 | `power` | from the chip supply, fast range, tuned to 100 MHz | `power.p_mw` | tt only |
+| `q_loop_phase_margin` | Q loop cut at its control input, with the filter tuned to 80 MHz and to 120 MHz in the fast range as its load | `qloop.pm_deg` | at fc_mhz = 80, 120 |
 | `model_cutoff_agreement` | model cutoff against the transistor filter at the same tune input | `model.fc_err_pct` | every corner |
 | `ota_residual_conductance` | residual differential output conductance of one cell at the 100 MHz point | `ota.residual_pct` | every corner |
 | `ota_g_spread` | one-sigma spread of cell g | `ota.g_ms` | 20 mismatch samples, sigma/mean, tt, slow_cold only |
@@ -141,17 +143,18 @@ These rows judge the transconductor, the common mode and the Q rail.
 | `ota_common_mode_conductance` | common-mode output conductance of one cell over g | `ota.gc_ratio` | every corner |
 | `common_mode_loop_gain` | DC common-mode loop gain of the ladder through node 4 | `cm.loop_gain` | every corner |
 | `regulator_ripple` | peak vreg ripple with a full-scale 10 MHz tone, tuned to 100 MHz | `thd.vreg_ripple_mv` | every corner |
-| `q_loop_phase_margin` | Q loop, cut at the series gate, with the filter as its load, both ends of the tune input | `qloop.pm_deg` | at vtune = 0.25, 0.55 |
+| `q_loop_margin_tune_ends` | Q loop, cut at the series gate, with the filter as its load, both ends of the tune input | `qloop.pm_deg` | at vtune = 0.25, 0.55 |
 | `q_rail_latched_start` | rails, replica and node common modes within 1% of final after a start from a replica latched either way, tuned to 100 MHz | `latch.recover_us` | at vdd = 1.71, slow_cold, fast_hot only |
 | `rail_difference_ripple` | 20 MHz tone of vreg minus vregq with a full-scale 10 MHz input, tuned to 100 MHz | `thd.rail_difference_mv` | every corner |
 
 ### Pending
 
-- `passband_error`: missed in four recorded attempts and out of reach with this node 1 (the note on passband error under mismatch, the sizing study); best worst-of-20 1.53 dB tt, 2.08 dB slow_cold, 1.59 dB slow_hot, 1.44 dB fast_hot, against 1 dB; the design as it stands gives 1.70, 2.08, 1.74 and 1.44 dB (0.17 to 0.61 dB without mismatch, extracted core); the model's 5000 samples a corner give a median worst-of-20 of 1.57, 1.92, 1.41 and 1.18 dB, with 0.4 %, 0 %, 2.8 % and 16.4 % of the sets of 20 within 1 dB (make model_mismatch).
-- `ota_residual_conductance`: missed at slow_cold: +1.05 % of g with the Q loop closed (tt -0.19 %, slow_hot -0.34 %, fast_hot -0.19 %, schematic); the sensing string pulls the replica's common mode off the trip point, and the second sensing attempt that met every corner had a latched replica at slow_hot, vtune 0.55, 1.71 V.
-- `ota_g_spread`: missed: sigma/mean 1.60 % at tt and 1.89 % at slow_cold against 1.5 % (20 samples, schematic); node 1 has no capacitor of its own, so a larger gate raises g and costs dynamic range (sizing study).
-- `ota_residual_spread`: missed: sigma 2.01 % of g at tt and 2.23 % at slow_cold against 1.5 %, of which 1.09 % and 0.96 % are common to the cells of a sample (replica mismatch, replica offset and erramp offset over the sensing gain).
-- `q_loop_phase_margin`: missed at vtune 0.25: 110.4 deg at slow_hot, but at tt and fast_hot the loop gain stays under one at every frequency and at slow_cold the bench reads a wrong sign at 10 Hz, so no margin is measured; 87.0 to 89.8 deg at vtune 0.55 at every corner (qloop, extracted core). The run reports: 3 of 8 runs gave no value: at tt vtune=0.25, the command of bench qloop exited with 1: qloop: the loop gain never falls through one; see build/signoff/haalf/spec/qloop/tt_vtune_0.25/command.log.
+- `passband_error`: out of reach with this node 1, with the three records that the row names (attempts 2, 3 and 4 of the note on passband error under mismatch, pass bench, extracted core, 20 samples; the sizing study gives the analysis); best worst-of-20 1.53 dB tt, 2.08 dB slow_cold, 1.59 dB slow_hot, 1.44 dB fast_hot, against 1 dB; the design as it stands gives 1.70, 2.08, 1.74 and 1.44 dB (0.17 to 0.61 dB without mismatch); the model's 5000 samples a corner give a median worst-of-20 of 1.57, 1.92, 1.41 and 1.18 dB, with 0.4 %, 0 %, 2.8 % and 16.4 % of the sets of 20 within 1 dB (make model_mismatch).
+- `q_loop_phase_margin`: missed at fast_hot: at the 80 MHz and 120 MHz points the Q loop gain stays under one at every frequency, so no margin exists, because the series device is at its fully-on end there (the design review's R23); met elsewhere, 90.3 and 89.5 deg at tt, 89.3 and 88.6 deg at slow_cold, 89.2 and 88.2 deg at slow_hot (qloop, extracted core); the third Q rail attempt that would keep control across the span is not landed. The run reports: 2 of 8 runs gave no value: at fast_hot fc_mhz=80, the command of bench qloop exited with 1: qloop: the loop gain never falls through one; see build/signoff/haalf/spec/qloop/fast_hot_fc_mhz_80/command.log.
+- `ota_residual_conductance`: missed at slow_cold: +1.05 % of g with the Q loop closed (tt -0.19 %, slow_hot -0.34 %, fast_hot -0.19 %, ota bench, schematic); still judged at the one g of 0.619 mS, because the bench at the filter's own rails at the 80 MHz and 120 MHz points and the third recorded attempt are not landed; the sensing string pulls the replica's common mode off the trip point, and the second sensing attempt that met every corner had a latched replica at slow_hot, vtune 0.55, 1.71 V.
+- `ota_g_spread`: out of reach with node 1 all parasitic, with the three records that the row names (the note on transconductor mismatch spread, ota bench, 20 samples, schematic); best sigma/mean 1.39 % at tt and 1.68 % at slow_cold against 1.5 %, with the sizing study's w14_ln045 cell; the drawn cell gives 1.60 % and 1.89 %.
+- `ota_residual_spread`: out of reach with node 1 all parasitic, with the three records that the row names (the note on transconductor mismatch spread, ota bench, 20 samples, schematic); best sigma 1.79 % of g at tt and 2.01 % at slow_cold against 1.5 %, with the sizing study's w14_ln045 cell, of which 0.99 % and 0.85 % are common to the cells of a sample; the drawn cell gives 2.01 % and 2.23 %, of which 1.09 % and 0.96 % are common (replica mismatch, replica offset and erramp offset over the sensing gain).
+- `q_loop_margin_tune_ends`: missed at vtune 0.25: 110.4 deg at slow_hot, but at tt and fast_hot the loop gain stays under one at every frequency and at slow_cold the bench reads a wrong sign at 10 Hz (the Q loop at its off end, the note on the Q loop at its off end at slow_cold), so no margin exists; 87.0 to 89.8 deg at vtune 0.55 at every corner (qloop, extracted core); the row of min |1 + T| that would judge those points is not landed. The run reports: 3 of 8 runs gave no value: at tt vtune=0.25, the command of bench qloop exited with 1: qloop: the loop gain never falls through one; see build/signoff/haalf/spec/qloop/tt_vtune_0.25/command.log.
 
 ## Tuning
 
