@@ -14,16 +14,16 @@ LATCHES = {"high": ("vreg", 0.0), "low": (0.0, "vreg")}
 
 def main():
     bench = Testbench()
-    tuned = bench.tune()
+    vtune, _ = bench.tune_point()
     mixer = [("dc 0", "dc 0")]
-    final = final_point(bench, tuned, mixer)
+    final = final_point(bench, vtune, mixer)
 
     recovery = {}
     for name, (positive, negative) in LATCHES.items():
         level = {"vreg": final["vreg"], 0.0: 0.05}
         start = (f".ic v(xdut.xq.outp)={level[positive]:.4f} v(xdut.xq.outn)={level[negative]:.4f}"
                  f" v(xdut.vregq)={final['vreg']:.4f}")
-        record = bench.simulate(f"latch_{name}", bench.circuit(tuned.vtune, mixer) + "\n" + start,
+        record = bench.simulate(f"latch_{name}", bench.circuit(vtune, mixer) + "\n" + start,
                                 f"tran {MAX_STEP:g} {RECORD:g} 0 {MAX_STEP:g}", SIGNALS).plot("transient analysis")
         time = record["time"].real
         traces = traces_of(record)
@@ -35,7 +35,7 @@ def main():
                              for trace_name, trace in traces.items())
 
     report(recover_us=max(recovery.values()) * 1e6, recover_high_us=recovery["high"] * 1e6,
-           recover_low_us=recovery["low"] * 1e6, vtune_v=tuned.vtune)
+           recover_low_us=recovery["low"] * 1e6, vtune_v=vtune)
 
 
 if __name__ == "__main__":

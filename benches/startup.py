@@ -85,9 +85,9 @@ def replica_error(data):
     return float(difference[-1] - reference[-1])
 
 
-def final_point(bench, tuned, mixer):
+def final_point(bench, vtune, mixer):
     """DC operating point of the filter at full supply, checked for a transient fallback."""
-    point = bench.simulate("startup_op", bench.circuit(tuned.vtune, mixer), "op", SIGNALS)
+    point = bench.simulate("startup_op", bench.circuit(vtune, mixer), "op", SIGNALS)
     op_log = (bench.folder / "startup_op.log").read_text().lower()
     if "transient op" in op_log:
         raise StartupError("the DC operating point did not converge and ngspice fell back to a transient one")
@@ -116,7 +116,7 @@ def main():
     mixer = [("dc 0", "dc 0")]
 
     # FINAL OPERATING POINT
-    final = final_point(bench, tuned, mixer)
+    final = final_point(bench, tuned.vtune, mixer)
 
     # SUPPLY RAMP
     ramp = f"pwl(0 0 {RAMP:g} {bench.vdd})"

@@ -233,6 +233,17 @@ def phase_margin(frequency, gain):
     return min(margins)
 
 
+def return_difference_minimum(frequency, gain):
+    """Smallest distance of the loop gain from -1 over the sweep, |1 + T|, with its frequency.
+
+    It exists whether or not the gain crosses one, so it judges a loop that never reaches unity.
+    """
+    frequency, gain = _sweep(frequency, gain)
+    distance = np.abs(1 + gain.astype(complex))
+    index = int(np.argmin(distance))
+    return float(distance[index]), float(frequency[index])
+
+
 # WORST OF A SET
 
 def worst(values, largest_is_worst=True):

@@ -92,6 +92,28 @@ class Testbench:
             return measure.cutoff_frequency(frequency, gain)
         return tuning.tune(cutoff_of, target=target)
 
+    def tune_point(self):
+        """Tune voltage and cutoff for the row's point.
+
+        SIGNOFF_FC_MHZ asks for a cutoff in the fast range and SIGNOFF_VTUNE for a tune voltage,
+        whose cutoff is then not measured (None). Without either the filter is tuned to 100 MHz.
+        """
+        target = os.environ.get("SIGNOFF_FC_MHZ")
+        given = os.environ.get("SIGNOFF_VTUNE")
+        if target is not None and given is not None:
+            raise SimulationError("the row gives both fc_mhz and vtune")
+        text = target if target is not None else given
+        try:
+            value = None if text is None else float(text)
+        except ValueError:
+            raise SimulationError(f"unreadable tune setting {text!r}") from None
+        if value is not None and not (np.isfinite(value) and value > 0):
+            raise SimulationError(f"tune setting {text!r} is not a positive number")
+        if given is not None:
+            return value, None
+        tuned = self.tune() if value is None else self.tune(target=value * 1e6)
+        return tuned.vtune, tuned.cutoff
+
 
 def tone(amplitude, frequency):
     """Sine sources for the two input pins, for a differential peak amplitude."""

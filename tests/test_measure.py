@@ -13,6 +13,7 @@ from haalf.measure import (
     loop_gain,
     lowest_dynamic_range,
     phase_margin,
+    return_difference_minimum,
     passband_error,
     tone_amplitude,
     total_harmonic_distortion,
@@ -308,3 +309,46 @@ def test_loop_gain_of_known_return_ratio():
     assert np.allclose(loop_gain(np.array([1e9]), np.array([3.0])), 3.0, rtol=1e-6)
     with pytest.raises(MeasurementError):
         loop_gain(ratio, ratio[:2])
+
+
+# DISTANCE FROM THE CRITICAL POINT
+
+@pytest.mark.parametrize("margin", [30.0, 45.0, 60.0])
+def test_return_difference_of_unit_gain_turning_phase(margin):
+    # |T| = 1 with the phase turning from 0 to -(180 - margin): the closest point is the last,
+    # 2 sin(margin/2) from -1.
+    frequency = np.logspace(1, 9, 801)
+    phase = np.linspace(0, -(180 - margin), frequency.size)
+    closest, at = return_difference_minimum(frequency, np.exp(1j * np.radians(phase)))
+    assert closest == pytest.approx(2 * np.sin(np.radians(margin) / 2), rel=1e-6)
+    assert at == pytest.approx(1e9)
+
+
+@pytest.mark.parametrize("scale, expected", [(0.3, 0.7), (-0.3, 1.3), (1e-4, 0.9999)])
+def test_return_difference_without_crossover(scale, expected):
+    # A flat loop gain under one: the distance is 1 + T, whatever its sign.
+    frequency = np.logspace(1, 9, 81)
+    gain = np.full(frequency.size, -scale, dtype=complex)
+    closest, _ = return_difference_minimum(frequency, gain)
+    assert closest == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("dip_at", [20, 60])
+def test_return_difference_finds_the_dip_in_either_half(dip_at):
+    frequency = np.logspace(1, 9, 81)
+    gain = np.full(frequency.size, 2.0, dtype=complex)
+    gain[dip_at] = -0.8
+    gain[80 - dip_at] = -0.5
+    closest, at = return_difference_minimum(frequency, gain)
+    assert closest == pytest.approx(0.2)
+    assert at == pytest.approx(frequency[dip_at])
+
+
+def test_return_difference_rejects_garbled_sweep():
+    frequency = np.logspace(1, 9, 81)
+    gain = np.ones(frequency.size, dtype=complex)
+    with pytest.raises(MeasurementError):
+        return_difference_minimum(frequency[:-1], gain)
+    gain[5] = np.nan
+    with pytest.raises(MeasurementError):
+        return_difference_minimum(frequency, gain)
