@@ -75,7 +75,7 @@ def main():
     # RESIDUAL AT THE FILTER'S RAILS
     probe = bench.simulate("qloop_residual", ".param probe_voltage=0 probe_current=0 probe_drive=1\n" + circuit,
                            "ac lin 1 100e6 100e6",
-                           ["v.vprobegp#branch", "v.vprobegn#branch", "v.vprobeyp#branch", "v.vprobeyn#branch"]
+                           ["i(vprobegp)", "i(vprobegn)", "i(vprobeyp)", "i(vprobeyn)"]
                            ).plot("ac analysis")
     g = -(probe["i(vprobegp)"][0] - probe["i(vprobegn)"][0]).real
     if not g > 0:
