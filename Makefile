@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test layout signoff sweeps crossings node_caps sizing datasheet datasheet_plots clean model_parameters model_spreads model_mismatch model_tuning
+.PHONY: all setup test layout signoff sweeps crossings node_caps q_window sizing datasheet datasheet_plots clean model_parameters model_spreads model_mismatch model_tuning
 
 all: signoff
 
@@ -29,6 +29,9 @@ crossings:
 
 node_caps: layout
 	$(PYTHON) sweeps/node_caps.py
+
+q_window:
+	$(PYTHON) sweeps/q_window.py --record doc/records/q_window.txt
 
 sizing:
 	$(PYTHON) sweeps/sizing.py
