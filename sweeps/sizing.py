@@ -119,10 +119,11 @@ def pair_width():
     return device_widths()["xn3"]
 
 
-def scaled_cell(width, length_n, pair_width=None, text=None, pmos_ratio=1.0):
+def scaled_cell(width, length_n, pair_width=None, text=None, pmos_ratio=1.0, pmos_pair_width=None):
     """The ota cell with g1, g2, g4 and g5 scaled from g1, g3 and g6 set to pair_width, and every NMOS at length_n.
 
-    Every PMOS is pmos_ratio times as wide as the NMOS of its inverter.
+    Every PMOS is pmos_ratio times as wide as the NMOS of its inverter, except that pmos_pair_width,
+    where given, sets the PMOS halves of g3 and g6.
     """
     text = CELL.read_text() if text is None else text
     widths = device_widths(text)
@@ -139,6 +140,8 @@ def scaled_cell(width, length_n, pair_width=None, text=None, pmos_ratio=1.0):
                 device_width = float(match[5]) * factor
             if match[2][1] == "p":
                 device_width *= pmos_ratio
+                if match[3] in "36" and pmos_pair_width is not None:
+                    device_width = pmos_pair_width
             device_width = round(device_width, 2)
             length = length_n if match[4] == "nfet_01v8_lvt" else float(match[6])
             if not re.search(r" nf=2\b", line):

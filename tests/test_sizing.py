@@ -21,7 +21,7 @@ def devices(text):
 
 def test_scaled_cell_keeps_the_drawn_cell():
     drawn = devices((ROOT / "cells" / "ota.spice").read_text())
-    scaled = devices(sizing.scaled_cell(drawn["xn1"][0], 0.35, drawn["xn3"][0]))
+    scaled = devices(sizing.scaled_cell(drawn["xn1"][0], 0.35, drawn["xn3"][0], pmos_pair_width=drawn["xp3"][0]))
     assert scaled == drawn
 
 
@@ -58,7 +58,7 @@ def test_scaled_cell_widens_only_the_pmos_by_the_ratio():
 
 
 def test_scaled_cell_refuses_a_device_with_one_finger():
-    text = (ROOT / "cells" / "ota.spice").read_text().replace("w=8.1 l=0.15 nf=2", "w=8.1 l=0.15", 1)
+    text = (ROOT / "cells" / "ota.spice").read_text().replace("w=14 l=0.15 nf=2", "w=14 l=0.15", 1)
     with pytest.raises(sizing.SizingError, match="two fingers"):
         sizing.scaled_cell(14, 0.35, text=text)
 
