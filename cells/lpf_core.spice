@@ -12,34 +12,34 @@ x34 n3n n3p n4p n4n vreg vregq vss ota  $ crossed
 xout n4n n4p outp outn vreg vregq vss ota  $ crossed
 
 * NODE CAPACITORS
-* Node 1 has no capacitor of its own. Its cells, switches, wires and the 0.1 pF of the source make C1 (0.377 pF per side,
+* Node 1 has no capacitor of its own. Its cells, switches, wires and the 0.1 pF of the source make C1 (0.384 pF per side,
 * extracted at tt), and sweeps/node_caps.py sizes the units of C2 to C4 so the extracted nodes keep the ladder's ratios to it.
 * Each floating capacitor is two halves turned over, so both sides see the same bottom plate, and each half
 * is four equal units drawn in a common-centroid array with a ring of shorted dummies.
-xc2a1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.44 l=4.44  $ C2 1.066 pF per side with its parasitics, four units a half
-xc2a2 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.44 l=4.44
-xc2a3 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.44 l=4.44
-xc2a4 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.44 l=4.44
-xc2b1 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.44 l=4.44
-xc2b2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.44 l=4.44
-xc2b3 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.44 l=4.44
-xc2b4 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.44 l=4.44
-xc3a1 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75  $ C3 1.553 pF per side
-xc3a2 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75
-xc3a3 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75
-xc3a4 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75
-xc3b1 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75
-xc3b2 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75
-xc3b3 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75
-xc3b4 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75
-xc4a1 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85  $ C4 1.507 pF per side
-xc4a2 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
-xc4a3 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
-xc4a4 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
-xc4b1 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
-xc4b2 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
-xc4b3 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
-xc4b4 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
+xc2a1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49  $ C2 1.086 pF per side with its parasitics, four units a half
+xc2a2 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49
+xc2a3 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49
+xc2a4 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49
+xc2b1 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49
+xc2b2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49
+xc2b3 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49
+xc2b4 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49
+xc3a1 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=5.81 l=5.81  $ C3 1.583 pF per side
+xc3a2 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=5.81 l=5.81
+xc3a3 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=5.81 l=5.81
+xc3a4 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=5.81 l=5.81
+xc3b1 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=5.81 l=5.81
+xc3b2 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=5.81 l=5.81
+xc3b3 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=5.81 l=5.81
+xc3b4 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=5.81 l=5.81
+xc4a1 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=5.92 l=5.92  $ C4 1.536 pF per side
+xc4a2 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=5.92 l=5.92
+xc4a3 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=5.92 l=5.92
+xc4a4 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=5.92 l=5.92
+xc4b1 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=5.92 l=5.92
+xc4b2 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=5.92 l=5.92
+xc4b3 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=5.92 l=5.92
+xc4b4 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=5.92 l=5.92
 
 * RANGE CAPACITORS
 * Each is 1.32 times its node's whole capacitance per side, floating. With the switches' far-side junctions
