@@ -4,7 +4,7 @@ Core layout (lpf_core)
 The drawn core holds the eight transconductors, the node and range capacitor arrays and the 24 transmission gates.
 It is drawn by ``layout/lpf_core.py``, a plain klayout.db script that reads every device size from cells/ota.spice, cells/tgate.spice and cells/lpf_core.spice, so a rerun draws the sizes that those files hold.
 ``make layout`` writes build/gds/lpf_core.gds, and ``make signoff`` builds it first.
-The core measures 326.1 um x 129.0 um (42075 um2).
+The core measures 326.8 um x 129.0 um (42168 um2, ``make layout`` and ``signoff run signoff/lpf_core.toml``).
 
 .. image:: lpf_core.png
 
@@ -53,6 +53,8 @@ Cells and switches
 Each ota device is drawn as two fingers with its drain on the shared inner diffusion.
 The NMOS and PMOS of one inverter share a column and a poly bar in the gap between them, and the drain strip runs through the gap in metal 1.
 The six columns are ordered g1, g4, g3, g6, g5, g2, so the ``outp`` and ``outn`` tracks in metal 2 overlap only over g3 and g6.
+Each column takes its NMOS and PMOS finger widths from its own devices, so the pair's PMOS halves are drawn with 5.05 um fingers over 4.05 um NMOS fingers.
+The row height is set by the 7 um fingers of g1 and g2, so the wider PMOS halves leave the cell outline as it was.
 
 Each tgate NMOS has two 14 um fingers with ``a`` on the inner diffusion, as in cells/tgate.spice, and the PMOS continues the inner and right columns above it.
 The fingers end more than 15 um from the rail's tap, which Magic's LU.2 rule refuses, so a substrate tap runs beside every NMOS.
@@ -69,6 +71,8 @@ A row's bottom plate is one metal 3 strip that reaches the spine of its net, whe
 The top plates of a row are reached through two via3 rows along their upper edge and a metal 4 band that runs to the other spine.
 The end dummies sit on their row's bottom plate, the upper dummy row hangs on the p spine and the lower one on the n spine, so no plate floats and both sides carry the same dummy load.
 The unit side is set so that four units hold the former single half within 0.1 %, by the kit's area and perimeter terms.
+The table gives that first split.
+C2 to C4 have since been sized from the extracted nodes by ``make node_caps``, and with the pair's PMOS halves at 10.1 um their units are 4.49 um, 5.81 um and 5.92 um (4.44 um, 5.75 um and 5.85 um before), which puts nodes 2 to 4 within 0.15 % of the ladder's ratios to node 1 at tt (extracted).
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +118,7 @@ Node 1
 The ``nodes`` bench (benches/nodes.sp) drives 1 A of AC current into ``inp`` and out of ``inn`` at 2 GHz, with ``vreg`` and ``vregq`` fixed at 1.28 V (the tt 100 MHz rail), the fast range, the source's 100 kohm and 0.1 pF per pin, and the outputs held at 0.64 V.
 It prints node1_ff, twice the imaginary part of the differential admittance over omega, which is the capacitance per side.
 At 2 GHz the feedback through node 2 takes about 2 fF off the reading.
-The same deck at 1 GHz and 4 GHz reads 370.6 fF and 378.4 fF (tt, extracted, run by hand from the sign-off run's deck), as that term predicts.
+The same deck at 1 GHz and 4 GHz read 370.6 fF and 378.4 fF with the pair at 8.1 um (tt, extracted, run by hand from the sign-off run's deck), as that term predicts.
 
 .. list-table::
    :header-rows: 1
@@ -124,20 +128,22 @@ The same deck at 1 GHz and 4 GHz reads 370.6 fF and 378.4 fF (tt, extracted, run
      - Extracted (fF)
      - Drawn wiring (fF)
    * - tt
-     - 324.6
-     - 376.8
-     - 52.2
+     - 330.7
+     - 384.1
+     - 53.4
    * - slow_cold
-     - 312.6
-     - 365.4
-     - 52.8
+     - 318.5
+     - 371.9
+     - 53.4
    * - fast_hot
-     - 308.4
-     - 362.2
-     - 53.8
+     - 313.4
+     - 369.4
+     - 56.0
 
 The transconductor note estimates 354 fF per side at tt (2 x 42.7 fF inputs, 2 x 68.6 fF outputs, 16.3 fF switch, 15 fF wire and the source's 100 fF).
-The drawn core reads 376.8 fF, 22.8 fF (6.4 %) over the estimate, because the wiring inside the three cells and the node-1 tracks add about 52 fF where 15 fF was assumed.
+The table is from ``signoff run signoff/lpf_core.toml`` (extracted) and ``signoff sim signoff/lpf_core.toml nodes --corner C --schematic`` with the pair's PMOS halves at 10.1 um.
+The drawn core reads 384.1 fF at tt, 30.1 fF (8.5 %) over the estimate.
+The wiring inside the three cells and the node-1 tracks adds about 53 fF where 15 fF was assumed, and the wider PMOS halves of g3 and g6 (drains and gates on node 1) add 6.1 fF in the schematic and 7.3 fF extracted (376.8 fF with the pair at 8.1 um).
 That is within the 81 fF per side by which C1 can grow before the dynamic range is lost (the architecture, power and noise).
 The row node1_capacitance holds the extracted figure between 300 fF and 435 fF at every corner.
 The upper limit is the estimate plus that 81 fF.
@@ -146,7 +152,7 @@ The lower limit sits under the schematic figure at every corner, so a reading be
 Wire capacitance
 ----------------
 
-The table gives each node's extracted wire capacitance (``python3 layout/wire_caps.py`` on build/extracted/lpf_core.spice).
+The table gives each node's extracted wire capacitance (``python3 layout/wire_caps.py`` on the netlist of ``signoff run signoff/lpf_core.toml``, tt, pair's PMOS halves at 10.1 um).
 A side's figure is all wire capacitance on that net, coupling to other nets included.
 The load per side for a differential signal adds the coupling between the two sides once more, because the other side moves the opposite way.
 
@@ -159,30 +165,30 @@ The load per side for a differential signal adds the coupling between the two si
      - p to n (fF)
      - Differential load per side (fF)
    * - 1 (inp, inn)
-     - 43.4
-     - 42.6
+     - 44.1
+     - 43.2
      - 6.6
-     - 49.6
+     - 50.3
    * - 2
-     - 92.1
-     - 91.1
-     - 25.8
+     - 92.3
+     - 91.3
+     - 25.7
      - 117.4
    * - 3
-     - 109.2
-     - 110.9
-     - 32.2
-     - 142.3
+     - 109.6
+     - 111.3
+     - 32.1
+     - 142.6
    * - 4
-     - 99.9
-     - 97.3
-     - 31.3
-     - 129.9
+     - 100.3
+     - 97.7
+     - 31.4
+     - 130.4
    * - out
-     - 22.2
-     - 22.5
+     - 22.6
+     - 22.9
      - 5.7
-     - 28.1
+     - 28.4
    * - r1
      - 42.9
      - 43.5
@@ -202,11 +208,11 @@ The load per side for a differential signal adds the coupling between the two si
      - 105.1
      - 107.0
      - 38.3
-     - 144.3
+     - 144.4
 
-Nodes 2 to 4 carry 117 fF to 142 fF per side against the 15 fF that their MIM sizing assumed, which is 8 % to 10 % of C2 to C4.
-Node 1 moves by 6.4 %, so the nodes no longer scale together and C2 to C4 should be sized again from these figures.
-The C2, C3 and C4 arrays alone (scratch extractions of the same drawing routine, tt) give 12.1 fF, 16.0 fF and 16.3 fF per side to the substrate and 17.7 fF, 21.8 fF and 22.1 fF between the sides.
+Nodes 2 to 4 carry 117 fF to 143 fF per side against the 15 fF that their MIM sizing assumed, which is 8 % to 10 % of C2 to C4.
+Node 1 moves by a different share, so the nodes do not scale together, and ``make node_caps`` sizes the units of C2 to C4 from the extracted nodes.
+The C2, C3 and C4 arrays alone (earlier scratch extractions of the same drawing routine, tt) give 12.1 fF, 16.0 fF and 16.3 fF per side to the substrate and 17.7 fF, 21.8 fF and 22.1 fF between the sides.
 That is about 40 % of the load per side of nodes 2 to 4, and the tracks, switches and cells make the rest.
 Most of the array coupling lies along the rows, where each top-plate band and tail runs beside the other side's bottom plate.
 It changes little with the unit count (16.7 fF, 17.7 fF and 21.3 fF for two, four and eight units a half of C2's area), so finer units cost little.
@@ -224,9 +230,9 @@ Results
    * - lvs
      - 200 devices and 10 ports match
    * - pex
-     - 1710 fF of wiring, capacitance only
+     - 1718 fF of wiring, capacitance only
    * - spec, node1_capacitance
-     - met, 361.5 fF to 376.8 fF at tt, slow_cold and fast_hot
+     - met, 369.4 fF to 384.1 fF at tt, slow_cold and fast_hot
    * - faults, capacitor_half_not_turned
      - caught by lvs
 
