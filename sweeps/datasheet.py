@@ -18,7 +18,7 @@ CONFIGURATION = Path("signoff/haalf.toml")
 PENDING = Path("signoff/pending")
 TEMPLATE = Path("doc/datasheet.md.in")
 OUTPUT = Path("doc/datasheet.md")
-CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot", "fast_cold")
 NETLIST_LABELS = ("schematic", "extracted")
 
 # SOURCE OF EACH BENCH
@@ -49,8 +49,8 @@ SOURCES = {
 # file in doc, title, sentence used when the PNG carries no Description of its own
 # The model's PNGs are listed once they exist, and their titles say that they come from the model.
 FIGURES = (
-    ("response_fast.png", "Tuned response at the four corners, fast range, transistors", None),
-    ("response_slow.png", "Tuned response at the four corners, slow range, transistors", None),
+    ("response_fast.png", "Tuned response at the five corners, fast range, transistors", None),
+    ("response_slow.png", "Tuned response at the five corners, slow range, transistors", None),
     ("tuning.png", "Cutoff against vtune in both ranges, transistors", None),
     ("noise.png", "Output noise density at slow_hot, transistors", None),
     ("lpf_core.png", "The drawn core",
