@@ -5,7 +5,7 @@ ladder common-mode loop gain through node 4
 * SUPPLIES AND RANGE
 vsupply vdd 0 {vdd}
 vreg vreg 0 1.25
-xq vreg vregq vdd 0 qtune
+xq vreg vregq vregqm vdd 0 qtune
 ven en 0 0
 ven_n en_n 0 {vdd}
 

@@ -21,7 +21,7 @@ iprobe 0 vreg dc 0 ac 0
 
 * FILTER
 xbuf slow_pin en en_n vdd_pin 0 rangebuf
-xq vreg vregq vdd_pin 0 qtune
+xq vreg vregq vregqm vdd_pin 0 qtune
 xcore iinp iinn outp outn en en_n vreg vregq vdd_pin 0 lpf_core
 
 * MIXER SOURCE

@@ -6,7 +6,7 @@ vsupply vdd 0 {vdd}
 vreg vreg 0 1.25
 
 * Q RAIL
-xqtune vreg vregq vdd 0 qtune
+xqtune vreg vregq vregqm vdd 0 qtune
 
 * BIAS CELL
 * Its trip point is copied into the DC sources below in .control, so no wire carries its noise.
