@@ -73,16 +73,17 @@ xamp4 comparep comparen gate vdd vss erramp
 * which it is in every linear state, so they cannot hold the loop away from the null.
 xntail tail nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 10 uA, as xnref
 
-* The graded stage sources half the excess of the outn side over the outp side, about 70 uS of
-* split. It removes the replica's unstable middle state, with the split a few tens of millivolts
-* negative, as a resting point of the loop. Its gain is low, so an offset cannot hold the loop
-* off when a replica far under-cancelled closes its split to a few millivolts.
+* The graded stage sources twice the excess of the outn side over the outp side, about 280 uS of
+* split. It removes the replica's unstable middle state as a resting point of the loop, which at
+* the top of the tune input sits only 5 mV to 10 mV negative, where half this gain left the DC
+* solution there with the series device fully on. A replica must be under-cancelled by tens of
+* per cent before its split closes to the pair's few millivolts of offset.
 xnplus plus outp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ near weak inversion, works down to the fast_hot trip point
 xnminus excess outn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches xnplus
 xpplus plus plus vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long for matching
 xpcopy excess plus vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ returns the outp side current
 xpexcess excess excess vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ carries only the excess of the outn side
-xpgraded comparep excess vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half of xpexcess
+xpgraded comparep excess vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ twice xpexcess
 
 * The strong stage fires once outn is above refp, which happens only in the latched state. It
 * lifts comparep far above comparen, so the erramps win against the deepest latched reading.
@@ -100,7 +101,7 @@ xseriesm vregqm gate vreg vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=86 ad=2.9 a
 
 * BYPASS
 xcgate gate vreg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4  $ 7.3 pF, holds the gate to vreg's ripple
-xcrail vregq vreg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=70  $ 127 pF, near the pair conductance at 20 MHz, so the drop does not carry vreg ripple
+xcrail vregq vreg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=120  $ 218 pF, under the series device's triode resistance at 20 MHz, so the drop does not carry vreg ripple
 xcrailm vregqm vreg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4  $ 7.3 pF, holds the master's rail through its updates
 
 .ends qtune

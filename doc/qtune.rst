@@ -17,8 +17,10 @@ Ports
      - regulated rail from tunereg, which also feeds the replica
    * - vregq
      - Q rail to the g3 and g6 sources of every ladder cell and the replica
+   * - vregqm
+     - Q rail of the frequency-tuning master's four cells, from its own series device on the same gate (not loaded until the master is built)
    * - vdd
-     - chip supply for the error amplifiers
+     - chip supply for the error amplifiers, the string current and the latch breaker
    * - vss
      - ground
 
@@ -26,20 +28,41 @@ Replica and DC sensing
 ----------------------
 
 The replica is 16 repeated ota instances with their inputs on a trip-point cell (one ota with every pin tied).
-Their outputs ``outp`` and ``outn`` are joined and held through 500 ohm sensing resistors at the taps ``refp`` and ``refn`` of a res_high_po string from ``vreg``.
-The taps sit about 2v = 0.11 vreg apart, around the trip point.
+Their outputs ``outp`` and ``outn`` are joined and held through 3 kohm sensing resistors at the taps ``refp`` and ``refn`` of a string whose centre is held at the trip point by two more trip cells.
+Equal currents of 40 uA, mirrored from one reference on vdd, are sourced into ``refp`` and sunk from ``refn``, so the taps sit 2v = 80 mV apart around the trip point whatever the process, and the centre cells carry only the mismatch of the two currents.
+The replica's output common mode therefore follows the trip point by construction, which removes the common-mode pull of the first cut's fixed string.
 
 If the replica's differential output conductance is zero, no current flows in the sensing resistors and ``outp - outn`` equals ``refp - refn``.
 A negative residual pushes the outputs apart and a positive one pulls them together.
-Two averaging dividers form 0.4 (outp + refn) and 0.4 (outn + refp), which keeps the error amplifier inputs under 0.5 V for the PMOS input pair at slow_cold.
+Two averaging dividers form 0.4 (outp + refn) and 0.4 (outn + refp), which keeps the erramp inputs under 0.5 V for the PMOS input pair at slow_cold.
 Four erramp cells in parallel drive the gate of the series device.
 The erramp's compensation node is named ``zero``, because ngspice treats a node named ``null`` as global, which once joined the compensation of every erramp on the chip.
 When the replica is over-cancelled, the gate rises and ``vregq`` falls, which weakens g3 and g6 until the null is reached.
 
-Two resistors from ``vreg`` into ``outp`` and from ``outn`` to ground shift the null by about +0.55 % of g, which centres the systematic error of the DC sensing between tt and the slow and fast corners.
+A fixed share of the string current (0.9 uA) is sourced into ``outp`` and sunk from ``outn``, which shifts the null by about +0.26 % of g and centres the remaining error of the 80 mV split and the divider load between the corners.
+Because it is a share of the string current, the shift scales with v.
 
-The string and sensing resistors together are about 0.15 of the replica g in conductance.
-That is stiff enough that the replica, which is over-cancelled before the loop acts, cannot latch its outputs while ``vregq`` equals ``vreg``.
+The sensing resistors are chosen for gain, not stiffness.
+With 16 cells over-cancelled by more than about 1/(16 g (R_sense + R_mid)), the replica's negative conductance outweighs the sensing network and it has a second, latched state, which the latch breaker below removes.
+
+Latch breaker
+-------------
+
+A replica latched with ``outp`` high reads as over-cancelled, so the loop lowers ``vregq`` and leaves that state by itself.
+One latched with ``outn`` above ``outp`` reads as under-cancelled and would hold the series device fully on.
+Two small comparators on vdd watch the replica's output split and steer current into ``comparep``, so that the erramps themselves drive the gate high and turn the series device off until only the linear state is left:
+
+* a graded stage sources half of the excess of the ``outn`` side over the ``outp`` side of a 10 uA pair, about 70 uS of split, which removes the replica's unstable middle state (split a few tens of millivolts negative) as a resting point,
+* a strong stage fires once ``outn`` is above ``refp``, which happens only in the latched state, and lifts ``comparep`` to about two thirds of vdd through 20 kohm.
+
+Both stay off while the split is positive, which it is in every linear state, so they cannot hold the loop away from the null.
+
+Master's Q rail
+---------------
+
+The frequency-tuning master's four cells must not draw their update-rate current from the ladder's ``vregq``.
+A copy of the series device scaled to four of the 28 cells on ``vregq`` (m = 86 of 600) shares the gate node and feeds ``vregqm``, bypassed to ``vreg`` by 7.3 pF, so its DC level tracks ``vregq`` when the master loads it as four cells.
+Until the master is built ``vregqm`` has no load and sits at ``vreg``.
 
 Choice of N and the swing
 -------------------------
