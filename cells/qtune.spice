@@ -73,17 +73,17 @@ xamp4 comparep comparen gate vdd vss erramp
 * which it is in every linear state, so they cannot hold the loop away from the null.
 xntail tail nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 10 uA, as xnref
 
-* The graded stage sources twice the excess of the outn side over the outp side, about 280 uS of
-* split. It removes the replica's unstable middle state as a resting point of the loop, which at
-* the top of the tune input sits only 5 mV to 10 mV negative, where half this gain left the DC
-* solution there with the series device fully on. A replica must be under-cancelled by tens of
-* per cent before its split closes to the pair's few millivolts of offset.
+* The graded stage sources 1.25 times the excess of the outn side over the outp side, about
+* 175 uS of split. It removes the replica's unstable middle state as a resting point of the loop,
+* which at the top of the tune input sits only 5 mV to 10 mV negative. Less gain leaves that DC
+* solution with the series device fully on. More gain lets the pair's offset hold the series
+* device off with the replica under-cancelled and its split closed to a few millivolts.
 xnplus plus outp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ near weak inversion, works down to the fast_hot trip point
 xnminus excess outn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches xnplus
 xpplus plus plus vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long for matching
 xpcopy excess plus vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ returns the outp side current
 xpexcess excess excess vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ carries only the excess of the outn side
-xpgraded comparep excess vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ twice xpexcess
+xpgraded comparep excess vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 1.25 times xpexcess
 
 * The strong stage fires once outn is above refp, which happens only in the latched state. It
 * lifts comparep far above comparen, so the erramps win against the deepest latched reading.
