@@ -123,3 +123,75 @@ The first cut stands, with the erramp node renamed.
 With that fix the first cut's Q loop keeps 87.0 deg to 89.8 deg at vtune 0.55 at every corner, and at vtune 0.25 it has a crossover at slow_hot (110.4 deg at 12.6 kHz), while at tt and fast_hot its gain stays under one and at slow_cold the bench reads the wrong sign at its lowest frequency (qloop, extracted core).
 Its residual at slow_cold remains +1.09 % of g, so ota_residual_conductance stays pending there.
 A sensing network that both follows the trip point and holds the replica linear with the series device fully on is still needed; a clamp of the series gate that keeps ``vregq`` a few millivolts under ``vreg`` at the top of the rail is the next step to try.
+
+Third attempt
+-------------
+
+The third attempt (commits 41c100e to 51440e9) follows the design review's findings on the Q control window.
+The pair's PMOS halves are 10.1 um, so every corner is over-cancelled at vregq = vreg (2.2 % of g at fast_cold's 80 MHz rail, the least), and the sensing is rebuilt so that its common mode follows the trip point by construction.
+
+- The string's centre is held at the trip point by two trip cells, and equal mirrored currents of 40 uA from vdd are sourced into ``refp`` and sunk from ``refn``, so 2v is 80 mV about the trip point at every corner.
+- The sensing resistors are 3 kohm and the string halves 1 kohm, chosen for sensing gain. The replica therefore has a latched state at the larger drives, and a latch breaker removes it instead of stiffness.
+- The breaker is two comparators on the replica's split that steer current into the erramp inputs, so the erramps turn the series device off (doc/qtune.rst describes both stages).
+- A null shift of 0.9 uA, a fixed share of the string current, centres the remaining chord error between the corners.
+- The master's cells get their own series device on the same gate (``vregqm``), and ``vregq`` is bypassed to ``vreg`` by 218 pF.
+
+.. list-table:: Third attempt, extracted core, ``signoff run signoff/haalf.toml`` in ``.ci/run`` on a clean clone of commit 51440e9
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - fast_cold
+   * - residual_pct at 80 and 120 MHz (qloop, % of g)
+     - +0.01, +0.03
+     - +0.21, +0.22
+     - -0.00, +0.00
+     - -0.09, -0.12
+     - -0.06, -0.01
+   * - series gate at 80 and 120 MHz (V)
+     - 0.55, 0.59
+     - 0.62, 0.66
+     - 0.66, 0.70
+     - 0.46, 0.51
+     - 0.38, 0.43
+   * - pm_deg at 80 and 120 MHz (qloop)
+     - 75.8, 73.3
+     - 71.9, 69.6
+     - 73.1, 71.9
+     - 82.8, 79.6
+     - 86.3, 81.4
+   * - gc_ratio (ota, schematic)
+     - 1.008
+     - 0.958
+     - 0.952
+     - 1.078
+     - 1.103
+   * - rail_difference_mv (thd)
+     - 0.72
+     - 0.98
+     - 0.59
+     - 0.45
+     - 0.27
+   * - thd_dbc (thd)
+     - -40.9
+     - -36.3
+     - -46.1
+     - -41.6
+     - -38.2
+
+The residual is within 0.5 % of g across the used span at every corner, the series device keeps control there, and the locked Q row is met at every corner.
+The common part of the residual under mismatch fell from 1.09 % to 0.81 % of g at tt (ota, 20 samples, schematic), because the sensing gain rose.
+
+Two things are still missed. The first trades against the rail difference through the bypass.
+
+- At the top of the tune input the loop crosses at 6.7 MHz to 14.3 MHz with 49 deg to 69 deg of margin, and min ``|1 + T|`` is 0.456 at slow_hot and 0.471 at tt against 0.5.
+  With 127 pF instead of 218 pF it is 0.519 at slow_hot (57.4 deg), but rail_difference_ripple is then 1.17 mV at slow_cold against 1 mV.
+  A 2 mA bleed from ``vregq``, which lowers the series device's triode resistance, gave 0.66 mV at slow_cold but only 38 deg and 0.468 at slow_hot's top with 18 pF, and 30 deg with 127 pF.
+  Each of these was one ``signoff sim signoff/haalf.toml qloop --corner slow_hot --at vtune=0.55`` and one ``thd --corner slow_cold`` on the extracted core, on copies of commit 6b262e5.
+- Under mismatch 3 of the 100 samples of the passband row cannot be tuned to 100 MHz, and two tuned samples reach 6.7 dB and 7.1 dB, because the latch breaker tells the replica's states apart by the sign of its split (the note on the replica resting in its unstable middle state).
+
+The first sign-off run of the attempt also found the replica resting in its unstable middle state at the top of the tune input, which the note on that failure describes with its fix.
+The loop's gain at the top of the tune input, where g is 2.2 mS to 3.4 mS, is the next thing to shape, for example by a sensing gain that falls as g rises.

@@ -57,3 +57,6 @@ With the stage at twice the excess current (280 uS), the sign-off run at commit 
 At 1.25 times, ``signoff sim signoff/haalf.toml pass --corner tt`` and ``--corner slow_hot`` (20 samples each, extracted core) tune 20 of 20 and 19 of 20 samples, against 19 and 16 at twice the current.
 The remaining slow_hot sample still finds no cutoff within 0.2 % of 100 MHz, so the breaker's discrimination by the sign of the split stays marginal at the top of the tune input under mismatch.
 A breaker that also needs the series device at its on end before it acts would separate the two states, and it is not built.
+
+In the sign-off of ``.ci/run`` on a clean clone of commit 51440e9 the latch bench at vtune 0.55 V and 1.71 V finds the linear operating point and recovers in 1.32 us to 2.46 us at every corner, and the qloop bench tunes to 120 MHz at slow_hot (71.9 deg).
+Under mismatch 3 of the 100 samples of the passband row still cannot be tuned, and two tuned samples reach 6.7 dB and 7.1 dB.

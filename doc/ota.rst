@@ -98,10 +98,10 @@ The kit's pfet_01v8 changes model bin at 5 um a finger, so e falls about twice a
 10.0 um sits on the bin edge and 10.05 um gives only 2.1 %, so 10.1 um keeps the fingers (5.05 um) clearly inside one bin.
 The replica's drive at slow_hot's top rises from 2.8 mS to 4.5 mS, which the sensing must hold linear.
 
-With the Q rail's sensing as it stands, the window is not yet usable at the top of the tune input.
-In ``signoff sim signoff/haalf.toml tune --corner slow_cold --at vtune=0.55,slow=0`` (extracted core, with an operating-point print added to its deck) the replica's operating point is latched, with its outputs at 0.23 V and 0.93 V against a 0.62 V trip point and the series gate at 12 mV.
-vregq then sits 4.3 mV under vreg instead of the 28.5 mV of the plain cell's null, the DC gain is +2.96 dB (a residual near -7 % of g) and the cutoff reads 145.2 MHz.
-The sensing revision of the design review (R32, R37) has to hold the replica linear at this point.
+With the first cut's Q rail sensing the window was not usable at the top of the tune input.
+In ``signoff sim signoff/haalf.toml tune --corner slow_cold --at vtune=0.55,slow=0`` (extracted core, commit 6487227, with an operating-point print added to its deck) the replica's operating point was latched, with its outputs at 0.23 V and 0.93 V against a 0.62 V trip point and the series gate at 12 mV.
+vregq then sat 4.3 mV under vreg instead of the 28.5 mV of the plain cell's null, the DC gain was +2.96 dB (a residual near -7 % of g) and the cutoff read 145.2 MHz.
+The third Q rail attempt (the note on Q rail sensing) holds the replica linear there, and the same tune row reads 133.1 MHz at slow_cold in the sign-off run of ``.ci/run`` on commit 51440e9.
 
 The lengths come from the threshold sum.
 In the device length table below, at minimum length the slow_cold sum of Vtn and Vtp is 1.516 V, only 24 mV under the highest rail (1.54 V, 2.8 x 0.55 V), and the headroom ratio is 1.33.

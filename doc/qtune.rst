@@ -74,42 +74,39 @@ It has three sources:
 * the replica's input offset over the swing 2v, also averaged over N,
 * the erramp offset, divided by the sensing gain, which is set by the swing and by the ratio of sensing resistance to the replica's conductance.
 
-The erramp offset is the largest of the three.
-Because the replica must stay stable against the sensing network, N times g times the sensing resistance is bounded, so a larger N lowers the first two sources but not the third.
-A larger swing lowers the offset terms but makes the sensed large-signal conductance depart further from the small-signal residual, most at slow_cold.
-We kept N = 16 and 2v = 0.11 vreg from the first cut.
-The common part is 1.09 % of g at tt and 0.96 % at slow_cold (ota, 20 samples, schematic, Results below), against a budget of 0.5 %, and a lower-offset sensing amplifier is needed to reach the budget.
-
-The output common mode of the replica is the other hazard.
-The residual follows the cell's output common mode steeply, and a stiff string pulls the replica's common mode toward a fixed fraction of ``vreg`` while the trip point moves with process.
-This sets the spread of the nominal residual across the corners, and the attempt to loosen the string is described in the failure note on Q rail sensing.
+The erramp offset is the largest of the three, so the sensing resistors are made large for gain, and the latched state that this allows is removed by the breaker.
+We kept N = 16.
+The common part is 0.81 % of g at tt and 0.89 % at slow_cold (ota, 20 samples, schematic), against a budget of 0.5 % and against 1.09 % and 0.96 % with the first cut's 500 ohm sensing.
 
 Loop and margin
 ---------------
 
-The loop is the erramp bank, the series device, the 18 pF bypass from ``vregq`` to ``vreg`` with the g3 and g6 load of the ladder and the replica, and the replica's sensing path.
+The loop is the erramp bank, the series device, the 218 pF bypass from ``vregq`` to ``vreg`` with the g3 and g6 load of the ladder and the replica, and the replica's sensing path.
 The qloop bench cuts the loop at the series gate and combines voltage and current injection.
-At the top of the tune range the margin is 87.0 deg to 89.8 deg at every corner, with crossovers from 1.1 MHz to 2.9 MHz.
-At vtune = 0.25 V the cells are below threshold except at fast_hot, and the loop runs towards its end.
-At slow_hot the bench then finds 110.4 deg at 12.6 kHz, at tt and fast_hot the loop gain stays under one at every frequency, so there is no crossover to judge, and at slow_cold it reads the wrong sign at its lowest frequency.
-The row is pending at the low tune end.
+It also prints min ``|1 + T|`` over 10 Hz to 1 GHz, which exists where the loop gain never reaches one, and the residual of a probe cell on the filter's own rails.
+With the filter tuned to 80 MHz and 120 MHz the margin is 69.6 deg to 86.3 deg at every corner, with the series gate between 0.38 V and 0.70 V, so the loop keeps control across the span.
+At the top of the tune input, where g is largest, the loop crosses at 6.7 MHz to 14.3 MHz with 49.3 deg to 68.6 deg, and min ``|1 + T|`` falls to 0.456 at slow_hot and 0.471 at tt, under the 0.5 of its row.
+At vtune = 0.25 V the cells are below threshold except at fast_hot and slow_hot, and at tt, slow_cold and fast_cold the loop rests at its off end with a gain far under one (min ``|1 + T|`` 0.9993 to 0.9996).
 
 Rail bypass and ripple
 ----------------------
 
-The series device runs in triode with its gate bypassed to ``vreg`` (7.3 pF) and ``vregq`` bypassed to ``vreg`` (18 pF), so both rails carry the same ripple of the 20 MHz supply current.
+The series device runs in triode with its gate bypassed to ``vreg`` (7.3 pF) and ``vregq`` bypassed to ``vreg`` (218 pF), so both rails carry the same ripple of the 20 MHz supply current.
 The thd bench prints the 20 MHz tone of ``vreg - vregq`` as rail_difference_mv, held at 1 mV or less because 1 mV between the rails moves the residual by about 0.4 % of g.
+The 20 MHz current of the pairs sees the series device's triode resistance, about the drop over the pair current (near 20 ohm at slow_cold), so the bypass must be comparable at 20 MHz, and 127 pF left 1.17 mV at slow_cold.
+The larger bypass costs margin at the top of the tune input (the note on Q rail sensing, third attempt).
 
 Start-up and latched start
 --------------------------
 
 Start-up includes ``vregq`` and the replica outputs in op_settle_us.
-The latch bench starts the tuned filter from a replica latched either way by initial conditions, with ``vregq`` at ``vreg``, and records the time until the rails, the replica and the node common modes are within 1 % of their final values.
+The latch bench starts the filter from a replica latched either way by initial conditions, with ``vregq`` at ``vreg``, and records the time until the rails, the replica and the node common modes are within 1 % of their final values.
+It runs tuned to 100 MHz at slow_cold and fast_hot, and at vtune 0.55 V at every corner, all at 1.71 V, because the replica's drive is largest at the top of the tune input.
 
 Results
 -------
 
-The figures are from the run of every row that ``signoff run signoff/haalf.toml --only faults`` makes on the unpatched design, with the ota bench on the schematic cell at the g of the drawn node 1 (0.619 mS) and the filter benches on the extracted core, except the Q loop margins, which are from ``signoff sim signoff/haalf.toml qloop --corner C``.
+The figures are from ``signoff run signoff/haalf.toml`` in ``.ci/run`` on a clean clone of commit 51440e9, with the ota bench on the schematic cell at the g of the drawn node 1 (0.631 mS) and the filter benches on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -119,45 +116,54 @@ The figures are from the run of every row that ``signoff run signoff/haalf.toml 
      - slow_cold
      - slow_hot
      - fast_hot
-   * - residual_pct, nominal (% of g)
-     - -0.19
-     - +1.05
-     - -0.34
-     - -0.19
-   * - common_pct, sigma of 20 samples (% of g)
-     - 1.09
-     - 0.96
+     - fast_cold
+   * - residual_pct at 80 and 120 MHz (qloop, % of g)
+     - +0.01, +0.03
+     - +0.21, +0.22
+     - -0.00, +0.00
+     - -0.09, -0.12
+     - -0.06, -0.01
+   * - pm_deg at 80 and 120 MHz (qloop)
+     - 75.8, 73.3
+     - 71.9, 69.6
+     - 73.1, 71.9
+     - 82.8, 79.6
+     - 86.3, 81.4
+   * - pm_deg at vtune 0.25 and 0.55 (qloop)
+     - none, 52.6
+     - none, 68.6
+     - 48.7, 51.2
+     - 91.0, 49.3
+     - none, 56.6
+   * - min abs(1 + T) at vtune 0.25 and 0.55 (qloop)
+     - 0.9996, 0.471
+     - 0.9994, 0.558
+     - 0.648, 0.456
+     - 0.944, 0.506
+     - 0.9993, 0.552
+   * - common_pct, sigma of 20 samples (ota, % of g)
+     - 0.81
+     - 0.89
      -
      -
-   * - residual_pct, sigma of 20 samples (% of g)
-     - 2.01
-     - 2.23
      -
-     -
-   * - q loop pm_deg, vtune 0.55
-     - 87.0
-     - 88.8
-     - 89.8
-     - 88.3
-   * - q loop pm_deg, vtune 0.25
-     - no crossover
-     - wrong sign at 10 Hz
-     - 110.4
-     - no crossover
-   * - recover_us, latched start at 1.71 V
-     - -
-     - 1.46
-     - -
-     - 1.85
+   * - recover_us, latched start at 1.71 V, 100 MHz and vtune 0.55
+     - -, 1.82
+     - 2.38, 2.34
+     - -, 2.46
+     - 1.72, 1.57
+     - -, 1.32
    * - rail_difference_mv, 20 MHz
-     - 0.39
-     - 0.62
-     - 0.61
-     - 0.04
+     - 0.72
+     - 0.98
+     - 0.59
+     - 0.45
+     - 0.27
    * - vreg_ripple_mv, 20 MHz
-     - 2.94
-     - 2.17
-     - 2.58
-     - 3.32
+     - 3.50
+     - 3.53
+     - 3.11
+     - 3.67
+     - 3.67
 
-At fast_hot the series device ends 1.6 mV under ``vreg`` at the 0.619 mS point, so that corner is at the edge of the loop's range.
+"none" means the loop gain reads a wrong sign at 10 Hz with a magnitude far under one, so there is no crossover.

@@ -267,7 +267,8 @@ def read_table(path, rows):
         match = TABLE_LINE.match(line.strip())
         if not match:
             raise DatasheetError(f"{path} line {number}: not a table line: {line!r}")
-        cells.append([cell.strip() for cell in match[1].split("|")])
+        # signoff writes a pipe inside a cell as \|, so only bare pipes split cells.
+        cells.append([cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", match[1])])
     if len(cells) < 2 or cells[0][:2] != ["Row", "Limit"] or cells[0][-1] != "Status":
         raise DatasheetError(f"{path}: no table header of Row, Limit, ..., Status")
     body = cells[2:]
@@ -391,7 +392,7 @@ def limit_text(row):
 
 def markdown_table(header, lines):
     text = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    text += ["| " + " | ".join(str(cell) for cell in line) + " |" for line in lines]
+    text += ["| " + " | ".join(str(cell).replace("|", "\\|") for cell in line) + " |" for line in lines]
     return "\n".join(text)
 
 

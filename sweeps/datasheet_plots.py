@@ -39,7 +39,8 @@ def differential_gain(path):
 
 def save(figure, name, description):
     path = DOC / name
-    figure.savefig(path, dpi=100, metadata={"Description": description})
+    # Pillow's optimised deflate keeps the five-corner plots under the size limit.
+    figure.savefig(path, dpi=100, metadata={"Description": description}, pil_kwargs={"optimize": True})
     plt.close(figure)
     size = path.stat().st_size
     if size > 80_000:

@@ -218,3 +218,17 @@ def test_two_sided_worst_in_both_orders(values):
     row.samples = 2
     row.measured_status = "met on the schematic"
     assert datasheet.judge(row)[1][2] == -0.9
+
+
+def test_pipe_inside_a_cell_is_read_and_written_escaped(run):
+    name, corners, rows = datasheet.load_configuration(CONFIGURATION)
+    rows[0].about = "distance from the critical point, min |1 + T|"
+    table = (run / "table.md").read_text().splitlines()
+    first = table[2].split("|")
+    first[1] = " distance from the critical point, min \\|1 + T\\| "
+    table[2] = "|".join(first)
+    (run / "table.md").write_text("\n".join(table) + "\n")
+    datasheet.read_table(run / "table.md", rows)
+    assert rows[0].measured_status
+    written = datasheet.markdown_table(["Row", "Measured"], [["a", "min |1 + T|"]])
+    assert written.splitlines()[-1] == "| a | min \\|1 + T\\| |"

@@ -35,7 +35,7 @@ The testbenches drive the inputs from a mixer model (100 kohm across the inputs 
 There is no trim, so every figure is stated after tuning.
 Unless a row says otherwise, the benches tune the fast range to 100 MHz by a counted search of vtune before they measure.
 
-The rows are judged at the four corners below, with the kit's process, resistor and capacitor corners, unless their conditions name fewer.
+The rows are judged at the five corners below, with the kit's process, resistor and capacitor corners, unless their conditions name fewer.
 
 | Corner | Process | vdd (V) | Temperature (C) | res, cap |
 |---|---|---|---|---|
@@ -43,6 +43,7 @@ The rows are judged at the four corners below, with the kit's process, resistor 
 | slow_cold | ss | 1.71 | -20 | high, high |
 | slow_hot | ss | 1.71 | 85 | high, high |
 | fast_hot | ff | 1.89 | 85 | low, low |
+| fast_cold | ff | 1.89 | -20 | low, low |
 
 ## Results
 
@@ -74,44 +75,46 @@ The source column follows the bench instead:
 
 ### Specification rows
 
-| Row | Limit | tt | slow_cold | slow_hot | fast_hot | Margin | Worst at | Status | Source |
-|---|---|---|---|---|---|---|---|---|---|
-| `function_typical_passband` | -1 to 1 dB | -0.01832 |  |  |  | 0.9817 | tt | met | extracted core |
-| `function_typical_stopband` | at least 20 dB | 48.29 |  |  |  | 28.29 | tt | met | extracted core |
-| `function_passband` | -1 to 1 dB | -0.01832 | -0.2666 | 0.1128 | -0.1856 | 0.7334 | slow_cold | met | extracted core |
-| `function_stopband` | at least 20 dB | 48.29 | 47.14 | 48.35 | 49.63 | 27.14 | slow_cold | met | extracted core |
-| `tune_fast_low` | at most 80 MHz | 0.1035 | 0.003222 | 0.1547 | 3.315 | 76.68 | fast_hot slow=0 vtune=0.25 | met | extracted core |
-| `tune_fast_high` | at least 120 MHz | 383.1 | 135.2 | 319.6 | 614.4 | 15.19 | slow_cold slow=0 vtune=0.55 | met | extracted core |
-| `tune_slow_low` | at most 20 MHz | 0.006747 | 0.0008473 | 0.04102 | 0.8918 | 19.11 | fast_hot slow=1 vtune=0.25 | met | extracted core |
-| `tune_slow_high` | at least 30 MHz | 99.36 | 35.74 | 80.02 | 156.8 | 5.739 | slow_cold slow=1 vtune=0.55 | met | extracted core |
-| `tune_fast_high_stretch` | at least 140 MHz | 383.1 | 135.2 | 319.6 | 614.4 | -4.809 | slow_cold slow=0 vtune=0.55 | stretch, missed | extracted core |
-| `passband_error` | at most 1 dB | 1.696 | 2.084 | 1.737 | 1.445 | -1.084 | slow_cold sample 8 | pending | extracted core |
-| `stopband_200mhz` | at least 20 dB | 25.12 | 24.69 | 24.69 | 25.73 | 4.694 | slow_cold | met | extracted core |
-| `thd_full_scale` | at most -34 dBc | -42.44 | -44.59 | -50.97 | -40.37 | 6.367 | fast_hot | met | extracted core |
-| `dynamic_range` | at least 48 dB |  |  | 49.46 |  | 1.463 | slow_hot | met | extracted core |
-| `dynamic_range_stretch` | at least 52 dB |  |  | 49.46 |  | -2.537 | slow_hot | stretch, missed | extracted core |
-| `regulator_phase_margin` | at least 45 deg | 95.21 | 99.97 | 92.05 | 94.1 | 47.05 | slow_hot slow=1 vtune=0.55 | met | extracted core |
-| `startup_rail` | at most 5 us | 0 | 0.04716 | 0.01827 | 0.9531 | 4.047 | fast_hot | met | extracted core |
-| `startup_operating_point` | at most 5 us | 0.242 | 0.1447 | 0.04636 | 0.861 | 4.139 | fast_hot | met | extracted core |
-| `power` | at most 30 mW | 7.858 |  |  |  | 22.14 | tt | met | extracted core |
-| `q_loop_phase_margin` | at least 45 deg |  |  |  |  | no figure |  | pending, no figure (missed at fast_hot: at the 80 MHz and 120 MHz points the Q loop gain stays under one at every frequency, so no margin exists, because the series device is at its fully-on end there (the design review's R23)) | extracted core |
-| `model_cutoff_agreement` | at most 5 % | 0.001865 | 0.6671 | 0.4764 | 0.449 | 4.333 | slow_cold | met | model against extracted core |
+| Row | Limit | tt | slow_cold | slow_hot | fast_hot | fast_cold | Margin | Worst at | Status | Source |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `function_typical_passband` | -1 to 1 dB | -0.03402 |  |  |  |  | 0.966 | tt | met | extracted core |
+| `function_typical_stopband` | at least 20 dB | 48.29 |  |  |  |  | 28.29 | tt | met | extracted core |
+| `function_passband` | -1 to 1 dB | -0.03402 | 0.07531 | 0.04668 | -0.1265 | -0.2009 | 0.7991 | fast_cold | met | extracted core |
+| `function_stopband` | at least 20 dB | 48.29 | 47.28 | 48.33 | 49.62 | 47.78 | 27.28 | slow_cold | met | extracted core |
+| `tune_fast_low` | at most 80 MHz | 1.023 | 0.07068 | 0.214 | 3.32 | 0.04265 | 76.68 | fast_hot slow=0 vtune=0.25 | met | extracted core |
+| `tune_fast_high` | at least 120 MHz | 372.4 | 133.1 | 311 | 596.4 | 483.1 | 13.09 | slow_cold slow=0 vtune=0.55 | met | extracted core |
+| `tune_slow_low` | at most 20 MHz | 0.2773 | 0.0008428 | 0.05759 | 0.9106 | 0.01156 | 19.09 | fast_hot slow=1 vtune=0.25 | met | extracted core |
+| `tune_slow_high` | at least 30 MHz | 97.88 | 35.74 | 79.2 | 154.7 | 129.1 | 5.741 | slow_cold slow=1 vtune=0.55 | met | extracted core |
+| `tune_fast_high_stretch` | at least 140 MHz | 372.4 | 133.1 | 311 | 596.4 | 483.1 | -6.913 | slow_cold slow=0 vtune=0.55 | stretch, missed | extracted core |
+| `passband_error` | at most 1 dB |  |  |  |  |  | no figure |  | pending, no figure (out of reach with this node 1, with the three records that the row names (attempts 2, 3 and 4 of the note on passband error under mismatch, pass bench, extracted core, 20 samples) | extracted core |
+| `stopband_200mhz` | at least 20 dB | 25.11 | 24.7 | 24.69 | 25.73 | 25.74 | 4.688 | slow_hot | met | extracted core |
+| `thd_full_scale` | at most -34 dBc | -40.93 | -36.32 | -46.09 | -41.55 | -38.16 | 2.316 | slow_cold | met | extracted core |
+| `dynamic_range` | at least 48 dB |  |  | 49.46 |  |  | 1.458 | slow_hot | met | extracted core |
+| `dynamic_range_stretch` | at least 52 dB |  |  | 49.46 |  |  | -2.542 | slow_hot | stretch, missed | extracted core |
+| `regulator_phase_margin` | at least 45 deg | 68.83 | 66.96 | 71.16 | 85.2 | 69.54 | 21.96 | slow_cold slow=1 vtune=0.25 | met | extracted core |
+| `startup_rail` | at most 5 us | 0 | 0.01805 | 0.02058 | 0.884 | 0 | 4.116 | fast_hot | met | extracted core |
+| `startup_operating_point` | at most 5 us | 0.5096 | 0.1028 | 0.1164 | 0.9664 | 0.8136 | 4.034 | fast_hot | met | extracted core |
+| `power` | at most 30 mW | 4.789 |  |  |  |  | 25.21 | tt | met | extracted core |
+| `q_loop_phase_margin` | at least 45 deg | 73.31 | 69.61 | 71.92 | 79.58 | 81.42 | 24.61 | slow_cold fc_mhz=120 | met | extracted core |
+| `model_cutoff_agreement` | at most 5 % | 0.001915 | 0.6268 | 0.4433 | 0.4149 | 0.5818 | 4.373 | slow_cold | met | model against extracted core |
 
 ### Rows of our own
 
 These rows judge the transconductor, the common mode and the Q rail.
 
-| Row | Limit | tt | slow_cold | slow_hot | fast_hot | Margin | Worst at | Status | Source |
-|---|---|---|---|---|---|---|---|---|---|
-| `ota_residual_conductance` | -0.5 to 0.5 % of g | -0.1909 | 1.046 | -0.3394 | -0.1948 | -0.5457 | slow_cold | pending | schematic cell |
-| `ota_g_spread` | at most 0.015 | 0.01598 | 0.0189 |  |  | -0.003905 | slow_cold, sigma/mean of 20 samples | pending | schematic cell |
-| `ota_residual_spread` | at most 1.5 % of g | 2.014 | 2.233 |  |  | -0.7332 | slow_cold, sigma of 20 samples | pending | schematic cell |
-| `ota_common_mode_conductance` | at least 0.95 | 1.01 | 0.9501 | 0.9553 | 1.078 | 0.000067 | slow_cold | met | schematic cell |
-| `common_mode_loop_gain` | at most 0.9 | 0.6909 | 0.8576 | 0.8359 | 0.5666 | 0.04237 | slow_cold | met | extracted core |
-| `regulator_ripple` | at most 5 mV | 2.937 | 2.171 | 2.582 | 3.323 | 1.677 | fast_hot | met | extracted core |
-| `q_loop_margin_tune_ends` | at least 45 deg |  |  |  |  | no figure |  | pending, no figure (missed at vtune 0.25: 110.4 deg at slow_hot, but at tt and fast_hot the loop gain stays under one at every frequency and at slow_cold the bench reads a wrong sign at 10 Hz (the Q loop at its off end, the note on the Q loop at its off end at slow_cold), so no margin exists) | extracted core |
-| `q_rail_latched_start` | at most 5 us |  | 1.461 |  | 1.849 | 3.151 | fast_hot vdd=1.71 | met | extracted core |
-| `rail_difference_ripple` | at most 1 mV | 0.3934 | 0.6238 | 0.6079 | 0.03699 | 0.3762 | slow_cold | met | extracted core |
+| Row | Limit | tt | slow_cold | slow_hot | fast_hot | fast_cold | Margin | Worst at | Status | Source |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `ota_residual_conductance` | -0.5 to 0.5 % of g | 0.02677 | 0.2218 | 0.004688 | -0.1186 | -0.05875 | 0.2782 | slow_cold fc_mhz=120 | met | extracted core |
+| `ota_g_spread` | at most 0.015 | 0.02297 | 0.02693 |  |  |  | -0.01193 | slow_cold, sigma/mean of 20 samples | pending | schematic cell |
+| `ota_residual_spread` | at most 1.5 % of g | 2.134 | 2.394 |  |  |  | -0.894 | slow_cold, sigma of 20 samples | pending | schematic cell |
+| `ota_common_mode_conductance` | at least 0.95 | 1.008 | 0.9581 | 0.9518 | 1.078 | 1.103 | 0.0018 | slow_hot | met | schematic cell |
+| `common_mode_loop_gain` | at most 0.9 | 0.6962 | 0.8345 | 0.8474 | 0.5652 | 0.5279 | 0.05264 | slow_hot | met | extracted core |
+| `regulator_ripple` | at most 5 mV | 3.498 | 3.53 | 3.113 | 3.67 | 3.67 | 1.33 | fast_cold | met | extracted core |
+| `q_loop_margin_tune_ends` | at least 45 deg |  |  |  |  |  | no figure |  | pending, no figure (no margin exists at vtune 0.25 at tt, slow_cold and fast_cold, where the Q loop sits at its off end with the cells below threshold and the loop gain reads a wrong sign at 10 Hz under one in magnitude) | extracted core |
+| `q_loop_return_tune_ends` | at least 0.5 | 0.4712 | 0.5582 | 0.4555 | 0.5064 | 0.5522 | -0.04445 | slow_hot vtune=0.55 | pending | extracted core |
+| `q_rail_latched_start_top` | at most 5 us | 1.82 | 2.335 | 2.464 | 1.571 | 1.319 | 2.536 | slow_hot vdd=1.71 vtune=0.55 | met | extracted core |
+| `q_rail_latched_start` | at most 5 us |  | 2.38 |  | 1.719 |  | 2.62 | slow_cold vdd=1.71 | met | extracted core |
+| `rail_difference_ripple` | at most 1 mV | 0.7223 | 0.9774 | 0.5863 | 0.4527 | 0.271 | 0.02263 | slow_cold | met | extracted core |
 
 ### Row definitions
 
@@ -137,24 +140,25 @@ These rows judge the transconductor, the common mode and the Q rail.
 | `power` | from the chip supply, fast range, tuned to 100 MHz | `power.p_mw` | tt only |
 | `q_loop_phase_margin` | Q loop cut at its control input, with the filter tuned to 80 MHz and to 120 MHz in the fast range as its load | `qloop.pm_deg` | at fc_mhz = 80, 120 |
 | `model_cutoff_agreement` | model cutoff against the transistor filter at the same tune input | `model.fc_err_pct` | every corner |
-| `ota_residual_conductance` | residual differential output conductance of one cell at the 100 MHz point | `ota.residual_pct` | every corner |
+| `ota_residual_conductance` | residual differential output conductance at 100 MHz of a probe cell on the filter's rails, Q loop closed, filter tuned to 80 MHz and to 120 MHz | `qloop.residual_pct` | at fc_mhz = 80, 120 |
 | `ota_g_spread` | one-sigma spread of cell g | `ota.g_ms` | 20 mismatch samples, sigma/mean, tt, slow_cold only |
 | `ota_residual_spread` | one-sigma spread of the residual output conductance | `ota.residual_pct` | 20 mismatch samples, sigma, tt, slow_cold only |
 | `ota_common_mode_conductance` | common-mode output conductance of one cell over g | `ota.gc_ratio` | every corner |
 | `common_mode_loop_gain` | DC common-mode loop gain of the ladder through node 4 | `cm.loop_gain` | every corner |
 | `regulator_ripple` | peak vreg ripple with a full-scale 10 MHz tone, tuned to 100 MHz | `thd.vreg_ripple_mv` | every corner |
 | `q_loop_margin_tune_ends` | Q loop, cut at the series gate, with the filter as its load, both ends of the tune input | `qloop.pm_deg` | at vtune = 0.25, 0.55 |
+| `q_loop_return_tune_ends` | smallest distance of the Q loop gain from the critical point, min \|1 + T\|, 10 Hz to 1 GHz, both ends of the tune input | `qloop.return_min` | at vtune = 0.25, 0.55 |
+| `q_rail_latched_start_top` | rails, replica and node common modes within 1% of final after a start from a replica latched either way, at the top of the tune input | `latch.recover_us` | at vtune = 0.55 and vdd = 1.71 |
 | `q_rail_latched_start` | rails, replica and node common modes within 1% of final after a start from a replica latched either way, tuned to 100 MHz | `latch.recover_us` | at vdd = 1.71, slow_cold, fast_hot only |
 | `rail_difference_ripple` | 20 MHz tone of vreg minus vregq with a full-scale 10 MHz input, tuned to 100 MHz | `thd.rail_difference_mv` | every corner |
 
 ### Pending
 
-- `passband_error`: out of reach with this node 1, with the three records that the row names (attempts 2, 3 and 4 of the note on passband error under mismatch, pass bench, extracted core, 20 samples; the sizing study gives the analysis); best worst-of-20 1.53 dB tt, 2.08 dB slow_cold, 1.59 dB slow_hot, 1.44 dB fast_hot, against 1 dB; the design as it stands gives 1.70, 2.08, 1.74 and 1.44 dB (0.17 to 0.61 dB without mismatch); the model's 5000 samples a corner give a median worst-of-20 of 1.57, 1.92, 1.41 and 1.18 dB, with 0.4 %, 0 %, 2.8 % and 16.4 % of the sets of 20 within 1 dB (make model_mismatch).
-- `q_loop_phase_margin`: missed at fast_hot: at the 80 MHz and 120 MHz points the Q loop gain stays under one at every frequency, so no margin exists, because the series device is at its fully-on end there (the design review's R23); met elsewhere, 90.3 and 89.5 deg at tt, 89.3 and 88.6 deg at slow_cold, 89.2 and 88.2 deg at slow_hot (qloop, extracted core); the third Q rail attempt that would keep control across the span is not landed. The run reports: 2 of 8 runs gave no value: at fast_hot fc_mhz=80, the command of bench qloop exited with 1: qloop: the loop gain never falls through one; see build/signoff/haalf/spec/qloop/fast_hot_fc_mhz_80/command.log.
-- `ota_residual_conductance`: missed at slow_cold: +1.05 % of g with the Q loop closed (tt -0.19 %, slow_hot -0.34 %, fast_hot -0.19 %, ota bench, schematic); still judged at the one g of 0.619 mS, because the bench at the filter's own rails at the 80 MHz and 120 MHz points and the third recorded attempt are not landed; the sensing string pulls the replica's common mode off the trip point, and the second sensing attempt that met every corner had a latched replica at slow_hot, vtune 0.55, 1.71 V.
-- `ota_g_spread`: out of reach with node 1 all parasitic, with the three records that the row names (the note on transconductor mismatch spread, ota bench, 20 samples, schematic); best sigma/mean 1.39 % at tt and 1.68 % at slow_cold against 1.5 %, with the sizing study's w14_ln045 cell; the drawn cell gives 1.60 % and 1.89 %.
-- `ota_residual_spread`: out of reach with node 1 all parasitic, with the three records that the row names (the note on transconductor mismatch spread, ota bench, 20 samples, schematic); best sigma 1.79 % of g at tt and 2.01 % at slow_cold against 1.5 %, with the sizing study's w14_ln045 cell, of which 0.99 % and 0.85 % are common to the cells of a sample; the drawn cell gives 2.01 % and 2.23 %, of which 1.09 % and 0.96 % are common (replica mismatch, replica offset and erramp offset over the sensing gain).
-- `q_loop_margin_tune_ends`: missed at vtune 0.25: 110.4 deg at slow_hot, but at tt and fast_hot the loop gain stays under one at every frequency and at slow_cold the bench reads a wrong sign at 10 Hz (the Q loop at its off end, the note on the Q loop at its off end at slow_cold), so no margin exists; 87.0 to 89.8 deg at vtune 0.55 at every corner (qloop, extracted core); the row of min |1 + T| that would judge those points is not landed. The run reports: 3 of 8 runs gave no value: at tt vtune=0.25, the command of bench qloop exited with 1: qloop: the loop gain never falls through one; see build/signoff/haalf/spec/qloop/tt_vtune_0.25/command.log.
+- `passband_error`: out of reach with this node 1, with the three records that the row names (attempts 2, 3 and 4 of the note on passband error under mismatch, pass bench, extracted core, 20 samples; the sizing study gives the analysis); best worst-of-20 1.53 dB tt, 2.08 dB slow_cold, 1.59 dB slow_hot, 1.44 dB fast_hot, against 1 dB; without mismatch the design as it stands gives 0.27, 0.27, 0.20, 0.33 and 0.40 dB at tt, slow_cold, slow_hot, fast_hot and fast_cold; with the third Q rail attempt 3 of the 100 samples do not tune to 100 MHz and two tuned samples reach 6.7 dB and 7.1 dB (slow_cold, slow_hot), because the latch breaker tells the replica's states apart by the sign of its split, which is marginal at the top of the tune input under mismatch (the note on the replica resting in its unstable middle state). The run reports: 3 of 100 runs gave no value: at slow_cold sample 16, the command of bench pass exited with 1: haalf.tuning.TuningError: no cutoff within 0.2% of 1e+08 Hz after 12 runs; see build/signoff/haalf/spec/pass/slow_cold_sample_16/command.log.
+- `ota_g_spread`: out of reach with node 1 all parasitic, with the three records that the row names (the note on transconductor mismatch spread, ota bench, 20 samples, schematic); best sigma/mean 1.39 % at tt and 1.68 % at slow_cold against 1.5 %, with the sizing study's w14_ln045 cell; the drawn cell with the widened pair gives 2.30 % and 2.69 %.
+- `ota_residual_spread`: out of reach with node 1 all parasitic, with the three records that the row names (the note on transconductor mismatch spread, ota bench, 20 samples, schematic); best sigma 1.79 % of g at tt and 2.01 % at slow_cold against 1.5 %, with the sizing study's w14_ln045 cell; the drawn cell with the widened pair and the third Q rail gives 2.13 % and 2.39 %, of which 0.81 % and 0.89 % are common to the cells of a sample.
+- `q_loop_margin_tune_ends`: no margin exists at vtune 0.25 at tt, slow_cold and fast_cold, where the Q loop sits at its off end with the cells below threshold and the loop gain reads a wrong sign at 10 Hz under one in magnitude; q_loop_return_tune_ends judges those points instead (0.9993 to 0.9996 there); met elsewhere, 48.7 deg at slow_hot and 91.0 deg at fast_hot at vtune 0.25, and 49.3 to 68.6 deg at vtune 0.55 at every corner (qloop, extracted core). The run reports: 3 of 10 runs gave no value: at tt vtune=0.25, no line 'pm_deg = number' was printed (only: return_min, return_min_mhz, vtune_v, vreg_v, drop_mv, gate_v, g_ms, residual_pct); see build/signoff/haalf/spec/qloop/tt_vtune_0.25/command.log.
+- `q_loop_return_tune_ends`: missed at vtune 0.55: min |1 + T| 0.456 at slow_hot and 0.471 at tt against 0.5 (0.506 fast_hot, 0.552 fast_cold, 0.558 slow_cold, and 0.648 to 0.9996 at vtune 0.25), with the dip between 15 MHz and 21 MHz above crossovers of 6.7 MHz to 14.3 MHz; the 218 pF rail bypass that holds rail_difference_ripple at slow_cold costs it, and the 127 pF bypass gave 0.519 at slow_hot but 1.17 mV between the rails at slow_cold (the note on Q rail sensing, third attempt).
 
 ## Tuning
 
@@ -165,10 +169,11 @@ The passband error here is the error of the filter without mismatch.
 
 | Corner | vtune (V) | 2.8 x vtune (V) | fc (MHz) | Passband error, no mismatch (dB) |
 |---|---|---|---|---|
-| tt | 0.4573 | 1.280 | 100.03 | 0.17 |
-| slow_cold | 0.5361 | 1.501 | 100.00 | 0.61 |
-| slow_hot | 0.4521 | 1.266 | 100.00 | 0.21 |
-| fast_hot | 0.3650 | 1.022 | 100.01 | 0.34 |
+| tt | 0.4584 | 1.284 | 100.04 | 0.27 |
+| slow_cold | 0.5367 | 1.503 | 100.00 | 0.27 |
+| slow_hot | 0.4535 | 1.270 | 100.00 | 0.20 |
+| fast_hot | 0.3661 | 1.025 | 100.01 | 0.33 |
+| fast_cold | 0.4554 | 1.275 | 100.00 | 0.40 |
 
 The rows tune_fast_low to tune_slow_high hold the ends of the tune input to the cutoffs that the specification asks for (80 MHz to 120 MHz in the fast range, 20 MHz to 30 MHz in the slow range).
 The whole curve of cutoff against vtune in both ranges is in the figure "Cutoff against vtune" below.
@@ -185,11 +190,11 @@ Its passband error and noise predictions against the transistors, its tuning cur
 A figure whose title names the model comes from the Python model, and every other figure comes from a transistor run or from the layout.
 Each sentence below names the run that made the figure.
 
-![Tuned response at the four corners, fast range, transistors](response_fast.png)
+![Tuned response at the five corners, fast range, transistors](response_fast.png)
 
 The pass bench of the sign-off run in `build/signoff/haalf/spec` (`signoff run signoff/haalf.toml`), extracted core without mismatch, tuned to 100 MHz at each corner, against the ideal Butterworth (dashed).
 
-![Tuned response at the four corners, slow range, transistors](response_slow.png)
+![Tuned response at the five corners, slow range, transistors](response_slow.png)
 
 `python3 sweeps/datasheet_plots.py` in build/datasheet/response_slow: the testbench of the pass bench with slow high, tuned to 25 MHz at each corner, on the corner header and netlist (extracted core) that the sign-off run in `build/signoff/haalf/spec` gave the pass bench, without mismatch, against the ideal Butterworth (dashed).
 
@@ -199,7 +204,7 @@ The pass bench of the sign-off run in `build/signoff/haalf/spec` (`signoff run s
 
 ![Output noise density at slow_hot, transistors](noise.png)
 
-The noise bench of the sign-off run in `build/signoff/haalf/spec` at slow_hot (extracted core, fast range tuned to 100 MHz at vtune 0.452 V), whose differential output current noise integrated to the marked cutoff of 100.0 MHz is 238 nA rms, a dynamic range of 49.5 dB.
+The noise bench of the sign-off run in `build/signoff/haalf/spec` at slow_hot (extracted core, fast range tuned to 100 MHz at vtune 0.454 V), whose differential output current noise integrated to the marked cutoff of 100.0 MHz is 238 nA rms, a dynamic range of 49.5 dB.
 
 ![The drawn core](lpf_core.png)
 
