@@ -44,21 +44,22 @@ xpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.5
 xpsource refp pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ matches xnsink
 
 * NULL SHIFT
-* About 0.9 uA into outp and out of outn moves the null by +0.26 % of g. This centres the chord
+* About 1.2 uA into outp and out of outn moves the null by about +0.3 % of g. This centres the chord
 * error of the 80 mV split and the divider load between the corners. Being a fixed share of the
 * string current, the shift follows v and the divider load alike, as 1/g.
-xpshift outp pref vdd vdd sky130_fd_pr__pfet_01v8 w=1.45 l=1 ad=0.42 as=0.42 pd=3.48 ps=3.48  $ 0.09 of xpref
-xnshift outn nref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.72 l=1 ad=0.21 as=0.21 pd=2.02 ps=2.02  $ 0.09 of xnref
+xpshift outp pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.125 of xpref
+xnshift outn nref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.125 of xnref
 
 * COMPARISON
 * comparep is 0.4 (outp + refn) and comparen is 0.4 (outn + refp), which keeps the erramp inputs
-* under 0.5 V, where its PMOS tail keeps headroom at slow_cold.
-xravgp1 outp comparep vss sky130_fd_pr__res_high_po w=1 l=306  $ 100 kohm, wide for matching
-xravgp2 refn comparep vss sky130_fd_pr__res_high_po w=1 l=306  $ as xravgp1
-xravgp3 comparep vss vss sky130_fd_pr__res_high_po w=1 l=612  $ 200 kohm
-xravgn1 outn comparen vss sky130_fd_pr__res_high_po w=1 l=306  $ as xravgp1
-xravgn2 refp comparen vss sky130_fd_pr__res_high_po w=1 l=306  $ as xravgp1
-xravgn3 comparen vss vss sky130_fd_pr__res_high_po w=1 l=612  $ as xravgp3
+* under 0.5 V, where its PMOS tail keeps headroom at slow_cold. The divider is 20 kohm seen from
+* the erramp inputs, because at 40 kohm its pole with them lies near the crossover at slow_cold.
+xravgp1 outp comparep vss sky130_fd_pr__res_high_po w=1 l=153  $ 50 kohm, wide for matching
+xravgp2 refn comparep vss sky130_fd_pr__res_high_po w=1 l=153  $ as xravgp1
+xravgp3 comparep vss vss sky130_fd_pr__res_high_po w=1 l=306  $ 100 kohm
+xravgn1 outn comparen vss sky130_fd_pr__res_high_po w=1 l=153  $ as xravgp1
+xravgn2 refp comparen vss sky130_fd_pr__res_high_po w=1 l=153  $ as xravgp1
+xravgn3 comparen vss vss sky130_fd_pr__res_high_po w=1 l=306  $ as xravgp3
 
 * ERROR AMPLIFIER
 xamp1 comparep comparen gate vdd vss erramp
@@ -67,23 +68,27 @@ xamp3 comparep comparen gate vdd vss erramp
 xamp4 comparep comparen gate vdd vss erramp
 
 * LATCH BREAKER
-* A replica latched with outn high reads as under-cancelled and would hold the series device on.
-* Two comparators on vdd drive current into comparep, so the erramps themselves turn the series
-* device off until only the linear state is left. Both stay off while the split is positive,
-* which it is in every linear state, so they cannot hold the loop away from the null.
-xntail tail nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 10 uA, as xnref
+* With vregq near vreg the replica is over-cancelled and its negative conductance outweighs the
+* sensing path, so it could rest latched or in the unstable middle state between. The clamp
+* stage removes the middle state and the strong stage the latched one, and both stay off while
+* the split is positive, as it is in every linear state.
 
-* The graded stage sources 1.25 times the excess of the outn side over the outp side, about
-* 175 uS of split. It removes the replica's unstable middle state as a resting point of the loop,
-* which at the top of the tune input sits only 5 mV to 10 mV negative. Less gain leaves that DC
-* solution with the series device fully on. More gain lets the pair's offset hold the series
-* device off with the replica under-cancelled and its split closed to a few millivolts.
-xnplus plus outp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ near weak inversion, works down to the fast_hot trip point
-xnminus excess outn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches xnplus
-xpplus plus plus vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long for matching
-xpcopy excess plus vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ returns the outp side current
-xpexcess excess excess vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ carries only the excess of the outn side
-xpgraded comparep excess vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 1.25 times xpexcess
+* The clamp stage acts on the replica itself. Once the split turns negative it drives up to
+* 280 uA into outp and out of outn, about 3.5 mS of split, more than the replica's negative
+* conductance at the top of the tune input. A comparator on the erramp inputs cannot do this,
+* because there the middle state sits only a few millivolts below a zero split, as close as a
+* replica far under-cancelled sits above it. The clamp only moves the replica, so its offset
+* cannot hold the loop.
+xnclamptail clamptail nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 40 uA
+xnclampplus clampplus outp clamptail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ wide for weak inversion and headroom
+xnclampminus clampexcess outn clamptail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ matches xnclampplus
+xpclampplus clampplus clampplus vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode
+xpclampcopy clampexcess clampplus vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ returns the outp side current
+xpclampexcess clampexcess clampexcess vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ carries only the excess of the outn side
+xpclamppush outp clampexcess vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58  $ seven times the excess into outp
+xpclampturn clampturn clampexcess vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ the excess once more, for the outn side
+xnclampturn clampturn clampturn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode
+xnclamppull outn clampturn vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ seven times the excess out of outn
 
 * The strong stage fires once outn is above refp, which happens only in the latched state. It
 * lifts comparep far above comparen, so the erramps win against the deepest latched reading.
@@ -93,15 +98,27 @@ xnlatch alarm outn strongtail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as
 xpmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load, long for matching
 xpalarm alarm mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ holds alarm near vdd while refp leads
 xpkick kick alarm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long, low leakage into comparep
-xrkick kick comparep vss sky130_fd_pr__res_high_po w=0.5 l=29.7  $ 20 kohm, with the divider lifts comparep to two thirds of vdd
+xrkick kick comparep vss sky130_fd_pr__res_high_po w=0.5 l=14.6  $ 10 kohm, with the divider lifts comparep to two thirds of vdd
 
 * SERIES DEVICES
-xseries vregq gate vreg vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=600 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ triode, 28 cells
-xseriesm vregqm gate vreg vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=86 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ four cells of the 28
+xseries vregq gate vreg vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=2700 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ triode, 28 cells and the bleed
+xseriesm vregqm gate vreg vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=386 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 4/28 of xseries, as its bleed
+
+* BLEED
+* About 2 mA through the series device lowers its triode resistance, and with it the 20 MHz
+* difference between vreg and vregq, which rises with the drop. The master's rail has the same
+* bleed per cell, so both rails sit at the same drop for the same gate.
+xrbleed vregq vss vss sky130_fd_pr__res_high_po w=20 l=41.8  $ 700 ohm, 0.1 mA per um of width
+xrbleedm vregqm vss vss sky130_fd_pr__res_high_po w=4 l=59  $ 4.9 kohm, 4/28 of xrbleed
+
+* REGULATOR LOAD
+* At the bottom of the tune input the cells are off and the Q loop rests at its off end, so the
+* bleed leaves vreg. This load keeps the regulator's light-load margin.
+xrload vreg vss vss sky130_fd_pr__res_high_po w=10 l=84.9  $ 2.8 kohm, 0.25 mA at 0.7 V
 
 * BYPASS
 xcgate gate vreg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4  $ 7.3 pF, holds the gate to vreg's ripple
-xcrail vregq vreg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=120  $ 218 pF, under the series device's triode resistance at 20 MHz, so the drop does not carry vreg ripple
+xcrail vregq vreg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=10  $ 18 pF
 xcrailm vregqm vreg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4  $ 7.3 pF, holds the master's rail through its updates
 
 .ends qtune
