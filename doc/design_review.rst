@@ -219,19 +219,19 @@ Figures are from ``signoff run signoff/haalf.toml --release`` (extracted core, q
      - The residual is judged at one g, and at fast_hot the filter tunes to a rail where the Q loop has run out of range (series device fully on, DC gain -0.28 dB).
      - high
      - The locked Q row tunes the filter to 80 MHz and to 120 MHz before the loop is cut, and the qloop bench prints there the residual of a probe cell on the filter's own rails, which now judges ota_residual_conductance. The third Q rail attempt (R31, R36, R37) keeps the series device off both ends across that span.
-     - qloop at 80 and 120 MHz, every corner (``signoff run signoff/haalf.toml`` in ``.ci/run`` on a clean clone of commit 51440e9): 69.6 deg to 86.3 deg, residual -0.12 % to +0.22 % of g, series gate 0.38 V to 0.70 V. Before the attempt: no crossover at fast_hot, +1.05 % of g at slow_cold.
+     - qloop at 80 and 120 MHz, every corner (``signoff run signoff/haalf.toml`` in ``.ci/run`` on a clean clone of commit 150fcc4): 57.0 deg to 84.5 deg, residual -0.17 % to +0.18 % of g, series gate 0.35 V to 0.74 V. Before the attempt: no crossover at fast_hot, +1.05 % of g at slow_cold.
    * - R24
      - At vtune 0.25 the Q loop gain stays under one at tt and fast_hot, and reads a wrong sign at 10 Hz at slow_cold, so the margin row can neither pass nor fail.
      - medium
      - The locked row judges the margin at 80 and 120 MHz, the span that the filter uses. The tune-end row stays, renamed q_loop_margin_tune_ends. At slow_cold the wrong sign goes with the Q loop sitting at its off end below vtune 0.46 V (the note on the Q loop at its off end at slow_cold). The bench prints min ``|1 + T|`` at every point, and its own row at the tune ends asks 0.5 or more.
-     - qloop at the tune ends, same run: min ``|1 + T|`` 0.648 to 0.9996 at vtune 0.25 at every corner, where a margin exists only at slow_hot (48.7 deg) and fast_hot (91.0 deg). At vtune 0.55 it is 0.456 at slow_hot and 0.471 at tt, under 0.5 (pending, the note on Q rail sensing).
+     - qloop at the tune ends, same run: min ``|1 + T|`` 0.983 to 0.9999 at vtune 0.25 and 0.530 to 0.571 at vtune 0.55, every corner, against 0.5. A margin exists at vtune 0.25 only at slow_hot (96.2 deg) and fast_hot (109.8 deg), so q_loop_margin_tune_ends stays pending there.
 
 Findings on the Q control window
 --------------------------------
 
 R31 to R37 came from reading the built design's runs at the filter's own rails, and from the fifth corner, fast_cold (ff, 1.89 V, -20 C, passives low), which the lock now carries.
-The third Q rail attempt builds their fixes together: the PMOS halves of g3 and g6 set the window at fast_cold, the sensing string is centred on the trip point, a latch breaker removes the replica's latched state, and the master's cells get a Q rail of their own.
-Figures are from ``signoff run signoff/haalf.toml`` in ``.ci/run`` on a clean clone of commit 51440e9 (extracted core for the filter benches, schematic cell for the ota bench) unless the line names another run.
+The third Q rail attempt builds their fixes together: the PMOS halves of g3 and g6 set the window at fast_cold, the sensing string is centred on the trip point, a latch breaker removes the replica's latched and middle states, a bleed holds the rail difference, and the master's cells get a Q rail of their own.
+Figures are from ``signoff run signoff/haalf.toml`` in ``.ci/run`` on a clean clone of commit 150fcc4 (extracted core for the filter benches, schematic cell for the ota bench) unless the line names another run.
 
 .. list-table::
    :header-rows: 1
@@ -246,16 +246,16 @@ Figures are from ``signoff run signoff/haalf.toml`` in ``.ci/run`` on a clean cl
      - At fast_hot's 80 MHz and 120 MHz rails the pair over-cancels by only 0.2 % to 0.7 % of g at vregq = vreg, less than the sensing's systematic error, so the Q loop sits at its on end and the locked Q row has no crossover.
      - high
      - The pair is sized for a window with the PMOS halves of g3 and g6 only, 10.1 um against 8.1 um for the NMOS halves: 2.2 % of g over-cancelled at fast_cold's 80 MHz rail, the least over-cancelled point, and 12.6 % at slow_hot's top, the most (``make q_window``, plain schematic cell). The fingers (5.05 um) stay clear of the pfet_01v8 model bin edge at 5 um, where 9.8 um gave only 1.5 %.
-     - qloop at 80 and 120 MHz: 69.6 deg to 86.3 deg at every corner, series gate 0.38 V to 0.70 V, neither end. Residual with the loop closed at the filter's rails -0.12 % to +0.22 % of g.
+     - qloop at 80 and 120 MHz: 57.0 deg to 84.5 deg at every corner, series gate 0.35 V to 0.74 V, neither end. Residual with the loop closed at the filter's rails -0.17 % to +0.18 % of g.
    * - R32
      - The latched-replica start ran only tuned to 100 MHz at slow_cold and fast_hot, not where the replica's drive is largest.
      - medium
      - The latch bench takes a tune voltage, and a row of our own runs it at vtune 0.55 V and 1.71 V at every corner. The sensing is not made stiffer. The latch breaker removes the latched state instead (R36).
-     - latch at vtune 0.55 V, 1.71 V: 1.82 us tt, 2.34 us slow_cold, 2.46 us slow_hot, 1.57 us fast_hot, 1.32 us fast_cold against 5 us. With the breaker's graded stage at twice its present gain, the DC operating point did not converge at slow_hot and fast_hot (commit 6b262e5).
+     - latch at vtune 0.55 V, 1.71 V: 1.39 us tt, 2.03 us slow_cold, 1.73 us slow_hot, 1.03 us fast_hot and fast_cold, against 5 us. An earlier breaker left no DC operating point at slow_hot and fast_hot there (commit 6b262e5).
    * - R33
      - The master's four cells on the ladder's vregq would kick the ladder's Q rail at every update.
      - medium
-     - qtune carries a copy of the series device scaled to four of its 28 cells (m = 86 of 600) on the same gate, with 7.3 pF to vreg, as the port vregqm for the master. It has no load until the master is built.
+     - qtune carries a copy of the series device scaled to four of its 28 cells (m = 386 of 2700) on the same gate, with the same bleed per cell and 7.3 pF to vreg, as the port vregqm for the master. It has no load until the master is built.
      - Not run: the autospur bench comes with the frequency-tuning master.
    * - R34
      - ota_common_mode_conductance had no margin at slow_cold (0.9501), and a wider pair's NMOS halves would take it.
@@ -265,18 +265,18 @@ Figures are from ``signoff run signoff/haalf.toml`` in ``.ci/run`` on a clean cl
    * - R35
      - With the larger drops of the widened pair, vreg's ripple appears between the rails in a larger share and passes 1 mV.
      - low
-     - The vregq-to-vreg bypass is 218 pF, comparable with the series device's triode resistance at 20 MHz. 127 pF left 1.17 mV at slow_cold. A 2 mA bleed through the series device gave 0.66 mV but cost the Q loop's margin at the top of the tune input, and was not kept.
-     - thd: rail_difference_mv 0.27 to 0.98 (slow_cold), vreg_ripple_mv 3.11 to 3.67, THD -36.3 dBc at worst (slow_cold). The bypass costs min abs(1 + T) at the top of the tune input (0.456 at slow_hot, pending).
+     - The 20 MHz current of the pairs sees the series device's triode resistance, so a 2 mA bleed from vregq through a larger series device (m = 2700) lowers it, and the bypass stays 18 pF. A larger bypass (127 pF) left 1.17 mV at slow_cold, and 218 pF met it but cost the Q loop's margin at the top of the tune input. A 2.8 kohm load on vreg keeps the regulator's light-load margin, where the bleed leaves vreg.
+     - thd: rail_difference_mv 0.09 to 0.73 (slow_cold), vreg_ripple_mv 2.20 to 2.89, THD -36.7 dBc at worst (fast_cold). loop: 77.6 deg at worst. power 9.38 mW at tt.
    * - R36
      - At ff, 1.89 V, -20 C, outside the four corners, the cell is under-cancelled at vregq = vreg, the Q loop cannot null it, and the passband error without mismatch is 1.05 dB.
      - high
-     - The lock has the fifth corner fast_cold, copied into the project, and every row runs there. The window is set at fast_cold (R31). The sensing's latched state is removed by a latch breaker, two comparators on the replica's split that steer the erramps to turn the series device off, not by a narrower pair.
-     - At fast_cold: residual -0.06 % and -0.01 % of g at 80 and 120 MHz, Q margin 86.3 and 81.4 deg, 10 MHz gain -0.20 dB, passband error without mismatch 0.40 dB, THD -38.2 dBc. The breaker's graded stage needed its gain set between two DC states (the note on the replica resting in its unstable middle state).
+     - The lock has the fifth corner fast_cold, copied into the project, and every row runs there. The window is set at fast_cold (R31). The sensing's latched state is removed by a latch breaker, not by a narrower pair: a clamp stage on the replica's outputs removes the unstable middle state, and a strong stage into the erramp inputs turns the series device off in the latched state.
+     - At fast_cold: residual -0.12 % and -0.06 % of g at 80 and 120 MHz, Q margin 84.5 and 75.0 deg, 10 MHz gain -0.18 dB, passband error without mismatch 0.37 dB, THD -36.7 dBc. A breaker steering the erramps alone could not separate the middle state from a replica held under-cancelled (the note on the replica resting in its unstable middle state).
    * - R37
      - Widening the pair on the first cut's sensing moves the sensing error at slow_cold to +1.74 % of g and Gc to 0.942, because the string pulls the replica's common mode off the trip point.
      - high
-     - The string's centre is held at the trip point by two trip cells with equal mirrored currents of 40 uA into its taps (2v = 80 mV), and 3 kohm sensing resistors give the gain. A null shift of 0.9 uA from the string current centres the remaining error.
-     - qloop residual at the filter's rails within +0.22 % of g at every corner across the span. ota (schematic, 0.631 mS): gc_ratio 0.952 to 1.103. Common part under mismatch 0.81 % of g at tt, 20 samples.
+     - The string's centre is held at the trip point by two trip cells with equal mirrored currents of 40 uA into its taps (2v = 80 mV, kept small because the split's own chord error grows with it), and 3 kohm sensing resistors give the gain. A null shift of 1.25 uA from the string current centres the remaining error.
+     - qloop residual at the filter's rails within +0.18 % of g at every corner across the span. ota (schematic, 0.631 mS): gc_ratio 0.952 to 1.104. Common part under mismatch 0.81 % of g at tt, 20 samples, against 0.5 % (pending with the spread rows).
 
 Review of the tune-law change
 -----------------------------

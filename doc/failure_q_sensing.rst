@@ -127,16 +127,18 @@ A sensing network that both follows the trip point and holds the replica linear 
 Third attempt
 -------------
 
-The third attempt (commits 41c100e to 51440e9) follows the design review's findings on the Q control window.
+The third attempt (commits 41c100e to 150fcc4) follows the design review's findings on the Q control window.
 The pair's PMOS halves are 10.1 um, so every corner is over-cancelled at vregq = vreg (2.2 % of g at fast_cold's 80 MHz rail, the least), and the sensing is rebuilt so that its common mode follows the trip point by construction.
 
-- The string's centre is held at the trip point by two trip cells, and equal mirrored currents of 40 uA from vdd are sourced into ``refp`` and sunk from ``refn``, so 2v is 80 mV about the trip point at every corner.
-- The sensing resistors are 3 kohm and the string halves 1 kohm, chosen for sensing gain. The replica therefore has a latched state at the larger drives, and a latch breaker removes it instead of stiffness.
-- The breaker is two comparators on the replica's split that steer current into the erramp inputs, so the erramps turn the series device off (doc/qtune.rst describes both stages).
-- A null shift of 0.9 uA, a fixed share of the string current, centres the remaining chord error between the corners.
-- The master's cells get their own series device on the same gate (``vregqm``), and ``vregq`` is bypassed to ``vreg`` by 218 pF.
+- The string's centre is held at the trip point by two trip cells, and equal mirrored currents of 40 uA from vdd are sourced into ``refp`` and sunk from ``refn``, so 2v is 80 mV about the trip point at tt (73 mV at slow_cold, 88 mV at fast_hot).
+- The split stays small on purpose. With the centred string and 2v = 200 mV slow_cold still read +1.7 % of g in a schematic run, because the large-signal conductance over the split bends away from the small-signal residual. At 80 mV this error spreads over about 0.4 % of g across the corners.
+- The sensing resistors are 3 kohm and the string halves 1 kohm, chosen for sensing gain. The replica therefore has latched states at the larger drives, and a latch breaker removes them instead of stiffness.
+- The breaker is a clamp stage on the replica's outputs and a strong stage into the erramp inputs (the note on the Q rail describes both).
+- A null shift of 1.25 uA, a fixed share of the string current, centres the remaining chord error between the corners.
+- A 2 mA bleed through a larger series device holds the rail difference, with the bypass at 18 pF, and a 2.8 kohm load on vreg keeps the regulator's light-load margin.
+- The master's cells get their own series device and bleed on the same gate (``vregqm``).
 
-.. list-table:: Third attempt, extracted core, ``signoff run signoff/haalf.toml`` in ``.ci/run`` on a clean clone of commit 51440e9
+.. list-table:: Third attempt, extracted core, ``signoff run signoff/haalf.toml`` in ``.ci/run`` on a clean clone of commit 150fcc4
    :header-rows: 1
 
    * - Figure
@@ -146,52 +148,50 @@ The pair's PMOS halves are 10.1 um, so every corner is over-cancelled at vregq =
      - fast_hot
      - fast_cold
    * - residual_pct at 80 and 120 MHz (qloop, % of g)
-     - +0.01, +0.03
-     - +0.21, +0.22
-     - -0.00, +0.00
-     - -0.09, -0.12
-     - -0.06, -0.01
-   * - series gate at 80 and 120 MHz (V)
-     - 0.55, 0.59
-     - 0.62, 0.66
-     - 0.66, 0.70
-     - 0.46, 0.51
-     - 0.38, 0.43
+     - -0.05, -0.02
+     - +0.15, +0.18
+     - -0.05, -0.03
+     - -0.16, -0.17
+     - -0.12, -0.06
    * - pm_deg at 80 and 120 MHz (qloop)
-     - 75.8, 73.3
-     - 71.9, 69.6
-     - 73.1, 71.9
-     - 82.8, 79.6
-     - 86.3, 81.4
+     - 68.6, 64.8
+     - 63.9, 57.0
+     - 69.0, 68.0
+     - 78.3, 72.1
+     - 84.5, 75.0
+   * - min abs(1 + T) at vtune 0.55 (qloop)
+     - 0.530
+     - 0.547
+     - 0.543
+     - 0.556
+     - 0.571
    * - gc_ratio (ota, schematic)
      - 1.008
      - 0.958
      - 0.952
-     - 1.078
-     - 1.103
+     - 1.079
+     - 1.104
    * - rail_difference_mv (thd)
-     - 0.72
-     - 0.98
-     - 0.59
-     - 0.45
-     - 0.27
+     - 0.39
+     - 0.73
+     - 0.57
+     - 0.20
+     - 0.09
    * - thd_dbc (thd)
      - -40.9
-     - -36.3
-     - -46.1
-     - -41.6
-     - -38.2
+     - -37.7
+     - -47.8
+     - -41.7
+     - -36.7
 
 The residual is within 0.5 % of g across the used span at every corner, the series device keeps control there, and the locked Q row is met at every corner.
+All 100 samples of the passband row tune to 100 MHz.
 The common part of the residual under mismatch fell from 1.09 % to 0.81 % of g at tt (ota, 20 samples, schematic), because the sensing gain rose.
+It is still above the 0.5 % budget, because what is left is the replica's own mismatch and its cells' offset current over the split, which more sensing gain does not lower.
+The costs are power, 9.38 mW at tt against 7.86 mW with the first cut, and THD at fast_cold, -36.7 dBc against -34 dBc.
+At vtune 0.55 the phase margin at fast_hot is 45.7 deg, just above its 45 deg.
 
-Two things are still missed. The first trades against the rail difference through the bypass.
+Two intermediate versions were signed off on the way and are kept here because each missed a row that the final one meets.
 
-- At the top of the tune input the loop crosses at 6.7 MHz to 14.3 MHz with 49 deg to 69 deg of margin, and min ``|1 + T|`` is 0.456 at slow_hot and 0.471 at tt against 0.5.
-  With 127 pF instead of 218 pF it is 0.519 at slow_hot (57.4 deg), but rail_difference_ripple is then 1.17 mV at slow_cold against 1 mV.
-  A 2 mA bleed from ``vregq``, which lowers the series device's triode resistance, gave 0.66 mV at slow_cold but only 38 deg and 0.468 at slow_hot's top with 18 pF, and 30 deg with 127 pF.
-  Each of these was one ``signoff sim signoff/haalf.toml qloop --corner slow_hot --at vtune=0.55`` and one ``thd --corner slow_cold`` on the extracted core, on copies of commit 6b262e5.
-- Under mismatch 3 of the 100 samples of the passband row cannot be tuned to 100 MHz, and two tuned samples reach 6.7 dB and 7.1 dB, because the latch breaker tells the replica's states apart by the sign of its split (the note on the replica resting in its unstable middle state).
-
-The first sign-off run of the attempt also found the replica resting in its unstable middle state at the top of the tune input, which the note on that failure describes with its fix.
-The loop's gain at the top of the tune input, where g is 2.2 mS to 3.4 mS, is the next thing to shape, for example by a sensing gain that falls as g rises.
+- Commit 51440e9 had a graded stage into the erramp inputs in place of the clamp, and 218 pF from ``vregq`` to ``vreg`` in place of the bleed. min ``|1 + T|`` at vtune 0.55 was 0.456 at slow_hot and 0.471 at tt, and 3 of the 100 passband samples did not tune to 100 MHz (the note on the replica resting in its unstable middle state).
+- With that breaker, 127 pF gave 0.519 at slow_hot (57.4 deg) but 1.17 mV between the rails at slow_cold, and a 2 mA bleed with the graded stage's gain at twice the excess current gave 0.66 mV at slow_cold but only 38 deg at slow_hot's top. The final version also has 20 kohm erramp input dividers in place of 40 kohm, whose pole with the erramp inputs had sat near the crossover. These were one ``signoff sim signoff/haalf.toml qloop --corner slow_hot --at vtune=0.55`` and one ``thd --corner slow_cold`` each, extracted core, on copies of commit 6b262e5.

@@ -48,15 +48,14 @@ The graded stage of the breaker sourced too little current into comparep at a sp
 Fix
 ---
 
-The graded stage now sources 1.25 times the excess of the outn side (xpgraded 5/4 um, 2.5 times the current), about 175 uS of split.
-At the same points the operating point is the linear one: at slow_hot the split is 79 mV to 80 mV with the gate at 0.78 V to 0.89 V at vtune 0.50 V and 0.55 V (DC gain +0.02 dB to +0.03 dB), and at tt at 0.55 V the split is 77 mV with the gate at 0.79 V (DC gain +0.01 dB), from the same operating-point runs.
+A graded stage at more gain removed the middle state but made a second one.
+At twice the excess current (280 uS of split) the operating points above became the linear ones (at slow_hot a split of 79 mV to 80 mV with the gate at 0.78 V to 0.89 V at vtune 0.50 V and 0.55 V, at tt a split of 77 mV at 0.55 V).
+But a replica held far under-cancelled by a series device that is off also closes its split to a few millivolts, so the comparator's offset could then hold the series device off.
+In the sign-off run at commit 6b262e5, 6 of the 100 samples of the passband row could not be tuned to 100 MHz, four of them reaching only 37 MHz to 47 MHz at vtune 0.55 V.
+At 1.25 times the excess current (commit 51440e9) 3 of the 100 samples still failed.
+A current into the erramp inputs cannot separate the two cases, because both sit within a few millivolts of a zero split.
 
-The gain has a ceiling too.
-A replica held far under-cancelled by a series device that is off closes its split to a few millivolts, so a graded stage with much gain lets the comparator's offset hold the series device off.
-With the stage at twice the excess current (280 uS), the sign-off run at commit 6b262e5 had 6 of the 100 samples of the passband row that could not be tuned to 100 MHz, four of them reaching only 37 MHz to 47 MHz at vtune 0.55 V.
-At 1.25 times, ``signoff sim signoff/haalf.toml pass --corner tt`` and ``--corner slow_hot`` (20 samples each, extracted core) tune 20 of 20 and 19 of 20 samples, against 19 and 16 at twice the current.
-The remaining slow_hot sample still finds no cutoff within 0.2 % of 100 MHz, so the breaker's discrimination by the sign of the split stays marginal at the top of the tune input under mismatch.
-A breaker that also needs the series device at its on end before it acts would separate the two states, and it is not built.
-
-In the sign-off of ``.ci/run`` on a clean clone of commit 51440e9 the latch bench at vtune 0.55 V and 1.71 V finds the linear operating point and recovers in 1.32 us to 2.46 us at every corner, and the qloop bench tunes to 120 MHz at slow_hot (71.9 deg).
-Under mismatch 3 of the 100 samples of the passband row still cannot be tuned, and two tuned samples reach 6.7 dB and 7.1 dB.
+The breaker now acts on the replica itself.
+Its clamp stage drives up to 280 uA into outp and out of outn once the split turns negative, about 3.5 mS of split, more than the replica's negative conductance at the top of the tune input, so the middle state is no DC solution.
+It only moves the replica, so its offset cannot hold the loop, and the strong stage into the erramp inputs still removes the latched state.
+In the sign-off of ``.ci/run`` on a clean clone of commit 150fcc4 all 100 samples of the passband row tune to 100 MHz, the latch bench at vtune 0.55 V and 1.71 V recovers in 1.03 us to 2.03 us at every corner, and the qloop bench tunes to 120 MHz at slow_hot (68.0 deg).

@@ -101,7 +101,7 @@ The replica's drive at slow_hot's top rises from 2.8 mS to 4.5 mS, which the sen
 With the first cut's Q rail sensing the window was not usable at the top of the tune input.
 In ``signoff sim signoff/haalf.toml tune --corner slow_cold --at vtune=0.55,slow=0`` (extracted core, commit 6487227, with an operating-point print added to its deck) the replica's operating point was latched, with its outputs at 0.23 V and 0.93 V against a 0.62 V trip point and the series gate at 12 mV.
 vregq then sat 4.3 mV under vreg instead of the 28.5 mV of the plain cell's null, the DC gain was +2.96 dB (a residual near -7 % of g) and the cutoff read 145.2 MHz.
-The third Q rail attempt (the note on Q rail sensing) holds the replica linear there, and the same tune row reads 133.1 MHz at slow_cold in the sign-off run of ``.ci/run`` on commit 51440e9.
+The third Q rail attempt (the note on Q rail sensing) holds the replica linear there, and the same tune row reads 133.0 MHz at slow_cold in the sign-off run of ``.ci/run`` on a clean clone of commit 150fcc4.
 
 The lengths come from the threshold sum.
 In the device length table below, at minimum length the slow_cold sum of Vtn and Vtp is 1.516 V, only 24 mV under the highest rail (1.54 V, 2.8 x 0.55 V), and the headroom ratio is 1.33.

@@ -34,12 +34,12 @@ The replica's output common mode therefore follows the trip point by constructio
 
 If the replica's differential output conductance is zero, no current flows in the sensing resistors and ``outp - outn`` equals ``refp - refn``.
 A negative residual pushes the outputs apart and a positive one pulls them together.
-Two averaging dividers form 0.4 (outp + refn) and 0.4 (outn + refp), which keeps the erramp inputs under 0.5 V for the PMOS input pair at slow_cold.
+Two averaging dividers form 0.4 (outp + refn) and 0.4 (outn + refp), which keeps the erramp inputs under 0.5 V for the PMOS input pair at slow_cold. They are 20 kohm seen from the erramp inputs, because at 40 kohm their pole with the input capacitance fell near the crossover at slow_cold.
 Four erramp cells in parallel drive the gate of the series device.
 The erramp's compensation node is named ``zero``, because ngspice treats a node named ``null`` as global, which once joined the compensation of every erramp on the chip.
 When the replica is over-cancelled, the gate rises and ``vregq`` falls, which weakens g3 and g6 until the null is reached.
 
-A fixed share of the string current (0.9 uA) is sourced into ``outp`` and sunk from ``outn``, which shifts the null by about +0.26 % of g and centres the remaining error of the 80 mV split and the divider load between the corners.
+A fixed share of the string current (1.25 uA) is sourced into ``outp`` and sunk from ``outn``, which shifts the null by about +0.3 % of g and centres the remaining error of the 80 mV split and the divider load between the corners.
 Because it is a share of the string current, the shift scales with v.
 
 The sensing resistors are chosen for gain, not stiffness.
@@ -48,21 +48,22 @@ With 16 cells over-cancelled by more than about 1/(16 g (R_sense + R_mid)), the 
 Latch breaker
 -------------
 
-A replica latched with ``outp`` high reads as over-cancelled, so the loop lowers ``vregq`` and leaves that state by itself.
-One latched with ``outn`` above ``outp`` reads as under-cancelled and would hold the series device fully on.
-Two small comparators on vdd watch the replica's output split and steer current into ``comparep``, so that the erramps themselves drive the gate high and turn the series device off until only the linear state is left:
+With ``vregq`` near ``vreg`` the replica is over-cancelled, and at the larger drives its negative conductance outweighs the sensing path.
+It then has three DC states: latched with ``outp`` high, which reads as over-cancelled, so the loop lowers ``vregq`` and leaves it by itself, latched with ``outn`` above ``outp``, which reads as under-cancelled and would hold the series device fully on, and an unstable middle state between, with the split a few millivolts negative, which ngspice's operating point finds.
+Two stages on vdd remove the last two, and both stay off while the split is positive, as it is in every linear state:
 
-* a graded stage sources half of the excess of the ``outn`` side over the ``outp`` side of a 10 uA pair, about 70 uS of split, which removes the replica's unstable middle state (split a few tens of millivolts negative) as a resting point,
-* a strong stage fires once ``outn`` is above ``refp``, which happens only in the latched state, and lifts ``comparep`` to about two thirds of vdd through 20 kohm.
+* a clamp stage acts on the replica itself: once the split turns negative it drives up to 280 uA into ``outp`` and out of ``outn`` (a 40 uA pair whose excess current is mirrored seven times), about 3.5 mS of split, more than the replica's negative conductance at the top of the tune input,
+* a strong stage fires once ``outn`` is above ``refp``, which happens only in the latched state, and lifts ``comparep`` to about two thirds of vdd through 10 kohm, so the erramps themselves turn the series device off.
 
-Both stay off while the split is positive, which it is in every linear state, so they cannot hold the loop away from the null.
+The clamp moves only the replica, so its offset cannot hold the loop.
+A comparator that steered current into the erramp inputs instead could not separate the two cases, because there the middle state sits only a few millivolts below a zero split, as close as a replica held far under-cancelled sits above it (the note on the replica resting in its unstable middle state).
 
 Master's Q rail
 ---------------
 
 The frequency-tuning master's four cells must not draw their update-rate current from the ladder's ``vregq``.
-A copy of the series device scaled to four of the 28 cells on ``vregq`` (m = 86 of 600) shares the gate node and feeds ``vregqm``, bypassed to ``vreg`` by 7.3 pF, so its DC level tracks ``vregq`` when the master loads it as four cells.
-Until the master is built ``vregqm`` has no load and sits at ``vreg``.
+A copy of the series device scaled to four of the 28 cells on ``vregq`` (m = 386 of 2700) shares the gate node and feeds ``vregqm``, with the same bleed per cell (4.9 kohm) and 7.3 pF to ``vreg``, so its drop follows that of ``vregq`` for the same gate once the master loads it as four cells.
+Until the master is built only its bleed loads ``vregqm``, which then sits at 0.7 to 0.8 of the ladder's drop (schematic runs of the ota bench).
 
 Choice of N and the swing
 -------------------------
@@ -81,20 +82,22 @@ The common part is 0.81 % of g at tt and 0.89 % at slow_cold (ota, 20 samples, s
 Loop and margin
 ---------------
 
-The loop is the erramp bank, the series device, the 218 pF bypass from ``vregq`` to ``vreg`` with the g3 and g6 load of the ladder and the replica, and the replica's sensing path.
+The loop is the erramp bank, the series device, the 18 pF bypass from ``vregq`` to ``vreg``, the bleed with the g3 and g6 load of the ladder and the replica, and the replica's sensing path.
 The qloop bench cuts the loop at the series gate and combines voltage and current injection.
 It also prints min ``|1 + T|`` over 10 Hz to 1 GHz, which exists where the loop gain never reaches one, and the residual of a probe cell on the filter's own rails.
-With the filter tuned to 80 MHz and 120 MHz the margin is 69.6 deg to 86.3 deg at every corner, with the series gate between 0.38 V and 0.70 V, so the loop keeps control across the span.
-At the top of the tune input, where g is largest, the loop crosses at 6.7 MHz to 14.3 MHz with 49.3 deg to 68.6 deg, and min ``|1 + T|`` falls to 0.456 at slow_hot and 0.471 at tt, under the 0.5 of its row.
-At vtune = 0.25 V the cells are below threshold except at fast_hot and slow_hot, and at tt, slow_cold and fast_cold the loop rests at its off end with a gain far under one (min ``|1 + T|`` 0.9993 to 0.9996).
+With the filter tuned to 80 MHz and 120 MHz the margin is 57.0 deg to 84.5 deg at every corner, with the series gate between 0.35 V and 0.74 V, so the loop keeps control across the span.
+At the top of the tune input, where g is largest, the loop crosses at 11.3 MHz to 16.4 MHz with 45.7 deg (fast_hot) to 53.8 deg, and min ``|1 + T|`` is 0.530 to 0.571.
+At vtune = 0.25 V the cells are below threshold except at fast_hot and slow_hot, and at tt, slow_cold and fast_cold the loop rests at its off end with a gain far under one (min ``|1 + T|`` 0.9998 to 0.9999).
 
 Rail bypass and ripple
 ----------------------
 
-The series device runs in triode with its gate bypassed to ``vreg`` (7.3 pF) and ``vregq`` bypassed to ``vreg`` (218 pF), so both rails carry the same ripple of the 20 MHz supply current.
+The series device runs in triode with its gate bypassed to ``vreg`` (7.3 pF) and ``vregq`` bypassed to ``vreg`` (18 pF), so both rails carry the same ripple of the 20 MHz supply current.
 The thd bench prints the 20 MHz tone of ``vreg - vregq`` as rail_difference_mv, held at 1 mV or less because 1 mV between the rails moves the residual by about 0.4 % of g.
-The 20 MHz current of the pairs sees the series device's triode resistance, about the drop over the pair current (near 20 ohm at slow_cold), so the bypass must be comparable at 20 MHz, and 127 pF left 1.17 mV at slow_cold.
-The larger bypass costs margin at the top of the tune input (the note on Q rail sensing, third attempt).
+The 20 MHz current of the pairs sees the series device's triode resistance, about the drop over the device current, which grows with the drop of the widened pair.
+A 700 ohm bleed from ``vregq`` pulls about 2 mA more through a larger series device (m = 2700), which lowers that resistance for the same drop.
+A larger bypass instead left 1.17 mV at slow_cold with 127 pF, and 218 pF held the rail difference only at the cost of the loop's margin at the top of the tune input (the note on Q rail sensing, third attempt).
+At the bottom of the tune input the Q loop rests at its off end and the bleed leaves ``vreg``, so a 2.8 kohm load on ``vreg`` keeps the regulator's light-load margin.
 
 Start-up and latched start
 --------------------------
@@ -106,7 +109,7 @@ It runs tuned to 100 MHz at slow_cold and fast_hot, and at vtune 0.55 V at every
 Results
 -------
 
-The figures are from ``signoff run signoff/haalf.toml`` in ``.ci/run`` on a clean clone of commit 51440e9, with the ota bench on the schematic cell at the g of the drawn node 1 (0.631 mS) and the filter benches on the extracted core.
+The figures are from ``signoff run signoff/haalf.toml`` in ``.ci/run`` on a clean clone of commit 150fcc4, with the ota bench on the schematic cell at the g of the drawn node 1 (0.631 mS) and the filter benches on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -118,29 +121,29 @@ The figures are from ``signoff run signoff/haalf.toml`` in ``.ci/run`` on a clea
      - fast_hot
      - fast_cold
    * - residual_pct at 80 and 120 MHz (qloop, % of g)
-     - +0.01, +0.03
-     - +0.21, +0.22
-     - -0.00, +0.00
-     - -0.09, -0.12
-     - -0.06, -0.01
+     - -0.05, -0.02
+     - +0.15, +0.18
+     - -0.05, -0.03
+     - -0.16, -0.17
+     - -0.12, -0.06
    * - pm_deg at 80 and 120 MHz (qloop)
-     - 75.8, 73.3
-     - 71.9, 69.6
-     - 73.1, 71.9
-     - 82.8, 79.6
-     - 86.3, 81.4
+     - 68.6, 64.8
+     - 63.9, 57.0
+     - 69.0, 68.0
+     - 78.3, 72.1
+     - 84.5, 75.0
    * - pm_deg at vtune 0.25 and 0.55 (qloop)
-     - none, 52.6
-     - none, 68.6
-     - 48.7, 51.2
-     - 91.0, 49.3
-     - none, 56.6
+     - none, 48.6
+     - none, 53.8
+     - 96.2, 49.7
+     - 109.8, 45.7
+     - none, 49.8
    * - min abs(1 + T) at vtune 0.25 and 0.55 (qloop)
-     - 0.9996, 0.471
-     - 0.9994, 0.558
-     - 0.648, 0.456
-     - 0.944, 0.506
-     - 0.9993, 0.552
+     - 0.9999, 0.530
+     - 0.9998, 0.547
+     - 0.983, 0.543
+     - 0.983, 0.556
+     - 0.9999, 0.571
    * - common_pct, sigma of 20 samples (ota, % of g)
      - 0.81
      - 0.89
@@ -148,22 +151,22 @@ The figures are from ``signoff run signoff/haalf.toml`` in ``.ci/run`` on a clea
      -
      -
    * - recover_us, latched start at 1.71 V, 100 MHz and vtune 0.55
-     - -, 1.82
-     - 2.38, 2.34
-     - -, 2.46
-     - 1.72, 1.57
-     - -, 1.32
+     - -, 1.39
+     - 2.07, 2.03
+     - -, 1.73
+     - 1.71, 1.03
+     - -, 1.03
    * - rail_difference_mv, 20 MHz
-     - 0.72
-     - 0.98
-     - 0.59
-     - 0.45
-     - 0.27
+     - 0.39
+     - 0.73
+     - 0.57
+     - 0.20
+     - 0.09
    * - vreg_ripple_mv, 20 MHz
-     - 3.50
-     - 3.53
-     - 3.11
-     - 3.67
-     - 3.67
+     - 2.62
+     - 2.20
+     - 2.34
+     - 2.89
+     - 2.65
 
 "none" means the loop gain reads a wrong sign at 10 Hz with a magnitude far under one, so there is no crossover.

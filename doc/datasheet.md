@@ -77,26 +77,26 @@ The source column follows the bench instead:
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | fast_cold | Margin | Worst at | Status | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `function_typical_passband` | -1 to 1 dB | -0.03402 |  |  |  |  | 0.966 | tt | met | extracted core |
-| `function_typical_stopband` | at least 20 dB | 48.29 |  |  |  |  | 28.29 | tt | met | extracted core |
-| `function_passband` | -1 to 1 dB | -0.03402 | 0.07531 | 0.04668 | -0.1265 | -0.2009 | 0.7991 | fast_cold | met | extracted core |
-| `function_stopband` | at least 20 dB | 48.29 | 47.28 | 48.33 | 49.62 | 47.78 | 27.28 | slow_cold | met | extracted core |
-| `tune_fast_low` | at most 80 MHz | 1.023 | 0.07068 | 0.214 | 3.32 | 0.04265 | 76.68 | fast_hot slow=0 vtune=0.25 | met | extracted core |
-| `tune_fast_high` | at least 120 MHz | 372.4 | 133.1 | 311 | 596.4 | 483.1 | 13.09 | slow_cold slow=0 vtune=0.55 | met | extracted core |
-| `tune_slow_low` | at most 20 MHz | 0.2773 | 0.0008428 | 0.05759 | 0.9106 | 0.01156 | 19.09 | fast_hot slow=1 vtune=0.25 | met | extracted core |
-| `tune_slow_high` | at least 30 MHz | 97.88 | 35.74 | 79.2 | 154.7 | 129.1 | 5.741 | slow_cold slow=1 vtune=0.55 | met | extracted core |
-| `tune_fast_high_stretch` | at least 140 MHz | 372.4 | 133.1 | 311 | 596.4 | 483.1 | -6.913 | slow_cold slow=0 vtune=0.55 | stretch, missed | extracted core |
-| `passband_error` | at most 1 dB |  |  |  |  |  | no figure |  | pending, no figure (out of reach with this node 1, with the three records that the row names (attempts 2, 3 and 4 of the note on passband error under mismatch, pass bench, extracted core, 20 samples) | extracted core |
-| `stopband_200mhz` | at least 20 dB | 25.11 | 24.7 | 24.69 | 25.73 | 25.74 | 4.688 | slow_hot | met | extracted core |
-| `thd_full_scale` | at most -34 dBc | -40.93 | -36.32 | -46.09 | -41.55 | -38.16 | 2.316 | slow_cold | met | extracted core |
-| `dynamic_range` | at least 48 dB |  |  | 49.46 |  |  | 1.458 | slow_hot | met | extracted core |
-| `dynamic_range_stretch` | at least 52 dB |  |  | 49.46 |  |  | -2.542 | slow_hot | stretch, missed | extracted core |
-| `regulator_phase_margin` | at least 45 deg | 68.83 | 66.96 | 71.16 | 85.2 | 69.54 | 21.96 | slow_cold slow=1 vtune=0.25 | met | extracted core |
-| `startup_rail` | at most 5 us | 0 | 0.01805 | 0.02058 | 0.884 | 0 | 4.116 | fast_hot | met | extracted core |
-| `startup_operating_point` | at most 5 us | 0.5096 | 0.1028 | 0.1164 | 0.9664 | 0.8136 | 4.034 | fast_hot | met | extracted core |
-| `power` | at most 30 mW | 4.789 |  |  |  |  | 25.21 | tt | met | extracted core |
-| `q_loop_phase_margin` | at least 45 deg | 73.31 | 69.61 | 71.92 | 79.58 | 81.42 | 24.61 | slow_cold fc_mhz=120 | met | extracted core |
-| `model_cutoff_agreement` | at most 5 % | 0.001915 | 0.6268 | 0.4433 | 0.4149 | 0.5818 | 4.373 | slow_cold | met | model against extracted core |
+| `function_typical_passband` | -1 to 1 dB | -0.01625 |  |  |  |  | 0.9837 | tt | met | extracted core |
+| `function_typical_stopband` | at least 20 dB | 48.32 |  |  |  |  | 28.32 | tt | met | extracted core |
+| `function_passband` | -1 to 1 dB | -0.01625 | 0.08708 | 0.0579 | -0.1042 | -0.1753 | 0.8247 | fast_cold | met | extracted core |
+| `function_stopband` | at least 20 dB | 48.32 | 47.3 | 48.33 | 49.67 | 47.9 | 27.3 | slow_cold | met | extracted core |
+| `tune_fast_low` | at most 80 MHz | 0.1152 | 0.003176 | 0.1957 | 3.342 | 0.04253 | 76.66 | fast_hot slow=0 vtune=0.25 | met | extracted core |
+| `tune_fast_high` | at least 120 MHz | 372.3 | 133 | 310.9 | 596.5 | 482.9 | 13.03 | slow_cold slow=0 vtune=0.55 | met | extracted core |
+| `tune_slow_low` | at most 20 MHz | 0.2766 | 0.0008481 | 0.05265 | 0.9175 | 0.01153 | 19.08 | fast_hot slow=1 vtune=0.25 | met | extracted core |
+| `tune_slow_high` | at least 30 MHz | 97.85 | 35.73 | 79.15 | 154.7 | 129 | 5.727 | slow_cold slow=1 vtune=0.55 | met | extracted core |
+| `tune_fast_high_stretch` | at least 140 MHz | 372.3 | 133 | 310.9 | 596.5 | 482.9 | -6.971 | slow_cold slow=0 vtune=0.55 | stretch, missed | extracted core |
+| `passband_error` | at most 1 dB | 1.655 | 2.013 | 1.647 | 1.586 | 1.784 | -1.013 | slow_cold sample 9 | pending | extracted core |
+| `stopband_200mhz` | at least 20 dB | 25.11 | 24.7 | 24.69 | 25.74 | 25.75 | 4.689 | slow_hot | met | extracted core |
+| `thd_full_scale` | at most -34 dBc | -40.91 | -37.71 | -47.82 | -41.67 | -36.7 | 2.695 | fast_cold | met | extracted core |
+| `dynamic_range` | at least 48 dB |  |  | 49.45 |  |  | 1.448 | slow_hot | met | extracted core |
+| `dynamic_range_stretch` | at least 52 dB |  |  | 49.45 |  |  | -2.552 | slow_hot | stretch, missed | extracted core |
+| `regulator_phase_margin` | at least 45 deg | 89.46 | 77.64 | 92.42 | 93.67 | 81.18 | 32.64 | slow_cold slow=1 vtune=0.25 | met | extracted core |
+| `startup_rail` | at most 5 us | 0 | 0.06026 | 0.01848 | 0.8968 | 0 | 4.103 | fast_hot | met | extracted core |
+| `startup_operating_point` | at most 5 us | 0.5813 | 0.1568 | 0.1392 | 0.9639 | 0.8034 | 4.036 | fast_hot | met | extracted core |
+| `power` | at most 30 mW | 9.38 |  |  |  |  | 20.62 | tt | met | extracted core |
+| `q_loop_phase_margin` | at least 45 deg | 64.81 | 57 | 67.96 | 72.13 | 74.95 | 12 | slow_cold fc_mhz=120 | met | extracted core |
+| `model_cutoff_agreement` | at most 5 % | 0.001718 | 0.6269 | 0.4435 | 0.415 | 0.582 | 4.373 | slow_cold | met | model against extracted core |
 
 ### Rows of our own
 
@@ -104,17 +104,17 @@ These rows judge the transconductor, the common mode and the Q rail.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | fast_cold | Margin | Worst at | Status | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `ota_residual_conductance` | -0.5 to 0.5 % of g | 0.02677 | 0.2218 | 0.004688 | -0.1186 | -0.05875 | 0.2782 | slow_cold fc_mhz=120 | met | extracted core |
-| `ota_g_spread` | at most 0.015 | 0.02297 | 0.02693 |  |  |  | -0.01193 | slow_cold, sigma/mean of 20 samples | pending | schematic cell |
-| `ota_residual_spread` | at most 1.5 % of g | 2.134 | 2.394 |  |  |  | -0.894 | slow_cold, sigma of 20 samples | pending | schematic cell |
-| `ota_common_mode_conductance` | at least 0.95 | 1.008 | 0.9581 | 0.9518 | 1.078 | 1.103 | 0.0018 | slow_hot | met | schematic cell |
-| `common_mode_loop_gain` | at most 0.9 | 0.6962 | 0.8345 | 0.8474 | 0.5652 | 0.5279 | 0.05264 | slow_hot | met | extracted core |
-| `regulator_ripple` | at most 5 mV | 3.498 | 3.53 | 3.113 | 3.67 | 3.67 | 1.33 | fast_cold | met | extracted core |
-| `q_loop_margin_tune_ends` | at least 45 deg |  |  |  |  |  | no figure |  | pending, no figure (no margin exists at vtune 0.25 at tt, slow_cold and fast_cold, where the Q loop sits at its off end with the cells below threshold and the loop gain reads a wrong sign at 10 Hz under one in magnitude) | extracted core |
-| `q_loop_return_tune_ends` | at least 0.5 | 0.4712 | 0.5582 | 0.4555 | 0.5064 | 0.5522 | -0.04445 | slow_hot vtune=0.55 | pending | extracted core |
-| `q_rail_latched_start_top` | at most 5 us | 1.82 | 2.335 | 2.464 | 1.571 | 1.319 | 2.536 | slow_hot vdd=1.71 vtune=0.55 | met | extracted core |
-| `q_rail_latched_start` | at most 5 us |  | 2.38 |  | 1.719 |  | 2.62 | slow_cold vdd=1.71 | met | extracted core |
-| `rail_difference_ripple` | at most 1 mV | 0.7223 | 0.9774 | 0.5863 | 0.4527 | 0.271 | 0.02263 | slow_cold | met | extracted core |
+| `ota_residual_conductance` | -0.5 to 0.5 % of g | -0.05474 | 0.1808 | -0.05469 | -0.166 | -0.1236 | 0.3192 | slow_cold fc_mhz=120 | met | extracted core |
+| `ota_g_spread` | at most 0.015 | 0.01817 | 0.02093 |  |  |  | -0.005926 | slow_cold, sigma/mean of 20 samples | pending | schematic cell |
+| `ota_residual_spread` | at most 1.5 % of g | 2.798 | 3.172 |  |  |  | -1.672 | slow_cold, sigma of 20 samples | pending | schematic cell |
+| `ota_common_mode_conductance` | at least 0.95 | 1.008 | 0.9582 | 0.9515 | 1.079 | 1.104 | 0.001503 | slow_hot | met | schematic cell |
+| `common_mode_loop_gain` | at most 0.9 | 0.6951 | 0.8329 | 0.8459 | 0.5644 | 0.5272 | 0.05405 | slow_hot | met | extracted core |
+| `regulator_ripple` | at most 5 mV | 2.622 | 2.203 | 2.341 | 2.892 | 2.649 | 2.108 | fast_hot | met | extracted core |
+| `q_loop_margin_tune_ends` | at least 45 deg |  |  |  |  |  | no figure |  | pending, no figure (no margin exists at vtune 0.25 at tt, slow_cold and fast_cold, where the Q loop rests at its off end with the cells below threshold and the loop gain reads a wrong sign at 10 Hz, far under one in magnitude) | extracted core |
+| `q_loop_return_tune_ends` | at least 0.5 | 0.5298 | 0.5475 | 0.5428 | 0.5558 | 0.571 | 0.02982 | tt vtune=0.55 | met | extracted core |
+| `q_rail_latched_start_top` | at most 5 us | 1.391 | 2.03 | 1.728 | 1.026 | 1.033 | 2.97 | slow_cold vdd=1.71 vtune=0.55 | met | extracted core |
+| `q_rail_latched_start` | at most 5 us |  | 2.068 |  | 1.71 |  | 2.932 | slow_cold vdd=1.71 | met | extracted core |
+| `rail_difference_ripple` | at most 1 mV | 0.3925 | 0.7298 | 0.5737 | 0.2014 | 0.08751 | 0.2702 | slow_cold | met | extracted core |
 
 ### Row definitions
 
@@ -154,11 +154,10 @@ These rows judge the transconductor, the common mode and the Q rail.
 
 ### Pending
 
-- `passband_error`: out of reach with this node 1, with the three records that the row names (attempts 2, 3 and 4 of the note on passband error under mismatch, pass bench, extracted core, 20 samples; the sizing study gives the analysis); best worst-of-20 1.53 dB tt, 2.08 dB slow_cold, 1.59 dB slow_hot, 1.44 dB fast_hot, against 1 dB; without mismatch the design as it stands gives 0.27, 0.27, 0.20, 0.33 and 0.40 dB at tt, slow_cold, slow_hot, fast_hot and fast_cold; with the third Q rail attempt 3 of the 100 samples do not tune to 100 MHz and two tuned samples reach 6.7 dB and 7.1 dB (slow_cold, slow_hot), because the latch breaker tells the replica's states apart by the sign of its split, which is marginal at the top of the tune input under mismatch (the note on the replica resting in its unstable middle state). The run reports: 3 of 100 runs gave no value: at slow_cold sample 16, the command of bench pass exited with 1: haalf.tuning.TuningError: no cutoff within 0.2% of 1e+08 Hz after 12 runs; see build/signoff/haalf/spec/pass/slow_cold_sample_16/command.log.
-- `ota_g_spread`: out of reach with node 1 all parasitic, with the three records that the row names (the note on transconductor mismatch spread, ota bench, 20 samples, schematic); best sigma/mean 1.39 % at tt and 1.68 % at slow_cold against 1.5 %, with the sizing study's w14_ln045 cell; the drawn cell with the widened pair gives 2.30 % and 2.69 %.
-- `ota_residual_spread`: out of reach with node 1 all parasitic, with the three records that the row names (the note on transconductor mismatch spread, ota bench, 20 samples, schematic); best sigma 1.79 % of g at tt and 2.01 % at slow_cold against 1.5 %, with the sizing study's w14_ln045 cell; the drawn cell with the widened pair and the third Q rail gives 2.13 % and 2.39 %, of which 0.81 % and 0.89 % are common to the cells of a sample.
-- `q_loop_margin_tune_ends`: no margin exists at vtune 0.25 at tt, slow_cold and fast_cold, where the Q loop sits at its off end with the cells below threshold and the loop gain reads a wrong sign at 10 Hz under one in magnitude; q_loop_return_tune_ends judges those points instead (0.9993 to 0.9996 there); met elsewhere, 48.7 deg at slow_hot and 91.0 deg at fast_hot at vtune 0.25, and 49.3 to 68.6 deg at vtune 0.55 at every corner (qloop, extracted core). The run reports: 3 of 10 runs gave no value: at tt vtune=0.25, no line 'pm_deg = number' was printed (only: return_min, return_min_mhz, vtune_v, vreg_v, drop_mv, gate_v, g_ms, residual_pct); see build/signoff/haalf/spec/qloop/tt_vtune_0.25/command.log.
-- `q_loop_return_tune_ends`: missed at vtune 0.55: min |1 + T| 0.456 at slow_hot and 0.471 at tt against 0.5 (0.506 fast_hot, 0.552 fast_cold, 0.558 slow_cold, and 0.648 to 0.9996 at vtune 0.25), with the dip between 15 MHz and 21 MHz above crossovers of 6.7 MHz to 14.3 MHz; the 218 pF rail bypass that holds rail_difference_ripple at slow_cold costs it, and the 127 pF bypass gave 0.519 at slow_hot but 1.17 mV between the rails at slow_cold (the note on Q rail sensing, third attempt).
+- `passband_error`: out of reach with this node 1, with the three records that the row names (attempts 2, 3 and 4 of the note on passband error under mismatch, pass bench, extracted core, 20 samples; the sizing study gives the analysis); best worst-of-20 1.53 dB tt, 2.08 dB slow_cold, 1.59 dB slow_hot, 1.44 dB fast_hot, against 1 dB; the design as it stands gives 1.66, 2.01, 1.65, 1.59 and 1.78 dB at tt, slow_cold, slow_hot, fast_hot and fast_cold, and 0.25, 0.25, 0.18, 0.30 and 0.37 dB without mismatch.
+- `ota_g_spread`: out of reach with node 1 all parasitic, with the three records that the row names (the note on transconductor mismatch spread, ota bench, 20 samples, schematic); best sigma/mean 1.39 % at tt and 1.68 % at slow_cold against 1.5 %, with the sizing study's w14_ln045 cell; the drawn cell with the widened pair gives 1.82 % and 2.09 %.
+- `ota_residual_spread`: out of reach with node 1 all parasitic, with the three records that the row names (the note on transconductor mismatch spread, ota bench, 20 samples, schematic); best sigma 1.79 % of g at tt and 2.01 % at slow_cold against 1.5 %, with the sizing study's w14_ln045 cell; the drawn cell with the widened pair and the third Q rail gives 2.80 % and 3.17 %, of which 0.81 % and 0.89 % are common to the cells of a sample.
+- `q_loop_margin_tune_ends`: no margin exists at vtune 0.25 at tt, slow_cold and fast_cold, where the Q loop rests at its off end with the cells below threshold and the loop gain reads a wrong sign at 10 Hz, far under one in magnitude; q_loop_return_tune_ends judges those points instead (min |1 + T| 0.9998 to 0.9999 there); met elsewhere, 96.2 deg at slow_hot and 109.8 deg at fast_hot at vtune 0.25, and 45.7 deg (fast_hot) to 53.8 deg (slow_cold) at vtune 0.55 (qloop, extracted core). The run reports: 3 of 10 runs gave no value: at tt vtune=0.25, no line 'pm_deg = number' was printed (only: return_min, return_min_mhz, vtune_v, vreg_v, drop_mv, gate_v, g_ms, residual_pct); see build/signoff/haalf/spec/qloop/tt_vtune_0.25/command.log.
 
 ## Tuning
 
@@ -169,11 +168,11 @@ The passband error here is the error of the filter without mismatch.
 
 | Corner | vtune (V) | 2.8 x vtune (V) | fc (MHz) | Passband error, no mismatch (dB) |
 |---|---|---|---|---|
-| tt | 0.4584 | 1.284 | 100.04 | 0.27 |
-| slow_cold | 0.5367 | 1.503 | 100.00 | 0.27 |
-| slow_hot | 0.4535 | 1.270 | 100.00 | 0.20 |
-| fast_hot | 0.3661 | 1.025 | 100.01 | 0.33 |
-| fast_cold | 0.4554 | 1.275 | 100.00 | 0.40 |
+| tt | 0.4584 | 1.284 | 100.03 | 0.25 |
+| slow_cold | 0.5367 | 1.503 | 100.00 | 0.25 |
+| slow_hot | 0.4535 | 1.270 | 100.00 | 0.18 |
+| fast_hot | 0.3662 | 1.025 | 100.01 | 0.30 |
+| fast_cold | 0.4555 | 1.275 | 100.00 | 0.37 |
 
 The rows tune_fast_low to tune_slow_high hold the ends of the tune input to the cutoffs that the specification asks for (80 MHz to 120 MHz in the fast range, 20 MHz to 30 MHz in the slow range).
 The whole curve of cutoff against vtune in both ranges is in the figure "Cutoff against vtune" below.
@@ -204,7 +203,7 @@ The pass bench of the sign-off run in `build/signoff/haalf/spec` (`signoff run s
 
 ![Output noise density at slow_hot, transistors](noise.png)
 
-The noise bench of the sign-off run in `build/signoff/haalf/spec` at slow_hot (extracted core, fast range tuned to 100 MHz at vtune 0.454 V), whose differential output current noise integrated to the marked cutoff of 100.0 MHz is 238 nA rms, a dynamic range of 49.5 dB.
+The noise bench of the sign-off run in `build/signoff/haalf/spec` at slow_hot (extracted core, fast range tuned to 100 MHz at vtune 0.454 V), whose differential output current noise integrated to the marked cutoff of 100.0 MHz is 238 nA rms, a dynamic range of 49.4 dB.
 
 ![The drawn core](lpf_core.png)
 
