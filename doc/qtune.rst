@@ -63,7 +63,7 @@ Master's Q rail
 
 The frequency-tuning master's four cells must not draw their update-rate current from the ladder's ``vregq``.
 A copy of the series device scaled to four of the 28 cells on ``vregq`` (m = 386 of 2700) shares the gate node and feeds ``vregqm``, with the same bleed per cell (4.9 kohm) and 7.3 pF to ``vreg``, so its drop follows that of ``vregq`` for the same gate once the master loads it as four cells.
-Until the master is built only its bleed loads ``vregqm``, which then sits at 0.7 to 0.8 of the ladder's drop (schematic runs of the ota bench).
+Until the master is built only its bleed loads ``vregqm``, which then sits at 0.7 to 0.8 of the ladder's drop (schematic runs of a copy of the ota bench that printed the master's drop).
 
 Choice of N and the swing
 -------------------------
@@ -82,7 +82,7 @@ The common part is 0.81 % of g at tt and 0.89 % at slow_cold (ota, 20 samples, s
 Loop and margin
 ---------------
 
-The loop is the erramp bank, the series device, the 18 pF bypass from ``vregq`` to ``vreg``, the bleed with the g3 and g6 load of the ladder and the replica, and the replica's sensing path.
+The loop is the erramp bank, the series device, the 18 pF bypass from ``vregq`` to ``vreg`` with the bleed and the g3 and g6 load of the ladder and the replica as its load, and the replica's sensing path.
 The qloop bench cuts the loop at the series gate and combines voltage and current injection.
 It also prints min ``|1 + T|`` over 10 Hz to 1 GHz, which exists where the loop gain never reaches one, and the residual of a probe cell on the filter's own rails.
 With the filter tuned to 80 MHz and 120 MHz the margin is 57.0 deg to 84.5 deg at every corner, with the series gate between 0.35 V and 0.74 V, so the loop keeps control across the span.
