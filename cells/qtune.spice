@@ -44,11 +44,11 @@ xpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.5
 xpsource refp pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ matches xnsink
 
 * NULL SHIFT
-* About 1.2 uA into outp and out of outn moves the null by about +0.3 % of g. This centres the chord
+* About 2.4 uA into outp and out of outn moves the null by about +0.55 % of g. This centres the chord
 * error of the 80 mV split and the divider load between the corners. Being a fixed share of the
 * string current, the shift follows v and the divider load alike, as 1/g.
-xpshift outp pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.125 of xpref
-xnshift outn nref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.125 of xnref
+xpshift outp pref vdd vdd sky130_fd_pr__pfet_01v8 w=3.8 l=1 ad=1.1 as=1.1 pd=8.18 ps=8.18  $ 0.2375 of xpref
+xnshift outn nref vss vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=1 ad=0.55 as=0.55 pd=4.38 ps=4.38  $ 0.2375 of xnref
 
 * COMPARISON
 * comparep is 0.4 (outp + refn) and comparen is 0.4 (outn + refp), which keeps the erramp inputs

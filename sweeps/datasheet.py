@@ -420,14 +420,18 @@ def conditions(row):
             values = value if isinstance(value, list) else [value]
             settings.append(f"{key} = {', '.join(str(item) for item in values)}")
         parts.append("at " + " and ".join(settings))
+    if tuple(row.corners) != CORNERS:
+        parts.append(", ".join(row.corners) + " only")
+    else:
+        parts.append("every corner")
     if row.samples:
         kind = row.statistic or "worst sample"
         parts.append(f"{row.samples} mismatch samples, {kind}")
-    if tuple(row.corners) != CORNERS:
-        parts.append(", ".join(row.corners) + " only")
+    else:
+        parts.append("without mismatch")
     if row.stretch:
         parts.append("stretch, gates nothing")
-    return ", ".join(parts) if parts else "every corner"
+    return ", ".join(parts)
 
 
 def definitions_table(rows):
