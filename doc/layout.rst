@@ -4,7 +4,7 @@ Core layout (lpf_core)
 The drawn core holds the eight transconductors, the node and range capacitor arrays and the 24 transmission gates.
 It is drawn by ``layout/lpf_core.py``, a plain klayout.db script that reads every device size from cells/ota.spice, cells/tgate.spice and cells/lpf_core.spice, so a rerun draws the sizes that those files hold.
 ``make layout`` writes build/gds/lpf_core.gds, and ``make signoff`` builds it first.
-The core measures 326.8 um x 129.0 um (42168 um2, ``make layout`` and ``signoff run signoff/lpf_core.toml``).
+The core measures 467.1 um x 124.8 um (58286 um2, ``make layout`` and ``signoff run signoff/lpf_core.toml``).
 
 .. image:: lpf_core.png
 
@@ -21,7 +21,7 @@ From the top down, the core has four bands:
   Nodes 1 and 3 and the outputs share one pair of tracks, and nodes 2 and 4 the other, because their spans do not overlap.
 - The switch row, with ``en`` and ``en_n`` in metal 2, ``vdd`` and ``vss`` in metal 1.
   The gates of each node are placed above its range array, the p side to the left of the n side.
-- The capacitor arrays, one node after the other: R1, then C2 and R2, C3 and R3, C4 and R4.
+- The capacitor arrays, one node after the other: C1 and R1, then C2 and R2, C3 and R3, C4 and R4.
 
 The cells are placed in four slices that follow the arrays.
 xdamp, x21 and x12 are the first three cells, next to ``inp`` and ``inn`` at the left end of the node-1 tracks, so node 1 has the shortest wiring.
@@ -50,11 +50,33 @@ Where a metal 4 riser would land under a cell's metal 3 drop, it steps along its
 Cells and switches
 ------------------
 
-Each ota device is drawn as two fingers with its drain on the shared inner diffusion.
-The NMOS and PMOS of one inverter share a column and a poly bar in the gap between them, and the drain strip runs through the gap in metal 1.
+Each ota PMOS is drawn with the finger count of its nf in cells/ota.spice, and each NMOS as two fingers with its drain on the shared inner diffusion.
+The PMOS sources are on the even diffusion columns and rise in metal 1 to ``vreg``, or through via1 to the ``vregq`` rail for g3 and g6.
+The drains are on the odd columns and are joined by a metal 1 strap under the diffusion.
+The NMOS and PMOS of one inverter share a column, and the NMOS drain strip runs through the gap to the strap in metal 1.
+The PMOS fingers end on their own poly bar under the diffusion, and one poly link joins it to the NMOS gate bar, which holds the gate contact.
+In the three columns left of the middle the NMOS sits at the right end of its column, and in the other three at the left end, so the gate and drain vias stay near the middle of the cell and the tracks between them are short.
 The six columns are ordered g1, g4, g3, g6, g5, g2, so the ``outp`` and ``outn`` tracks in metal 2 overlap only over g3 and g6.
-Each column takes its NMOS and PMOS finger widths from its own devices, so the pair's PMOS halves are drawn with 5.05 um fingers over 4.05 um NMOS fingers.
-The row height is set by the 7 um fingers of g1 and g2, so the wider PMOS halves leave the cell outline as it was.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Inverter
+     - PMOS fingers
+     - NMOS fingers
+   * - g1, g2
+     - 16 x 0.875 um
+     - 2 x 5.85 um
+   * - g3, g6
+     - 10 x 0.9 um
+     - 2 x 3.625 um
+   * - g4, g5
+     - 8 x 0.8 um
+     - 2 x 2.625 um
+
+The cell width is set by the 68 PMOS fingers in one row, and the columns are 0.3 um apart.
+The cell outline is 49.5 um wide, and the drawn cell measures 48.7 um x 12.25 um between the rail centres.
+The row height is set by the 5.85 um NMOS fingers of g1 and g2 and the 0.9 um PMOS fingers of g3 and g6.
 
 Each tgate NMOS has two 14 um fingers with ``a`` on the inner diffusion, as in cells/tgate.spice, and the PMOS continues the inner and right columns above it.
 The fingers end more than 15 um from the rail's tap, which Magic's LU.2 rule refuses, so a substrate tap runs beside every NMOS.
@@ -62,7 +84,7 @@ The fingers end more than 15 um from the rail's tap, which Magic's LU.2 rule ref
 MIM arrays
 ----------
 
-Each floating capacitor is two halves turned over, and each half is four equal units of cap_mim_m3_1.
+Each floating capacitor is two halves turned over, and each half is equal units of cap_mim_m3_1 (two for C1, four for the others).
 The rows run A, B, B, A, where A has its top plate on the p side and B on the n side, so both halves share one centroid.
 Every active row has a dummy unit at each end and the array has a dummy row above and below.
 The dummies have top and bottom plates shorted, so LVS drops them.
@@ -248,6 +270,7 @@ Size changes
 A change of widths in cells/ota.spice or of unit sides in cells/lpf_core.spice needs only ``make layout`` and a new sign-off run.
 The script refuses what it cannot draw:
 
-- every ota device is drawn as two fingers, so a width must give fingers of 0.42 um or more;
+- every ota NMOS is drawn as two fingers, so its width must give fingers of 0.42 um or more;
+- every ota PMOS needs an even nf, so both ends of its diffusion are sources;
 - each capacitor needs two halves with an equal, even number of units, and a half of six units gives rows of three;
 - the tgate is a two-finger NMOS and a one-finger PMOS of equal length, and any number of units per node is placed above its range array.

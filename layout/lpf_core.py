@@ -21,6 +21,7 @@ CONTACT = 0.17
 LICON_PITCH = 0.34
 MCON_PITCH = 0.36
 STRIP = 0.23  # met1 over a contact column
+COLUMN_GAP = 0.3
 
 # ARRAY RULES
 UNIT_GAP_X = 1.0
@@ -90,7 +91,7 @@ class Drawing:
         """licon, li, mcon and met1 along one source or drain from y0 to y1."""
         count = max(1, int((y1 - y0 - 0.12 - CONTACT) / LICON_PITCH) + 1)
         span = (count - 1) * LICON_PITCH
-        middle = (y0 + y1) / 2
+        middle = snap((y0 + y1) / 2)
         for index in range(count):
             self.square(LICON, x, middle - span / 2 + index * LICON_PITCH, CONTACT)
         self.box(LI, x - 0.085, middle - span / 2 - 0.2, x + 0.085, middle + span / 2 + 0.2)
@@ -172,46 +173,66 @@ def draw_ota(layout, devices):
         columns.append((drain != "outp", rank[gate], partner, (name, nets, model, parameters)))
     columns.sort(key=lambda column: column[:2])
 
-    long_n = max(column[2][3]["l"] for column in columns)
-    pitch = 3 * SD + 2 * long_n + 0.8
     height_n = max(fingers_of(column[2][3])[1] for column in columns)
     height_p = max(fingers_of(column[3][3])[1] for column in columns)
     bar, track = (0.35, 0.70), {"outp": 1.15, "outn": 1.85}
     p_bottom = 2.6
+    p_bar = (p_bottom - 0.38, p_bottom - 0.1)
+    strap = (p_bottom - 0.4, p_bottom - 0.15)  # drains of the PMOS, clear of the sources' met1
     rail = {"vss": -height_n - 1.2, "vregq": p_bottom + height_p + 0.65, "vreg": p_bottom + height_p + 1.7}
     gates, drains, pins = {}, {}, {}
 
+    x0 = 0.4
     for index, (_, _, (n_name, n_nets, _, n_par), (p_name, p_nets, _, p_par)) in enumerate(columns):
-        x0 = 0.4 + index * pitch
         n_fingers, n_finger = fingers_of(n_par)
         p_fingers, p_finger = fingers_of(p_par)
-        if n_fingers != 2 or p_fingers != 2:
-            raise SystemExit(f"{n_name} and {p_name} must be drawn as two fingers")
-        shift = n_par["l"] - p_par["l"]
-        n_columns = draw.fet(x0, -n_finger, n_finger, n_par["l"], 2, -n_finger - ENDCAP, bar[1])
-        p_columns = draw.fet(x0 + shift, p_bottom, p_finger, p_par["l"], 2, bar[0], p_bottom + p_finger + ENDCAP)
-        draw.box(POLY, x0 + 0.115, bar[0], x0 + 2 * SD + 2 * max(n_par["l"], p_par["l"]), bar[1])
+        if n_fingers != 2:
+            raise SystemExit(f"{n_name} must be drawn as two fingers")
+        if p_fingers % 2:
+            raise SystemExit(f"{p_name} needs an even number of fingers, so both ends are sources")
+        n_width = 3 * SD + 2 * n_par["l"]
+        p_width = (p_fingers + 1) * SD + p_fingers * p_par["l"]
+        width = max(n_width, p_width)
+
+        # The NMOS, its gate contact and drain strip sit at the column's end nearest the cell's
+        # middle, which keeps the output tracks short.
+        n_x = x0 + width - n_width if index < len(columns) / 2 else x0
+        p_x = x0 + (width - p_width) / 2
+        n_columns = draw.fet(n_x, -n_finger, n_finger, n_par["l"], 2, -n_finger - ENDCAP, bar[1])
+        p_columns = draw.fet(p_x, p_bottom, p_finger, p_par["l"], p_fingers, p_bar[0], p_bottom + p_finger + ENDCAP)
 
         # gate
-        gate_x = x0 + SD / 2
+        # The PMOS fingers end on their own bar under the diffusion, and one poly link joins it to
+        # the NMOS bar. Fingers carried down the gap would add their poly to every node.
+        link = n_x + SD
+        draw.box(POLY, n_x + 0.115, bar[0], n_x + n_width - SD, bar[1])
+        draw.box(POLY, link, bar[1], link + n_par["l"], p_bar[1])
+        draw.box(POLY, min(p_x + SD, link), p_bar[0], max(p_x + p_width - SD, link + n_par["l"]), p_bar[1])
+        gate_x = n_x + SD / 2
         draw.poly_contact(gate_x, sum(bar) / 2)
-        draw.box(MET1, gate_x - STRIP / 2, bar[0] - 0.05, gate_x + STRIP / 2, 2.2)
+        draw.box(MET1, gate_x - STRIP / 2, bar[0] - 0.05, gate_x + STRIP / 2, strap[0] - 0.15)
         gates[n_nets[1]] = gates.get(n_nets[1], []) + [gate_x]
 
-        # drain through the gap
+        # drains through the gap
         drain_x = n_columns[1]
-        draw.box(MET1, drain_x - STRIP / 2, -n_finger, drain_x + STRIP / 2, p_bottom + p_finger)
+        draw.box(MET1, drain_x - STRIP / 2, -n_finger, drain_x + STRIP / 2, strap[1])
+        p_drains = p_columns[1::2]
+        for x in p_drains:
+            draw.box(MET1, x - STRIP / 2, strap[0], x + STRIP / 2, p_bottom + p_finger)
+        ends = p_drains + [drain_x]
+        draw.box(MET1, min(ends) - STRIP / 2, strap[0], max(ends) + STRIP / 2, strap[1])
         drains[n_nets[0]] = drains.get(n_nets[0], []) + [drain_x]
 
         # sources to the rails
         for x in (n_columns[0], n_columns[2]):
             draw.box(MET1, x - STRIP / 2, rail["vss"], x + STRIP / 2, -n_finger)
         source = p_nets[2]
-        for x in (p_columns[0], p_columns[2]):
+        for x in p_columns[0::2]:
             top = rail["vreg"] if source == "vreg" else rail["vregq"] + 0.25
             draw.box(MET1, x - STRIP / 2, p_bottom + p_finger, x + STRIP / 2, top)
             if source != "vreg":
                 draw.via1(x, rail["vregq"])
+        x0 += width + COLUMN_GAP
 
     # OUTPUT TRACKS
     for net, y in track.items():
@@ -227,7 +248,7 @@ def draw_ota(layout, devices):
     for x, y in pins.values():
         draw.via2(x, y)
 
-    width = 0.4 + len(columns) * pitch
+    width = x0 - COLUMN_GAP + 0.4
     extent = {"width": width, "height_n": height_n, "height_p": height_p, "p_bottom": p_bottom, "rail": rail, "bar": bar}
     return cell, pins, extent
 
@@ -435,8 +456,8 @@ def build(out_path):
         found = re.match(r"([a-z]+?)(\d?)([pn])$", net)
         return 1 if net in ("inp", "inn") else int(found.group(2)) if found and found.group(2) else None
 
-    node_groups = {node_of(sorted(group[0][1])[0]): group for group in groups if sorted(group[0][1])[0].startswith("n")}
-    range_groups = {int(sorted(group[0][1])[0][1]): group for group in groups if sorted(group[0][1])[0].startswith("r")}
+    range_groups = {node_of(group[0][1][0]): group for group in groups if group[0][1][0].startswith("r")}
+    node_groups = {node_of(group[0][1][0]): group for group in groups if not group[0][1][0].startswith("r")}
     switch_groups = {}
     for instance in switches:
         switch_groups.setdefault(node_of(instance[1][0]), []).append(instance)
