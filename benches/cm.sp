@@ -40,7 +40,7 @@ xprobe probeinp probeinn probeoutp probeoutn vreg vregq 0 ota
 .control
 set num_threads=1
 save vdd tripp tripn voutp#branch voutn#branch inp inn xcore.n2p xcore.n2n xcore.n3p xcore.n3n xcore.n4p xcore.n4n
-set gtarget = 0.619e-3
+set gtarget = 0.663e-3
 
 * SEARCH BOUNDS
 op

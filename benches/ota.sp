@@ -13,8 +13,8 @@ xqtune vreg vregq vregqm vdd 0 qtune
 xbias tripp tripn tripp tripn vreg vregq 0 ota
 
 * REFERENCE CELLS
-* Eight cells in parallel stand for the ladder. The rail search sets their mean g to 0.631 mS
-* (drawn C1 of 0.384 pF per side times 2 pi 100 MHz over 0.3827), so under mismatch the DUT's g
+* Eight cells in parallel stand for the ladder. The rail search sets their mean g to 0.663 mS
+* (drawn C1 of 0.4035 pF per side times 2 pi 100 MHz over 0.3827), so under mismatch the DUT's g
 * spreads about this rail as a ladder cell would.
 vrefinp refinp 0 dc 0.6 ac 0
 vrefinn refinn 0 dc 0.6 ac 0
@@ -57,7 +57,7 @@ btemp kelvin 0 v=temper+273.15
 .control
 set num_threads=1
 save vdd vregq tripp tripn holdtripp holdtripn kelvin sense vinp#branch vinn#branch voutp#branch voutn#branch vrefoutp#branch vrefoutn#branch
-set gtarget = 0.631e-3
+set gtarget = 0.663e-3
 set omega = 628318530.7
 
 * SEARCH BOUNDS

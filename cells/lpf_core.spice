@@ -12,38 +12,34 @@ x34 n3n n3p n4p n4n vreg vregq vss ota  $ crossed
 xout n4n n4p outp outn vreg vregq vss ota  $ crossed
 
 * NODE CAPACITORS
-* Node 1 takes a small capacitor to reach 0.420 pF per side at tt with its cells, switches, wires and the
-* 0.1 pF of the source. sweeps/node_caps.py sizes its units and those of C2 to C4 from the extracted nodes.
+* Node 1 has no capacitor of its own. Its cells, switches, wires and the 0.1 pF of the source make C1 (0.408 pF per side,
+* extracted at tt), and sweeps/node_caps.py sizes the units of C2 to C4 so the extracted nodes keep the ladder's ratios to it.
 * Each floating capacitor is two halves turned over, so both sides see the same bottom plate, and each half
 * is equal units drawn in a common-centroid array with a ring of shorted dummies.
-xc1a1 inp inn sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43  $ C1 0.420 pF per side with its parasitics, two units a half
-xc1a2 inp inn sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
-xc1b1 inn inp sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
-xc1b2 inn inp sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
-xc2a1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71  $ C2 1.086 pF per side with its parasitics, four units a half
-xc2a2 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
-xc2a3 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
-xc2a4 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
-xc2b1 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
-xc2b2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
-xc2b3 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
-xc2b4 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
-xc3a1 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=6.09 l=6.09  $ C3 1.583 pF per side
-xc3a2 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=6.09 l=6.09
-xc3a3 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=6.09 l=6.09
-xc3a4 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=6.09 l=6.09
-xc3b1 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=6.09 l=6.09
-xc3b2 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=6.09 l=6.09
-xc3b3 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=6.09 l=6.09
-xc3b4 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=6.09 l=6.09
-xc4a1 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=6.21 l=6.21  $ C4 1.536 pF per side
-xc4a2 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=6.21 l=6.21
-xc4a3 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=6.21 l=6.21
-xc4a4 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=6.21 l=6.21
-xc4b1 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=6.21 l=6.21
-xc4b2 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=6.21 l=6.21
-xc4b3 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=6.21 l=6.21
-xc4b4 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=6.21 l=6.21
+xc2a1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.61 l=4.61  $ C2 1.086 pF per side with its parasitics, four units a half
+xc2a2 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.61 l=4.61
+xc2a3 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.61 l=4.61
+xc2a4 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.61 l=4.61
+xc2b1 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.61 l=4.61
+xc2b2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.61 l=4.61
+xc2b3 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.61 l=4.61
+xc2b4 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.61 l=4.61
+xc3a1 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=5.99 l=5.99  $ C3 1.583 pF per side
+xc3a2 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=5.99 l=5.99
+xc3a3 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=5.99 l=5.99
+xc3a4 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=5.99 l=5.99
+xc3b1 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=5.99 l=5.99
+xc3b2 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=5.99 l=5.99
+xc3b3 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=5.99 l=5.99
+xc3b4 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=5.99 l=5.99
+xc4a1 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1  $ C4 1.536 pF per side
+xc4a2 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
+xc4a3 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
+xc4a4 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
+xc4b1 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
+xc4b2 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
+xc4b3 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
+xc4b4 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
 
 * RANGE CAPACITORS
 * Each is 1.32 times its node's whole capacitance per side, floating. With the switches' far-side junctions

@@ -10,8 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "cells" / "lpf_core.spice"
 RUN = ROOT / "build" / "node_caps"
 TIME_CONSTANTS = (0.3827, 1.0824, 1.5772, 1.5307)  # over 2 pi fc, nodes 1 to 4
-NODE1_TARGET = 420.0  # fF per side at tt, sets g and with it the overdrive at the 80 MHz rail
-UNITS_PER_SIDE = {1: 8, 2: 16, 3: 16, 4: 16}  # floating units, each counted twice per side
+UNITS_PER_SIDE = 16  # eight floating units, each counted twice per side
 
 # MIM AT TT
 # sky130_fd_pr__cap_mim_m3_1: area and perimeter terms of the typical cap corner, and the drawn
@@ -43,7 +42,7 @@ def measured_nodes(out):
 
 def drawn_units(text):
     sides = []
-    for node in (1, 2, 3, 4):
+    for node in (2, 3, 4):
         match = re.search(rf"^xc{node}a1 \S+ \S+ sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=\S+", text, re.M)
         if not match:
             sys.exit(f"node_caps: {CORE} has no unit xc{node}a1")
@@ -58,12 +57,12 @@ def main():
 
     nodes = measured_nodes(arguments.out.resolve())
     sides = drawn_units(CORE.read_text())
-    print(f"node 1 at {NODE1_TARGET:.1f} fF per side sets the ratios")
+    print(f"node 1 {nodes[0]:.1f} fF per side sets the ratios")
     print(f"{'node':>4} {'measured fF':>12} {'target fF':>10} {'unit now um':>12} {'unit fF':>8} {'new unit um':>12}")
-    for index, side in enumerate(sides, start=1):
+    for index, side in enumerate(sides, start=2):
         measured = nodes[index - 1]
-        target = NODE1_TARGET * TIME_CONSTANTS[index - 1] / TIME_CONSTANTS[0]
-        unit = unit_capacitance(side) + (target - measured) / UNITS_PER_SIDE[index]
+        target = nodes[0] * TIME_CONSTANTS[index - 1] / TIME_CONSTANTS[0]
+        unit = unit_capacitance(side) + (target - measured) / UNITS_PER_SIDE
         print(f"{index:>4} {measured:12.1f} {target:10.1f} {side:12.2f} {unit:8.2f} {unit_side(unit):12.2f}")
 
 
