@@ -12,39 +12,39 @@ x34 n3n n3p n4p n4n vreg vregq vss ota  $ crossed
 xout n4n n4p outp outn vreg vregq vss ota  $ crossed
 
 * NODE CAPACITORS
-* Node 1 has no capacitor of its own. Its cells, switches, wires and the 0.1 pF of the source make C1 (0.408 pF per side,
+* Node 1 has no capacitor of its own. Its cells, switches, wires and the 0.1 pF of the source make C1 (0.405 pF per side,
 * extracted at tt), and sweeps/node_caps.py sizes the units of C2 to C4 so the extracted nodes keep the ladder's ratios to it.
 * Each floating capacitor is two halves turned over, so both sides see the same bottom plate, and each half
 * is equal units drawn in a common-centroid array with a ring of shorted dummies.
-xc2a1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.61 l=4.61  $ C2 1.086 pF per side with its parasitics, four units a half
-xc2a2 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.61 l=4.61
-xc2a3 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.61 l=4.61
-xc2a4 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.61 l=4.61
-xc2b1 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.61 l=4.61
-xc2b2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.61 l=4.61
-xc2b3 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.61 l=4.61
-xc2b4 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.61 l=4.61
-xc3a1 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=5.99 l=5.99  $ C3 1.583 pF per side
-xc3a2 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=5.99 l=5.99
-xc3a3 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=5.99 l=5.99
-xc3a4 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=5.99 l=5.99
-xc3b1 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=5.99 l=5.99
-xc3b2 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=5.99 l=5.99
-xc3b3 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=5.99 l=5.99
-xc3b4 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=5.99 l=5.99
-xc4a1 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1  $ C4 1.536 pF per side
-xc4a2 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
-xc4a3 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
-xc4a4 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
-xc4b1 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
-xc4b2 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
-xc4b3 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
-xc4b4 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
+xc2a1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.62 l=4.62  $ C2 1.144 pF per side with its parasitics, four units a half
+xc2a2 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.62 l=4.62
+xc2a3 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.62 l=4.62
+xc2a4 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.62 l=4.62
+xc2b1 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.62 l=4.62
+xc2b2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.62 l=4.62
+xc2b3 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.62 l=4.62
+xc2b4 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.62 l=4.62
+xc3a1 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ C3 1.667 pF per side
+xc3a2 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xc3a3 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xc3a4 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xc3b1 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xc3b2 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xc3b3 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xc3b4 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xc4a1 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=6.11 l=6.11  $ C4 1.618 pF per side
+xc4a2 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=6.11 l=6.11
+xc4a3 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=6.11 l=6.11
+xc4a4 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=6.11 l=6.11
+xc4b1 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=6.11 l=6.11
+xc4b2 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=6.11 l=6.11
+xc4b3 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=6.11 l=6.11
+xc4b4 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=6.11 l=6.11
 
 * RANGE CAPACITORS
 * Each is 1.32 times its node's whole capacitance per side, floating. With the switches' far-side junctions
 * the node grows by 3.9, which leaves the 25 MHz range margin at both ends of the tune input.
-xr1a1 r1p r1n sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48  $ 0.467 pF in all
+xr1a1 r1p r1n sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48  $ 0.509 pF in all
 xr1a2 r1p r1n sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
 xr1a3 r1p r1n sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
 xr1a4 r1p r1n sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
@@ -52,7 +52,7 @@ xr1b1 r1n r1p sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
 xr1b2 r1n r1p sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
 xr1b3 r1n r1p sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
 xr1b4 r1n r1p sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
-xr2a1 r2p r2n sky130_fd_pr__cap_mim_m3_1 w=9.33 l=9.33  $ 1.322 pF in all
+xr2a1 r2p r2n sky130_fd_pr__cap_mim_m3_1 w=9.33 l=9.33  $ 1.442 pF in all
 xr2a2 r2p r2n sky130_fd_pr__cap_mim_m3_1 w=9.33 l=9.33
 xr2a3 r2p r2n sky130_fd_pr__cap_mim_m3_1 w=9.33 l=9.33
 xr2a4 r2p r2n sky130_fd_pr__cap_mim_m3_1 w=9.33 l=9.33
@@ -60,7 +60,7 @@ xr2b1 r2n r2p sky130_fd_pr__cap_mim_m3_1 w=9.33 l=9.33
 xr2b2 r2n r2p sky130_fd_pr__cap_mim_m3_1 w=9.33 l=9.33
 xr2b3 r2n r2p sky130_fd_pr__cap_mim_m3_1 w=9.33 l=9.33
 xr2b4 r2n r2p sky130_fd_pr__cap_mim_m3_1 w=9.33 l=9.33
-xr3a1 r3p r3n sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31  $ 1.926 pF in all
+xr3a1 r3p r3n sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31  $ 2.106 pF in all
 xr3a2 r3p r3n sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31
 xr3a3 r3p r3n sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31
 xr3a4 r3p r3n sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31
@@ -68,7 +68,7 @@ xr3b1 r3n r3p sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31
 xr3b2 r3n r3p sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31
 xr3b3 r3n r3p sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31
 xr3b4 r3n r3p sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31
-xr4a1 r4p r4n sky130_fd_pr__cap_mim_m3_1 w=11.13 l=11.13  $ 1.870 pF in all
+xr4a1 r4p r4n sky130_fd_pr__cap_mim_m3_1 w=11.13 l=11.13  $ 2.041 pF in all
 xr4a2 r4p r4n sky130_fd_pr__cap_mim_m3_1 w=11.13 l=11.13
 xr4a3 r4p r4n sky130_fd_pr__cap_mim_m3_1 w=11.13 l=11.13
 xr4a4 r4p r4n sky130_fd_pr__cap_mim_m3_1 w=11.13 l=11.13

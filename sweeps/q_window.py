@@ -11,7 +11,7 @@ from haalf import kit
 RUN = kit.ROOT / "build" / "sweeps" / "q_window"
 CELL = kit.ROOT / "cells" / "ota.spice"
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot", "fast_cold")
-PMOS_WIDTHS = (8.6, 8.8, 9.0, 9.2, 9.4, 9.6)
+PMOS_WIDTHS = (8.8, 9.2, 9.5, 9.8)
 TARGETS = (("80 MHz", 0.530e-3), ("120 MHz", 0.795e-3))  # 0.663 mS at 100 MHz, scaled
 TOP_RAIL = 1.54  # 2.8 x 0.55 V
 FREQUENCY = 100e6
@@ -33,18 +33,13 @@ class SweepError(Exception):
 def cell_with_pmos_pair(width):
     """cells/ota.spice with the PMOS halves of g3 and g6 at width, in their drawn finger count."""
     text = CELL.read_text()
-    match = re.search(r"^xp3 .*? nf=(\d+) ", text, re.M)
-    if not match:
-        raise SweepError("cells/ota.spice has no finger count on xp3")
-    fingers = int(match[1])
-    finger = width / fingers
-    drains, sources = fingers // 2, fingers // 2 + 1
-    replacement = (f"w={width:g} l=0.15 nf={fingers} ad={drains * finger * 0.5:.4g} as={sources * finger * 0.5:.4g}"
-                   f" pd={drains * 1.0:.4g} ps={sources * 1.0 + 2 * finger:.4g}")
-    text, count = re.subn(r"^(xp[36] .*?sky130_fd_pr__pfet_01v8) w=\S+ l=0\.15 nf=\S+ ad=\S+ as=\S+ pd=\S+ ps=\S+",
-                          rf"\1 {replacement}", text, flags=re.M)
-    if count != 2:
-        raise SweepError(f"cells/ota.spice: {count} PMOS halves of the pair replaced, not 2")
+    pattern = r"^(xp[36]f\d+ .*?sky130_fd_pr__pfet_01v8) w=\S+ l=0\.15 ad=\S+ as=\S+ pd=(\S+) ps=(\S+)"
+    count = len(re.findall(pattern, text, flags=re.M))
+    if count == 0 or count % 2:
+        raise SweepError(f"cells/ota.spice: {count} finger instances of the pair's PMOS halves")
+    finger = width / (count // 2)
+    junction = round(0.25 * finger, 4)
+    text = re.sub(pattern, rf"\1 w={finger:.4g} l=0.15 ad={junction:g} as={junction:g} pd=\2 ps=\3", text, flags=re.M)
     return text
 
 
