@@ -278,6 +278,40 @@ Figures are from ``signoff run signoff/haalf.toml`` in ``.ci/run`` on a clean cl
      - The string's centre is held at the trip point by two trip cells with equal mirrored currents of 40 uA into its taps (2v = 80 mV, kept small because the split's own chord error grows with it), and 3 kohm sensing resistors give the gain. A null shift of 1.25 uA from the string current centres the remaining error.
      - qloop residual at the filter's rails within +0.18 % of g at every corner across the span. ota (schematic, 0.631 mS): gc_ratio 0.952 to 1.104. Common part under mismatch 0.81 % of g at tt, 20 samples, against 0.5 % (pending with the spread rows).
 
+Review of the narrow-finger cell
+--------------------------------
+
+The cell change below (narrow PMOS fingers, NMOS at 0.46 um, the 880 um pass device and the doubled null shift) was read against the specification and the plan with the schematic figures of the change at hand, and no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 50
+
+   * - Id
+     - Failing case
+     - Severity
+     - Outcome
+   * - R38
+     - THD -31.8 dBc at fast_cold, 80 MHz: NMOS near weak inversion at the cold corners' low rails.
+     - high
+     - PMOS in sub-1 um fingers (Vtp 65 mV lower), NMOS at 0.46 um for lower K. thd at 80 MHz: -34.07 dBc worst.
+   * - N1
+     - The reach rests on the narrow model bin, which an extraction that merged the fingers would lose.
+     - high
+     - Extraction keeps one device a finger, and cells/ota.spice now does the same. tune_fast_high 129.6 MHz at slow_cold, extracted.
+   * - N2
+     - The planned frequency-tuning master adds about 5.6 mA on vreg, which the 880 um pass device cannot carry at ff, 1.71 V, 85 C, vtune 0.55 V.
+     - medium
+     - Open until the master is built, and its load is sized with it.
+   * - N3
+     - C2 to C4 and the range capacitors were not resized for the new node 1.
+     - low
+     - ``make node_caps`` sized C2 to C4 from the extracted nodes, and the range units follow the node totals.
+   * - N4
+     - The pass device's comment still gave 800 um.
+     - low
+     - Restated.
+
 Review of the tune-law change
 -----------------------------
 

@@ -28,7 +28,7 @@ Ports
 Devices
 -------
 
-Every inverter has Wp = Wn except the cross-coupled pair, whose PMOS halves are wider (Q control window below), and the widths scale g at a given rail.
+Every PMOS is drawn in narrow fingers, and every NMOS is nfet_01v8_lvt at 0.46 um in two fingers.
 
 .. list-table::
    :header-rows: 1
@@ -38,77 +38,79 @@ Every inverter has Wp = Wn except the cross-coupled pair, whose PMOS halves are 
      - PMOS (pfet_01v8)
      - Role
    * - g1, g2
-     - 14 / 0.35 um, two fingers
-     - 14 / 0.15 um, two fingers
+     - 10.65 / 0.46 um, two fingers
+     - 14 / 0.15 um, 16 fingers of 0.875 um
      - signal, sets g
    * - g3, g6
-     - 8.1 / 0.35 um, two fingers
-     - 10.1 / 0.15 um, two fingers, sources on vregq
+     - 6.62 / 0.46 um, two fingers
+     - 9.5 / 0.15 um, 10 fingers of 0.95 um, sources on vregq
      - cross-coupled pair, over-cancels at vregq = vreg so the Q loop only lowers vregq
    * - g4, g5
-     - 5.75 / 0.35 um
-     - 5.75 / 0.15 um
+     - 4.79 / 0.46 um, two fingers
+     - 6.4 / 0.15 um, 8 fingers of 0.8 um
      - diode loads, common-mode conductance with g3 and g6
 
-The pair's NMOS halves are 0.58 of g1, its PMOS halves 0.72 of g1, and the diode loads are 0.41 of g1.
+cells/ota.spice writes each PMOS finger as an instance of its own, as extraction gives them.
+The kit's threshold shift for the process corner and its model bin both follow the width of each instance, so a single instance of 14 um with nf = 16 would read a threshold about 37 mV away from the drawn fingers at the ss and ff corners.
+The layout script draws the fingers of one device side by side.
+
+Linearity at the low end of the fast range
+------------------------------------------
+
+THD at full scale is set by the cells' transconductance at the large swings of nodes 2 and 4 (about 170 mV peak differential, Iin over g).
+The ladder cancels the cell's nonlinearity at DC, but at 10 MHz the distorted voltages of nodes 2 and 4 reach the damping cell and the capacitors, so about a third of a cell's own distortion reaches the output.
+At the 80 MHz rail of the cold corners a cell with 7 um PMOS fingers and 0.35 um NMOS sat with its NMOS near weak inversion (gm/Id about 24 /V), and THD was -31.8 dBc at fast_cold.
+The cell must run at a higher overdrive for its g, which means a lower K for the same node capacitance, and the headroom for it comes from the PMOS threshold.
+
+- In fingers of 0.65 um to 1 um the pfet_01v8 threshold at 0.15 um is about 65 mV lower than in fingers of 5 um to 7 um (0.820 V against 0.887 V at slow_cold, 0.664 V against 0.720 V at fast_cold, kit models at a 0.75 V gate).
+  The fingers stay inside the model bin from 0.55 um to 1 um.
+- The NMOS go from 0.35 um to 0.46 um at the gate area of g1's former 14 um, which lowers K by about 30 % at the same input capacitance.
+- The longer NMOS cost about 9 % of the tune reach at slow_cold for about 0.3 dB of THD at fast_cold, against about 5 % of reach and 0.7 dB of THD for 4 % more node capacitance, which also costs about 0.2 dB of dynamic range.
+  Node 1 is left without a capacitor of its own, because the drawn node already sits near the 435 fF row and the reach at slow_cold near its limit.
+
+The three rows meet together only just: THD at fast_cold's 80 MHz point, the fast range at slow_cold's top and the dynamic range at slow_hot (the Results of the README give the figures of the sign-off run).
 
 Q control window
 ----------------
 
 The pair runs from ``vregq``, which the Q loop can only lower below ``vreg``.
 Every cell must therefore be over-cancelled at vregq = vreg, at every corner and tune input the loop has to serve, and by more than the sensing's systematic error.
-The least over-cancelled point is fast_cold at the 80 MHz rail, and the most over-cancelled is slow_hot at the top of the tune input, where the replica's drive 16 |e| g is largest.
-We widen only the PMOS halves of g3 and g6, because only they are in the loop's reach, and leave the NMOS halves at 8.1 um, where they set the off end at slow_cold.
+The least over-cancelled point is fast_cold at the 80 MHz rail, and the most over-cancelled is slow_cold at the 120 MHz rail.
+We size the PMOS halves of g3 and g6, because only they are in the loop's reach, and leave the NMOS halves where they set Gc with the diode loads.
 
-``make q_window`` (sweeps/q_window.py, schematic cell alone, ``vregq`` from a source, no mismatch) finds the rail of each lock corner at which g is 0.495 mS (80 MHz) and 0.743 mS (120 MHz), and also takes the top of the tune input (1.54 V).
-It prints the residual e at vregq = vreg and the drop vreg - vregq at which e is zero, and keeps its full table with the design records.
-The least and most over-cancelled points are given below.
+``make q_window`` (sweeps/q_window.py, schematic cell alone, ``vregq`` from a source, no mismatch) finds the rail of each lock corner at which g is 0.530 mS (80 MHz) and 0.795 mS (120 MHz), and also takes the top of the tune input (1.54 V).
+It prints the residual e at vregq = vreg and the drop vreg - vregq at which e is zero, and keeps its full table in doc/records/q_window.txt.
 
 .. list-table::
    :header-rows: 1
 
    * - PMOS half of g3, g6 (um)
      - e and drop at fast_cold, 80 MHz
-     - e and drop at slow_cold, 80 MHz
+     - e and drop at slow_cold, 120 MHz
      - e and drop at slow_hot, 1.54 V
      - 16 abs(e) g at slow_hot, 1.54 V (mS)
-   * - 8.1
-     - +1.31 %, -3.0 mV
-     - -5.81 %, 13.7 mV
-     - -7.76 %, 64.9 mV
-     - 2.76
+   * - 9.2
+     - -1.90 %, 4.2 mV
+     - -9.65 %, 27.7 mV
+     - -8.49 %, 60.6 mV
+     - 2.41
+   * - 9.5 (drawn)
+     - -2.22 %, 4.9 mV
+     - -10.42 %, 29.2 mV
+     - -9.33 %, 64.8 mV
+     - 2.65
    * - 9.8
-     - -1.48 %, 3.1 mV
-     - -8.50 %, 18.6 mV
-     - -11.89 %, 83.7 mV
-     - 4.24
-   * - 10.1 (drawn)
-     - -2.23 %, 4.6 mV
-     - -8.99 %, 19.4 mV
-     - -12.60 %, 86.4 mV
-     - 4.50
-   * - 10.2
-     - -2.52 %, 5.2 mV
-     - -9.26 %, 19.9 mV
-     - -12.86 %, 87.4 mV
-     - 4.59
+     - -2.52 %, 5.5 mV
+     - -11.17 %, 30.6 mV
+     - -10.15 %, 68.7 mV
+     - 2.88
 
-We aim at about 2 % of g at fast_cold's 80 MHz rail and no less than 1.8 %, and draw 10.1 um, which gives 2.2 %.
-The kit's pfet_01v8 changes model bin at 5 um a finger, so e falls about twice as fast with width above 10 um as below it.
-10.0 um sits on the bin edge and 10.05 um gives only 2.1 %, so 10.1 um keeps the fingers (5.05 um) clearly inside one bin.
-The replica's drive at slow_hot's top rises from 2.8 mS to 4.5 mS, which the sensing must hold linear.
-
-With the first cut's Q rail sensing the window was not usable at the top of the tune input.
-In ``signoff sim signoff/haalf.toml tune --corner slow_cold --at vtune=0.55,slow=0`` (extracted core, commit 6487227, with an operating-point print added to its deck) the replica's operating point was latched, with its outputs at 0.23 V and 0.93 V against a 0.62 V trip point and the series gate at 12 mV.
-vregq then sat 4.3 mV under vreg instead of the 28.5 mV of the plain cell's null, the DC gain was +2.96 dB (a residual near -7 % of g) and the cutoff read 145.2 MHz.
-The third Q rail attempt (the note on Q rail sensing) holds the replica linear there, and the same tune row reads 133.0 MHz at slow_cold in the sign-off run of ``.ci/run`` on a clean clone of commit 150fcc4.
+We aim at about 2 % of g at fast_cold's 80 MHz rail and no less than 1.8 %, and draw 9.5 um, which gives 2.2 %.
+The replica's drive at slow_hot's top is 2.65 mS, under the 3.5 mS that qtune's clamp stage holds.
 
 The lengths come from the threshold sum.
-In the device length table below, at minimum length the slow_cold sum of Vtn and Vtp is 1.516 V, only 24 mV under the highest rail (1.54 V, 2.8 x 0.55 V), and the headroom ratio is 1.33.
-The lvt NMOS threshold falls with length, and the PMOS threshold rises with it, so the NMOS is long and the PMOS is kept at minimum.
-At Ln = 0.5 um the cell gains no headroom over 0.35 um (1.53 for both) for 29 % more input capacitance per g.
-At Ln = 0.25 um it has the same headroom ratio (1.54) and 6 % less input capacitance per g, but only 33 mV of overdrive at slow_cold and 1.54 V, against 68 mV at 0.35 um.
-Any PMOS longer than 0.15 um puts the threshold sum 0.07 V to 0.19 V above 1.54 V at slow_cold, and the cell then needs 6 to 27 times the width and 5 to 29 times the input capacitance for the same g.
+The device length table below was made on an earlier cell (two fingers a device, NMOS at 0.35 um), before the PMOS were split into narrow fingers, and was not run again.
+It shows why the PMOS stays at minimum length.
 
 Device length table
 -------------------
@@ -315,11 +317,8 @@ This is the reason for its mismatch spread below.
 Operating point
 ---------------
 
-The 100 MHz point was planned at g = 0.581 mS, which is C1 (0.354 pF per side, estimated) times 2 pi 100 MHz over 0.3827.
-At the tt corner that g lies at vreg = 1.280 V, which is vtune = 0.457 V on the 2.8 x vtune rail.
-The drawn core had 376.8 fF per side at node 1 (nodes bench, tt, extracted) with the pair at 8.1 um, so the ota bench judges the cell at 0.619 mS, at vreg = 1.285 V at tt.
-With the PMOS halves at 10.1 um node 1 reads 384.1 fF (``signoff run signoff/lpf_core.toml``, tt, extracted), which would put the 100 MHz point at 0.631 mS.
-The ota bench and the Q window sweep still use 0.619 mS.
+The drawn core reads 404.6 fF per side at node 1 (``signoff run signoff/lpf_core.toml``, nodes bench, tt, extracted), which puts the 100 MHz point at g = 0.663 mS (C1 times 2 pi 100 MHz over 0.3827).
+The ota bench, the common-mode bench and the Q window sweep use 0.663 mS.
 
 Bench results
 -------------
@@ -413,7 +412,9 @@ The notes "Residual output conductance moves with the process corner" and "Trans
 Node 1
 ------
 
-Node 1 holds no capacitor of its own, because its parasitic alone fills C1.
+Node 1 holds no capacitor of its own.
+The drawn core reads 404.6 fF per side there (tt, extracted), of which the mixer pin makes 100 fF and the cells, their wiring and the off switch the rest.
+The budget below is the planning estimate of the first cut, kept for the reasoning that follows it.
 Per side at tt, from the ota bench (``signoff sim signoff/haalf.toml ota --corner tt``, schematic), the switch note and cells/lpf_core.spice:
 
 .. list-table::
@@ -464,7 +465,7 @@ With the injection at node 4, node 3 follows node 4 through x43 and the rest of 
 The loop is cut at the gates of x43, which draw no current at DC, so the product of the two ratios at 1 Hz is the loop gain.
 The node common modes are read at the end of a 500 ns transient that kicks node 4 by a few millivolts, because the operating point solver also finds the balanced but unstable state of a latching ladder.
 
-Figures from ``signoff sim signoff/haalf.toml cm --corner CORNER`` (schematic):
+Figures of the first cut from ``signoff sim signoff/haalf.toml cm --corner CORNER`` (schematic); the present figures are in the README's Results:
 
 .. list-table::
    :header-rows: 1

@@ -39,7 +39,7 @@ Four erramp cells in parallel drive the gate of the series device.
 The erramp's compensation node is named ``zero``, because ngspice treats a node named ``null`` as global, which once joined the compensation of every erramp on the chip.
 When the replica is over-cancelled, the gate rises and ``vregq`` falls, which weakens g3 and g6 until the null is reached.
 
-A fixed share of the string current (1.25 uA) is sourced into ``outp`` and sunk from ``outn``, which shifts the null by about +0.3 % of g and centres the remaining error of the 80 mV split and the divider load between the corners.
+A fixed share of the string current (about 2.4 uA, 0.2375 of the reference) is sourced into ``outp`` and sunk from ``outn``, which shifts the null by about +0.55 % of g and centres the remaining error of the 80 mV split and the divider load between the corners.
 Because it is a share of the string current, the shift scales with v.
 
 The sensing resistors are chosen for gain, not stiffness.

@@ -154,23 +154,17 @@ class Drawing:
         return columns
 
 
-def merge_fingers(devices):
-    """One device for each group of single-finger instances that share nets, model and size."""
-    groups = {}
+def drawn_fingers(devices):
+    """Devices written as one finger with m are drawn as m fingers of that width."""
+    drawn = []
     for name, nets, model, parameters in devices:
-        key = (tuple(nets), model, parameters["l"], parameters["w"], parameters.get("nf", 1))
-        groups.setdefault(key, []).append((name, nets, model, parameters))
-    merged = []
-    for (_, _, _, _, fingers), members in groups.items():
-        name, nets, model, parameters = members[0]
-        if len(members) > 1:
-            if fingers != 1:
-                raise SystemExit(f"{name}: repeated instances must be single fingers")
-            parameters = dict(parameters, w=parameters["w"] * len(members), nf=len(members))
-            for key in ("ad", "as", "pd", "ps"):
-                parameters.pop(key, None)
-        merged.append((name, nets, model, parameters))
-    return merged
+        count = int(parameters.get("m", 1))
+        if count > 1:
+            if int(parameters.get("nf", 1)) != 1 or int(parameters.get("mult", count)) != count:
+                raise SystemExit(f"{name}: a device with m must be one finger with mult equal to m")
+            parameters = dict(parameters, w=parameters["w"] * count, nf=count)
+        drawn.append((name, nets, model, parameters))
+    return drawn
 
 
 def fingers_of(parameters):
@@ -451,7 +445,7 @@ def unit_groups(instances):
 # TOP CELL
 def build(out_path):
     ota_ports, ota_devices = read_subckt(ROOT / "cells/ota.spice", "ota")
-    ota_devices = merge_fingers(ota_devices)
+    ota_devices = drawn_fingers(ota_devices)
     _, switch_devices = read_subckt(ROOT / "cells/tgate.spice", "tgate")
     _, core = read_subckt(ROOT / "cells/lpf_core.spice", "lpf_core")
     if any(instance[0].lower().startswith(("c", "r")) for instance in core):

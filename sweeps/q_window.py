@@ -33,14 +33,13 @@ class SweepError(Exception):
 def cell_with_pmos_pair(width):
     """cells/ota.spice with the PMOS halves of g3 and g6 at width, in their drawn finger count."""
     text = CELL.read_text()
-    pattern = r"^(xp[36]f\d+ .*?sky130_fd_pr__pfet_01v8) w=\S+ l=0\.15 ad=\S+ as=\S+ pd=(\S+) ps=(\S+)"
-    count = len(re.findall(pattern, text, flags=re.M))
-    if count == 0 or count % 2:
-        raise SweepError(f"cells/ota.spice: {count} finger instances of the pair's PMOS halves")
-    finger = width / (count // 2)
+    pattern = r"^(xp[36] .*?sky130_fd_pr__pfet_01v8) w=\S+ l=0\.15 m=(\d+) mult=(\d+) ad=\S+ as=\S+"
+    counts = [int(found[1]) for found in re.finditer(pattern, text, flags=re.M)]
+    if len(counts) != 2 or counts[0] != counts[1]:
+        raise SweepError(f"cells/ota.spice: pair PMOS halves with finger counts {counts}, not two equal ones")
+    finger = width / counts[0]
     junction = round(0.25 * finger, 4)
-    text = re.sub(pattern, rf"\1 w={finger:.4g} l=0.15 ad={junction:g} as={junction:g} pd=\2 ps=\3", text, flags=re.M)
-    return text
+    return re.sub(pattern, rf"\1 w={finger:.4g} l=0.15 m=\2 mult=\3 ad={junction:g} as={junction:g}", text, flags=re.M)
 
 
 # CONTROL BLOCKS
