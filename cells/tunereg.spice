@@ -4,7 +4,7 @@
 xamp feedback vtune gate vdd vss erramp
 
 * PASS DEVICE
-xpass vreg gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=88 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 880 um, carries the filter and the Q replica at ff, 1.71 V, 85 C and vreg 1.538 V with the gate 0.21 V off ground
+xpass vreg gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=88 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 880 um, carries the filter and the Q replica at ff, 1.71 V, 85 C and vreg 1.539 V with the gate 0.25 V off ground
 
 * DIVIDER
 * Eighteen units over ten give the tap at sense/2.8 with heads and bodies in the same ratio at every corner.

@@ -4,7 +4,7 @@ Core layout (lpf_core)
 The drawn core holds the eight transconductors, the node and range capacitor arrays and the 24 transmission gates.
 It is drawn by ``layout/lpf_core.py``, a plain klayout.db script that reads every device size from cells/ota.spice, cells/tgate.spice and cells/lpf_core.spice, so a rerun draws the sizes that those files hold.
 ``make layout`` writes build/gds/lpf_core.gds, and ``make signoff`` builds it first.
-The core measures 467.1 um x 124.8 um (58286 um2, ``make layout`` and ``signoff run signoff/lpf_core.toml``).
+The core measures 466.7 um x 124.3 um (58014 um2, ``make layout`` and ``signoff run signoff/lpf_core.toml``).
 
 .. image:: lpf_core.png
 
@@ -21,9 +21,10 @@ From the top down, the core has four bands:
   Nodes 1 and 3 and the outputs share one pair of tracks, and nodes 2 and 4 the other, because their spans do not overlap.
 - The switch row, with ``en`` and ``en_n`` in metal 2, ``vdd`` and ``vss`` in metal 1.
   The gates of each node are placed above its range array, the p side to the left of the n side.
-- The capacitor arrays, one node after the other: C1 and R1, then C2 and R2, C3 and R3, C4 and R4.
+- The capacitor arrays, one node after the other: R1, then C2 and R2, C3 and R3, C4 and R4.
+  A node-1 capacitor, where cells/lpf_core.spice lists one, is drawn before R1 in the same way as C2 to C4.
 
-The cells are placed in four slices that follow the arrays.
+The cells are placed in four slices, and the cells set the width of slices 1 to 3.
 xdamp, x21 and x12 are the first three cells, next to ``inp`` and ``inn`` at the left end of the node-1 tracks, so node 1 has the shortest wiring.
 x32 and x23 sit over slice 2, x43 and x34 over slice 3, and xout over slice 4, next to ``outp`` and ``outn`` at the right end.
 Cell pins drop to their track on metal 3, and the switches and node arrays rise to theirs on metal 4.
@@ -50,7 +51,7 @@ Where a metal 4 riser would land under a cell's metal 3 drop, it steps along its
 Cells and switches
 ------------------
 
-Each ota PMOS is drawn with the finger count of its nf in cells/ota.spice, and each NMOS as two fingers with its drain on the shared inner diffusion.
+Each ota PMOS is drawn as the m fingers that cells/ota.spice gives it, and each NMOS as two fingers with its drain on the shared inner diffusion.
 The PMOS sources are on the even diffusion columns and rise in metal 1 to ``vreg``, or through via1 to the ``vregq`` rail for g3 and g6.
 The drains are on the odd columns and are joined by a metal 1 strap under the diffusion.
 The NMOS and PMOS of one inverter share a column, and the NMOS drain strip runs through the gap to the strap in metal 1.
@@ -66,17 +67,17 @@ The six columns are ordered g1, g4, g3, g6, g5, g2, so the ``outp`` and ``outn``
      - NMOS fingers
    * - g1, g2
      - 16 x 0.875 um
-     - 2 x 5.85 um
+     - 2 x 5.325 um
    * - g3, g6
-     - 10 x 0.9 um
-     - 2 x 3.625 um
+     - 10 x 0.95 um
+     - 2 x 3.31 um
    * - g4, g5
      - 8 x 0.8 um
-     - 2 x 2.625 um
+     - 2 x 2.395 um
 
 The cell width is set by the 68 PMOS fingers in one row, and the columns are 0.3 um apart.
-The cell outline is 49.5 um wide, and the drawn cell measures 48.7 um x 12.25 um between the rail centres.
-The row height is set by the 5.85 um NMOS fingers of g1 and g2 and the 0.9 um PMOS fingers of g3 and g6.
+The drawn cell measures 48.7 um x 11.78 um.
+The row height is set by the 5.325 um NMOS fingers of g1 and g2 and the 0.95 um PMOS fingers of g3 and g6.
 
 Each tgate NMOS has two 14 um fingers with ``a`` on the inner diffusion, as in cells/tgate.spice, and the PMOS continues the inner and right columns above it.
 The fingers end more than 15 um from the rail's tap, which Magic's LU.2 rule refuses, so a substrate tap runs beside every NMOS.
@@ -84,7 +85,7 @@ The fingers end more than 15 um from the rail's tap, which Magic's LU.2 rule ref
 MIM arrays
 ----------
 
-Each floating capacitor is two halves turned over, and each half is equal units of cap_mim_m3_1 (two for C1, four for the others).
+Each floating capacitor is two halves turned over, and each half is four equal units of cap_mim_m3_1.
 The rows run A, B, B, A, where A has its top plate on the p side and B on the n side, so both halves share one centroid.
 Every active row has a dummy unit at each end and the array has a dummy row above and below.
 The dummies have top and bottom plates shorted, so LVS drops them.
@@ -94,7 +95,7 @@ The top plates of a row are reached through two via3 rows along their upper edge
 The end dummies sit on their row's bottom plate, the upper dummy row hangs on the p spine and the lower one on the n spine, so no plate floats and both sides carry the same dummy load.
 The unit side is set so that four units hold the former single half within 0.1 %, by the kit's area and perimeter terms.
 The table gives that first split.
-C2 to C4 have since been sized from the extracted nodes by ``make node_caps``, and with the pair's PMOS halves at 10.1 um their units are 4.49 um, 5.81 um and 5.92 um (4.44 um, 5.75 um and 5.85 um before), which puts nodes 2 to 4 within 0.15 % of the ladder's ratios to node 1 at tt (extracted).
+C2 to C4 have since been sized from the extracted nodes by ``make node_caps``, and with the present cell their units are 4.62 um, 6.00 um and 6.11 um, which puts nodes 2 to 4 within 0.2 % of the ladder's ratios to node 1 at tt (extracted). The range units were scaled with the node totals to 5.48 um, 9.33 um, 11.31 um and 11.13 um.
 
 .. list-table::
    :header-rows: 1
@@ -150,22 +151,22 @@ The same deck at 1 GHz and 4 GHz read 370.6 fF and 378.4 fF with the pair at 8.1
      - Extracted (fF)
      - Drawn wiring (fF)
    * - tt
-     - 330.7
-     - 384.1
-     - 53.4
+     - 326.2
+     - 404.6
+     - 78.4
    * - slow_cold
-     - 318.5
-     - 371.9
-     - 53.4
+     - 316.4
+     - 394.9
+     - 78.5
    * - fast_hot
-     - 313.4
-     - 369.4
-     - 56.0
+     - 316.4
+     - 396.4
+     - 80.0
 
 The transconductor note estimates 354 fF per side at tt (2 x 42.7 fF inputs, 2 x 68.6 fF outputs, 16.3 fF switch, 15 fF wire and the source's 100 fF).
-The table is from ``signoff run signoff/lpf_core.toml`` (extracted) and ``signoff sim signoff/lpf_core.toml nodes --corner C --schematic`` with the pair's PMOS halves at 10.1 um.
-The drawn core reads 384.1 fF at tt, 30.1 fF (8.5 %) over the estimate.
-The wiring inside the three cells and the node-1 tracks adds about 53 fF where 15 fF was assumed, and the wider PMOS halves of g3 and g6 (drains and gates on node 1) add 6.1 fF in the schematic and 7.3 fF extracted (376.8 fF with the pair at 8.1 um).
+The table is from ``signoff run signoff/lpf_core.toml`` (extracted) and ``signoff sim signoff/lpf_core.toml nodes --schematic`` with the present cell.
+The drawn core reads 404.6 fF at tt, 50.5 fF (14 %) over the estimate.
+The wiring inside the three cells, each 48.7 um wide with its 68 PMOS fingers, and the node-1 tracks adds about 78 fF where 15 fF was assumed.
 That is within the 81 fF per side by which C1 can grow before the dynamic range is lost (the architecture, power and noise).
 The row node1_capacitance holds the extracted figure between 300 fF and 435 fF at every corner.
 The upper limit is the estimate plus that 81 fF.
@@ -174,7 +175,7 @@ The lower limit sits under the schematic figure at every corner, so a reading be
 Wire capacitance
 ----------------
 
-The table gives each node's extracted wire capacitance (``python3 layout/wire_caps.py`` on the netlist of ``signoff run signoff/lpf_core.toml``, tt, pair's PMOS halves at 10.1 um).
+The table gives each node's extracted wire capacitance (``python3 layout/wire_caps.py`` on the netlist of ``signoff run signoff/lpf_core.toml``, tt, present cell).
 A side's figure is all wire capacitance on that net, coupling to other nets included.
 The load per side for a differential signal adds the coupling between the two sides once more, because the other side moves the opposite way.
 
@@ -187,52 +188,52 @@ The load per side for a differential signal adds the coupling between the two si
      - p to n (fF)
      - Differential load per side (fF)
    * - 1 (inp, inn)
-     - 44.1
-     - 43.2
-     - 6.6
-     - 50.3
+     - 62.6
+     - 61.1
+     - 10.6
+     - 72.5
    * - 2
-     - 92.3
-     - 91.3
-     - 25.7
-     - 117.4
+     - 112.7
+     - 106.6
+     - 29.1
+     - 138.8
    * - 3
-     - 109.6
-     - 111.3
-     - 32.1
-     - 142.6
+     - 125.8
+     - 123.8
+     - 34.4
+     - 159.2
    * - 4
-     - 100.3
-     - 97.7
-     - 31.4
-     - 130.4
+     - 107.9
+     - 104.5
+     - 31.8
+     - 138.0
    * - out
-     - 22.6
-     - 22.9
-     - 5.7
-     - 28.4
+     - 24.8
+     - 24.1
+     - 5.1
+     - 29.6
    * - r1
-     - 42.9
-     - 43.5
-     - 20.8
-     - 64.0
+     - 44.4
+     - 45.0
+     - 21.6
+     - 66.3
    * - r2
-     - 84.0
-     - 85.6
-     - 32.6
-     - 117.4
+     - 87.2
+     - 88.9
+     - 34.0
+     - 122.1
    * - r3
-     - 106.4
-     - 108.3
-     - 38.9
-     - 146.3
+     - 110.5
+     - 112.6
+     - 40.6
+     - 152.2
    * - r4
-     - 105.1
-     - 107.0
-     - 38.3
-     - 144.4
+     - 109.1
+     - 111.1
+     - 40.0
+     - 150.1
 
-Nodes 2 to 4 carry 117 fF to 143 fF per side against the 15 fF that their MIM sizing assumed, which is 8 % to 10 % of C2 to C4.
+Nodes 2 to 4 carry 138 fF to 159 fF per side against the 15 fF that their MIM sizing assumed, which is 8 % to 12 % of C2 to C4.
 Node 1 moves by a different share, so the nodes do not scale together, and ``make node_caps`` sizes the units of C2 to C4 from the extracted nodes.
 The C2, C3 and C4 arrays alone (earlier scratch extractions of the same drawing routine, tt) give 12.1 fF, 16.0 fF and 16.3 fF per side to the substrate and 17.7 fF, 21.8 fF and 22.1 fF between the sides.
 That is about 40 % of the load per side of nodes 2 to 4, and the tracks, switches and cells make the rest.
@@ -252,13 +253,13 @@ Results
    * - lvs
      - 200 devices and 10 ports match
    * - pex
-     - 1718 fF of wiring, capacitance only
+     - 1790 fF of wiring, capacitance only
    * - spec, node1_capacitance
-     - met, 369.4 fF to 384.1 fF at tt, slow_cold and fast_hot
+     - met, 394.9 fF to 404.6 fF at tt, slow_cold and fast_hot
    * - faults, capacitor_half_not_turned
      - caught by lvs
 
-All come from ``signoff run signoff/lpf_core.toml -j 2`` on the extracted core, which takes 12 s.
+All come from ``signoff run signoff/lpf_core.toml -j 4`` on the extracted core, which takes about 30 s.
 The schematic figures of node 1 come from ``signoff sim signoff/lpf_core.toml nodes --corner C --schematic -j 2``.
 
 The planted fault tests/faults/capacitor_half_not_turned.patch draws every unit row as the first half.

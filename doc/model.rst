@@ -64,6 +64,10 @@ blocks are read again at the model's cutoff, at most three times more.
 Agreement with the transistors
 ------------------------------
 
+The records of this note were made on the design of commit ff67ed3 (the earlier cell, before the PMOS were
+split into narrow fingers) and were not run again. The sign-off's model row on the present cell is in the
+README's results.
+
 Tuned to 100 MHz in the fast range, from ``make model_parameters`` (model bench at each corner, extracted core),
 with the transistor figures of the pass and noise benches at the same tune input (pass nominal runs from
 ``signoff run signoff/haalf.toml``, noise from ``signoff sim signoff/haalf.toml noise --corner C`` and at slow_hot

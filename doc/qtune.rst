@@ -109,7 +109,7 @@ It runs tuned to 100 MHz at slow_cold and fast_hot, and at vtune 0.55 V at every
 Results
 -------
 
-The figures are from ``signoff run signoff/haalf.toml`` in ``.ci/run`` on a clean clone of commit 150fcc4, with the ota bench on the schematic cell at the g of the drawn node 1 (0.631 mS) and the filter benches on the extracted core.
+The figures are from ``make signoff`` on the design of commit 28c7ecd (narrow PMOS fingers, NMOS at 0.46 um), with the ota bench on the schematic cell at the g of the drawn node 1 (0.663 mS) and the filter benches on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -121,52 +121,52 @@ The figures are from ``signoff run signoff/haalf.toml`` in ``.ci/run`` on a clea
      - fast_hot
      - fast_cold
    * - residual_pct at 80 and 120 MHz (qloop, % of g)
-     - -0.05, -0.02
-     - +0.15, +0.18
-     - -0.05, -0.03
-     - -0.16, -0.17
-     - -0.12, -0.06
+     - +0.13, +0.10
+     - +0.21, +0.18
+     - +0.13, +0.09
+     - +0.14, +0.04
+     - +0.08, +0.03
    * - pm_deg at 80 and 120 MHz (qloop)
-     - 68.6, 64.8
-     - 63.9, 57.0
-     - 69.0, 68.0
-     - 78.3, 72.1
-     - 84.5, 75.0
+     - 70.9, 67.5
+     - 66.4, 60.9
+     - 70.6, 68.8
+     - 83.3, 80.0
+     - 84.6, 80.2
    * - pm_deg at vtune 0.25 and 0.55 (qloop)
-     - none, 48.6
-     - none, 53.8
-     - 96.2, 49.7
-     - 109.8, 45.7
-     - none, 49.8
+     - none, 54.5
+     - none, 58.7
+     - 92.0, 52.8
+     - 94.5, 76.6
+     - none, 65.2
    * - min abs(1 + T) at vtune 0.25 and 0.55 (qloop)
-     - 0.9999, 0.530
-     - 0.9998, 0.547
-     - 0.983, 0.543
-     - 0.983, 0.556
-     - 0.9999, 0.571
+     - 0.9992, 0.624
+     - 0.9990, 0.607
+     - 0.976, 0.599
+     - 0.972, 0.878
+     - 0.9991, 0.782
    * - common_pct, sigma of 20 samples (ota, % of g)
-     - 0.81
-     - 0.89
+     - 0.80
+     - 0.87
      -
      -
      -
    * - recover_us, latched start at 1.71 V, 100 MHz and vtune 0.55
-     - -, 1.39
-     - 2.07, 2.03
-     - -, 1.73
-     - 1.71, 1.03
-     - -, 1.03
+     - -, 1.38
+     - 2.02, 1.96
+     - -, 1.72
+     - 1.76, 1.25
+     - -, 1.09
    * - rail_difference_mv, 20 MHz
-     - 0.39
-     - 0.73
-     - 0.57
-     - 0.20
-     - 0.09
+     - 0.32
+     - 0.63
+     - 0.41
+     - 0.10
+     - 0.08
    * - vreg_ripple_mv, 20 MHz
-     - 2.62
-     - 2.20
-     - 2.34
-     - 2.89
-     - 2.65
+     - 2.09
+     - 1.65
+     - 1.73
+     - 2.39
+     - 2.27
 
 "none" means the loop gain reads a wrong sign at 10 Hz with a magnitude far under one, so there is no crossover.

@@ -52,8 +52,8 @@ Devices
 
 - Pass device: pfet_01v8 880 um / 0.15 um (88 units of 10 um).
   It carries the filter, the next-stage cell and the Q replica at vtune = 0.55 V.
-  The narrow PMOS fingers of the cells raise that load, and at the crossing ff, 1.71 V, 85 C the chip draws 32.6 mA there.
-  With 800 um the rail then stood at 1.534 V with the erramp output at 0.153 V and the loop had no crossover; with 880 um it stands at 1.538 V with the output at 0.21 V and 107 deg of margin (``signoff sim build/explore.toml loop --corner fast_hot --at vdd=1.71 --at vtune=0.55 --at slow=0`` on the schematic core, a configuration of the run, not kept).
+  The narrow PMOS fingers of the cells raise that load, and at the crossing ff, 1.71 V, 85 C the chip draws 31.3 mA there.
+  With 880 um the rail stands at 1.539 V with the erramp output at 0.25 V and 98 deg of margin (``signoff sim signoff/haalf.toml loop --corner fast_hot --at vdd=1.71 --at vtune=0.55 --at slow=0``, extracted core).
 - Input pair: pfet_01v8 40 um / 0.18 um, body to source.
   The pfet_01v8 threshold rises with length, so a short wide pair keeps the tail in saturation at vtune = 0.55 V and slow_cold (the note "Error amplifier input out of its common-mode range").
 - Tail and bias mirrors: pfet_01v8 32 um / 1 um (20 uA) from a 16 um / 1 um diode, for a low overdrive.

@@ -8,6 +8,8 @@ A smaller cell does the opposite and loses headroom at the top of the rail.
 
 We ran candidate cells of other gate areas, NMOS lengths and PMOS widths on transistors, took node 1, g, noise, distortion and spread from those runs, and carried the spread through the ladder equations (haalf/ladder.py) to the worst of 20 samples of passband error.
 cells/ota.spice is not changed by this study.
+The study's base cell is the drawn cell of that time, with two fingers a device, kept in sweeps/sizing_cell.spice.
+The present cell splits its PMOS into narrow fingers (the transconductor note), and the study was not run again on it.
 
 Candidates
 ----------

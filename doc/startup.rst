@@ -157,7 +157,8 @@ The fast_hot line is for information only.
 Runs
 ----
 
-Every run simulates the schematics cells/haalf.spice, cells/tunereg.spice (800 um pass device), cells/erramp.spice, cells/qtune.spice, cells/ota.spice and cells/rangebuf.spice, with the core extracted from build/gds/lpf_core.gds (``make layout``).
+The tables of this note were run on the design of commit a901d61 (the earlier cell, with the 800 um pass device) and not again; the present start-up, latch and power figures, from ``make signoff`` on the design of commit 28c7ecd, are in the README's results.
+Every run of these tables simulates the schematics cells/haalf.spice, cells/tunereg.spice (800 um pass device), cells/erramp.spice, cells/qtune.spice, cells/ota.spice and cells/rangebuf.spice, with the core extracted from build/gds/lpf_core.gds (``make layout``).
 
 - Start-up: ``signoff sim signoff/haalf.toml startup --corner CORNER -j 2 --samples 0`` for tt, slow_cold, slow_hot and fast_hot.
 - Latched start: ``signoff sim signoff/haalf.toml latch --corner CORNER --at vdd=1.71 -j 2 --samples 0`` for slow_cold and fast_hot.

@@ -13,7 +13,7 @@ from pathlib import Path
 from PIL import Image
 
 ROOT = Path(__file__).resolve().parent.parent
-RUN = Path("build/signoff/haalf/faults/clean-spec/run/spec")
+RUN = Path("build/signoff/haalf/spec")
 CONFIGURATION = Path("signoff/haalf.toml")
 PENDING = Path("signoff/pending")
 TEMPLATE = Path("doc/datasheet.md.in")

@@ -17,7 +17,7 @@ from haalf.testbench import Testbench
 from datasheet import DatasheetError, display, read_log
 
 ROOT = Path(__file__).resolve().parent.parent
-RUN = Path("build/signoff/haalf/faults/clean-spec/run/spec")
+RUN = Path("build/signoff/haalf/spec")
 OUT = ROOT / "build" / "datasheet"
 DOC = ROOT / "doc"
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot", "fast_cold")

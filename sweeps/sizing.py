@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from haalf import kit, ladder
 
 RUN = kit.ROOT / "build" / "ladder" / "sizing"
-CELL = kit.ROOT / "cells" / "ota.spice"
+CELL = kit.ROOT / "sweeps" / "sizing_cell.spice"
 FREQUENCY = 100e6
 OMEGA = 2 * np.pi * FREQUENCY
 BOLTZMANN = 1.380649e-23
@@ -145,7 +145,7 @@ def scaled_cell(width, length_n, pair_width=None, text=None, pmos_ratio=1.0, pmo
             device_width = round(device_width, 2)
             length = length_n if match[4] == "nfet_01v8_lvt" else float(match[6])
             if not re.search(r" nf=2\b", line):
-                raise SizingError(f"cells/ota.spice: {match[2]} is not drawn with two fingers")
+                raise SizingError(f"{CELL.name}: {match[2]} is not drawn with two fingers")
             junction = round(0.25 * device_width, 4)  # two fingers, shared drain
             perimeter = round(device_width + 1, 3)
             line = (f"{match[1]} w={device_width:g} l={length:g} nf=2"
@@ -155,7 +155,7 @@ def scaled_cell(width, length_n, pair_width=None, text=None, pmos_ratio=1.0, pmo
             changed += 1
         lines.append(line)
     if changed != 12:
-        raise SizingError(f"cells/ota.spice: {changed} devices scaled, not 12")
+        raise SizingError(f"{CELL.name}: {changed} devices scaled, not 12")
     return "\n".join(lines) + "\n"
 
 
@@ -664,7 +664,7 @@ def main():
         raise SizingError("the drawn cell did not finish, and the dynamic range has no calibration")
     if ((drawn["width"], drawn["length_n"], drawn["pair_width"], drawn["pmos_ratio"])
             != (drawn_width(), DRAWN_LENGTH_N, pair_width(), 1.0)):
-        raise SizingError("the drawn candidate no longer matches cells/ota.spice")
+        raise SizingError(f"the drawn candidate no longer matches {CELL.name}")
     offset = range_offset(drawn)
     for figures in results:
         figures["thd_margin"] = THD_LIMIT - (BENCH_THD + figures[DISTORTION_CORNER]["hd3"]

@@ -20,13 +20,13 @@ def devices(text):
 # CELL NETLIST
 
 def test_scaled_cell_keeps_the_drawn_cell():
-    drawn = devices((ROOT / "cells" / "ota.spice").read_text())
+    drawn = devices(sizing.CELL.read_text())
     scaled = devices(sizing.scaled_cell(drawn["xn1"][0], 0.35, drawn["xn3"][0], pmos_pair_width=drawn["xp3"][0]))
     assert scaled == drawn
 
 
 def test_scaled_cell_scales_widths_and_nmos_length():
-    drawn = devices((ROOT / "cells" / "ota.spice").read_text())
+    drawn = devices(sizing.CELL.read_text())
     scaled = devices(sizing.scaled_cell(2 * drawn["xn1"][0], 0.5, 9.0))
     for name, (width, length, fingers) in scaled.items():
         if name[2] in "36":
@@ -58,13 +58,13 @@ def test_scaled_cell_widens_only_the_pmos_by_the_ratio():
 
 
 def test_scaled_cell_refuses_a_device_with_one_finger():
-    text = (ROOT / "cells" / "ota.spice").read_text().replace("w=14 l=0.15 nf=2", "w=14 l=0.15", 1)
+    text = sizing.CELL.read_text().replace("w=14 l=0.15 nf=2", "w=14 l=0.15", 1)
     with pytest.raises(sizing.SizingError, match="two fingers"):
         sizing.scaled_cell(14, 0.35, text=text)
 
 
 def test_scaled_cell_refuses_a_cell_without_its_devices():
-    text = (ROOT / "cells" / "ota.spice").read_text()
+    text = sizing.CELL.read_text()
     garbled = "\n".join(line for line in text.splitlines() if not line.startswith("xp6"))
     with pytest.raises(sizing.SizingError):
         sizing.scaled_cell(14, 0.35, text=garbled)

@@ -37,7 +37,7 @@ A second rail, vregq, feeds the cross-coupled inverters of every cell. qtune set
 
 ## Results
 
-Every figure below comes from `signoff run signoff/haalf.toml` (`make signoff`, as `.ci/run` calls it, run on a clean clone of commit 150fcc4), with the kit's corners tt, slow_cold (ss, 1.71 V, -20 C), slow_hot (ss, 1.71 V, 85 C), fast_hot (ff, 1.89 V, 85 C) and fast_cold (ff, 1.89 V, -20 C).
+Every figure below comes from `signoff run signoff/haalf.toml` (`make signoff`, as `.ci/run` calls it) on the design of commit 28c7ecd, with the kit's corners tt, slow_cold (ss, 1.71 V, -20 C), slow_hot (ss, 1.71 V, 85 C), fast_hot (ff, 1.89 V, 85 C) and fast_cold (ff, 1.89 V, -20 C).
 The filter benches (func, tune, pass, thd, noise, startup, latch, power, qloop, model) and the cm bench run the extracted core from `make layout` and `signoff/lpf_core.toml`, with the other blocks as schematics, and the ota bench runs the schematic cell.
 `signoff sim` labels every row "on the schematic" even where the core is extracted.
 Rows marked pending are listed with their reasons in `signoff/pending`.
@@ -46,61 +46,71 @@ The datasheet (`doc/datasheet.md`, written by `make datasheet` from the same run
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|---|
-| 10 MHz gain, half scale (dB) | -1 to 1 | -0.02 | 0.09 | 0.06 | -0.10 | -0.18 | met |
-| 400 MHz attenuation, half scale (dB) | 20 or more | 48.3 | 47.3 | 48.3 | 49.7 | 47.9 | met |
-| fc at vtune 0.25 V, fast range (MHz) | 80 or less | 0.115 | 0.003 | 0.196 | 3.342 | 0.043 | met |
-| fc at vtune 0.55 V, fast range (MHz) | 120 or more | 372.3 | 133.0 | 310.9 | 596.5 | 482.9 | met |
-| fc at vtune 0.25 V, slow range (MHz) | 20 or less | 0.2766 | 0.0008 | 0.0527 | 0.9175 | 0.0115 | met |
-| fc at vtune 0.55 V, slow range (MHz) | 30 or more | 97.8 | 35.7 | 79.2 | 154.7 | 129.0 | met |
-| fc at vtune 0.55 V, stretch (MHz) | 140 or more | 372.3 | 133.0 | 310.9 | 596.5 | 482.9 | stretch, missed at slow_cold |
-| passband error to 80 MHz, 20 samples, worst (dB) | 1 or less | 1.66 | 2.01 | 1.65 | 1.59 | 1.78 | out of reach |
-| attenuation at 200 MHz (dB) | 20 or more | 25.1 | 24.7 | 24.7 | 25.7 | 25.7 | met |
-| THD, full scale, 10 MHz (dBc) | -34 or less | -40.9 | -37.7 | -47.8 | -41.7 | -36.7 | met |
-| dynamic range (dB) | 48 or more |  |  | 49.45 |  |  | met (stretch 52 missed) |
-| regulator phase margin, worst of both tune ends and ranges (deg) | 45 or more | 89.5 | 77.6 | 92.4 | 93.7 | 81.2 | met |
-| rail settling after the supply ramp (us) | 5 or less | 0.00 | 0.06 | 0.02 | 0.90 | 0.00 | met |
-| node common-mode settling (us) | 5 or less | 0.58 | 0.16 | 0.14 | 0.96 | 0.80 | met |
-| power, fast range at 100 MHz (mW) | 30 or less | 9.38 |  |  |  |  | met |
-| model cutoff against the extracted core, tuned to 100 MHz (%) | 5 or less | 0.002 | 0.627 | 0.443 | 0.415 | 0.582 | met |
-| Q loop phase margin, tuned to 80 and 120 MHz (deg) | 45 or more | 68.6, 64.8 | 63.9, 57.0 | 69.0, 68.0 | 78.3, 72.1 | 84.5, 75.0 | met |
+| 10 MHz gain, half scale (dB) | -1 to 1 | -0.13 | -0.10 | -0.08 | -0.18 | -0.21 | met |
+| 400 MHz attenuation, half scale (dB) | 20 or more | 48.9 | 48.0 | 48.6 | 50.2 | 48.9 | met |
+| fc at vtune 0.25 V, fast range (MHz) | 80 or less | 0.164 | 0.004 | 8.383 | 8.099 | 0.059 | met |
+| fc at vtune 0.55 V, fast range (MHz) | 120 or more | 293.1 | 129.6 | 238.7 | 441.8 | 377.1 | met |
+| fc at vtune 0.25 V, slow range (MHz) | 20 or less | 0.0431 | 0.0011 | 2.220 | 2.138 | 0.0157 | met |
+| fc at vtune 0.55 V, slow range (MHz) | 30 or more | 75.3 | 33.7 | 59.5 | 112.7 | 98.8 | met |
+| fc at vtune 0.55 V, stretch (MHz) | 140 or more | 293.1 | 129.6 | 238.7 | 441.8 | 377.1 | stretch, missed at slow_cold |
+| passband error to 80 MHz, 20 samples, worst (dB) | 1 or less | 1.67 | 1.95 | 1.53 | 1.34 | 1.52 | out of reach |
+| attenuation at 200 MHz, without mismatch (dB) | 20 or more | 25.1 | 24.6 | 24.6 | 25.7 | 25.7 | met |
+| attenuation at 200 MHz, 20 samples, worst (dB) | 20 or more | 23.1 | 22.7 | 23.3 | 23.7 | 22.7 | met |
+| THD, full scale, 10 MHz, tuned to 100 MHz (dBc) | -34 or less | -44.5 | -46.5 | -47.5 | -40.6 | -38.9 | met |
+| THD, full scale, 10 MHz, tuned to 80 and 120 MHz (dBc) | -34 or less | -39.2, -47.4 | -38.9, -50.1 | -44.8, -49.7 | -37.8, -42.9 | -34.07, -42.6 | met |
+| dynamic range (dB) | 48 or more |  |  | 48.73 |  |  | met (stretch 52 missed) |
+| regulator phase margin, worst of both tune ends and ranges (deg) | 45 or more | 73.4 | 73.8 | 92.7 | 95.2 | 78.4 | met |
+| rail settling after the supply ramp (us) | 5 or less | 0.00 | 0.04 | 0.02 | 0.88 | 0.00 | met |
+| node common-mode settling (us) | 5 or less | 0.56 | 0.13 | 0.13 | 0.96 | 0.80 | met |
+| power, fast range at 100 MHz (mW) | 30 or less | 10.06 |  |  |  |  | met |
+| model cutoff against the extracted core, tuned to 100 MHz (%) | 5 or less | 0.101 | 0.316 | 0.251 | 0.039 | 0.120 | met |
+| Q loop phase margin, tuned to 80 and 120 MHz (deg) | 45 or more | 70.9, 67.5 | 66.4, 60.9 | 70.6, 68.8 | 83.3, 80.0 | 84.6, 80.2 | met |
 
-The passband error without mismatch is 0.25, 0.25, 0.18, 0.30 and 0.37 dB at the five corners.
+The attenuation at 200 MHz is judged both without mismatch (the row stopband_200mhz) and over the 20-sample mismatch run of the passband row, each sample tuned to 100 MHz on its own (our row stopband_200mhz_mismatch), because the specification states it with the mismatch run.
+THD is judged without mismatch.
+Cell mismatch leaves the second harmonic uncancelled, so on a mismatched sample THD at full scale can be worse than -34 dBc.
+The THD row is held at 100 MHz (thd_full_scale) and, by our row thd_full_scale_tune_ends, at 80 MHz and 120 MHz, because the specification names no tune point for it.
+It is met at fast_cold's 80 MHz point with 0.07 dB to spare.
+The cells there run close to weak inversion, and THD, the fast range at slow_cold's top and the dynamic range at slow_hot trade against each other through the cell's K and the node capacitance (the transconductor note), so all three now sit near their limits.
+
+The passband error without mismatch is 0.28, 0.28, 0.25, 0.34 and 0.33 dB at the five corners.
 The row is missed under mismatch in every recorded attempt, and it stands as out of reach with the records of three of them (doc/records/passband_error_1.txt to _3.txt, each the pass bench at the four corners of the lock of that time with 20 samples on one design). The note on passband error under mismatch and the sizing study give the analysis.
-All 100 samples tune to 100 MHz with the third Q rail attempt.
+All 100 samples tune to 100 MHz.
 The model's run of 250 sets of 20 samples at each of the four earlier corners (`make model_mismatch`, on the cell before the pair was widened) puts the median worst of 20 at 1.57, 1.92, 1.41 and 1.18 dB, and 0.4 %, 0 %, 2.8 % and 16.4 % of the sets within 1 dB.
 
 Both stretch rows are missed.
-The fast range reaches 133.0 MHz at slow_cold against 140 MHz. Two higher tune laws (17/6 and 31/11 of vtune) reached 154.4 MHz and 145.7 MHz there on the earlier cell, but both put the regulator into dropout at the crossing ff, 1.71 V, 85 C at the top of the tune input, so the law stays 2.8 x vtune (the note "Fast-range stretch against regulator dropout").
-The dynamic range is 49.45 dB at slow_hot against the 52 dB stretch, and it is out of reach by the same node-1 analysis as the passband row: the output noise current at a fixed cutoff rises as the square root of g, so 52 dB would need g 1.8 times lower, and g is set by C1, which is all parasitic already.
+The fast range reaches 129.6 MHz at slow_cold against 140 MHz. Two higher tune laws (17/6 and 31/11 of vtune) reached 154.4 MHz and 145.7 MHz there on an earlier cell, but both put the regulator into dropout at the crossing ff, 1.71 V, 85 C at the top of the tune input, so the law stays 2.8 x vtune (the note "Fast-range stretch against regulator dropout").
+The dynamic range is 48.73 dB at slow_hot against the 52 dB stretch, and it is out of reach by the same node-1 analysis as the passband row: the output noise current at a fixed cutoff rises as the square root of g, so 52 dB would need g 2.1 times lower, and g is set by C1, which is all parasitic already.
 
 ![Tuned response at the five corners, fast range](doc/response_fast.png)
 
 The plot is drawn by `make datasheet_plots` from the pass bench's nominal runs of the sign-off run (extracted core, no mismatch, tuned to 100 MHz).
 
-The Python model (`haalf/model.py`, the note on the Python model in `doc/model.rst`) agrees with the extracted core on the tuned cutoff to 0.63 % at worst in this run. Its records of passband error, noise and the whole tune input (`make model_parameters`, `make model_tuning`) were made on the cell before the pair was widened and are not rerun.
+The Python model (`haalf/model.py`, the note on the Python model in `doc/model.rst`) agrees with the extracted core on the tuned cutoff to 0.32 % at worst in this run. Its records of passband error, noise and the whole tune input (`make model_parameters`, `make model_tuning`) were made on an earlier cell and are not rerun.
 
 The project's own rows judge the transconductor, the common mode and the Q rail:
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|---|
-| residual output conductance, Q loop closed, tuned to 80 and 120 MHz (% of g) | -0.5 to 0.5 | -0.05, -0.02 | 0.15, 0.18 | -0.05, -0.03 | -0.16, -0.17 | -0.12, -0.06 | met |
-| g spread, 20 samples, sigma/mean (%) | 1.5 or less | 1.82 | 2.09 |  |  |  | out of reach |
-| residual spread, 20 samples, sigma (% of g) | 1.5 or less | 2.80 | 3.17 |  |  |  | out of reach |
-| common part of the residual, 20 samples, sigma (% of g) | printed | 0.81 | 0.89 |  |  |  | printed |
-| common-mode conductance over g | 0.95 or more | 1.008 | 0.958 | 0.952 | 1.079 | 1.104 | met |
-| common-mode loop gain through node 4 | 0.9 or less | 0.70 | 0.83 | 0.85 | 0.56 | 0.53 | met |
-| vreg ripple at 20 MHz, full scale (mV) | 5 or less | 2.62 | 2.20 | 2.34 | 2.89 | 2.65 | met |
-| vreg minus vregq at 20 MHz, full scale (mV) | 1 or less | 0.39 | 0.73 | 0.57 | 0.20 | 0.09 | met |
-| recovery from a latched replica at 1.71 V, tuned to 100 MHz (us) | 5 or less |  | 2.07 |  | 1.71 |  | met |
-| recovery from a latched replica at 1.71 V, vtune 0.55 V (us) | 5 or less | 1.39 | 2.03 | 1.73 | 1.03 | 1.03 | met |
-| Q loop phase margin at the tune ends, vtune 0.25 and 0.55 (deg) | 45 or more | none, 48.6 | none, 53.8 | 96.2, 49.7 | 109.8, 45.7 | none, 49.8 | pending at vtune 0.25 |
-| Q loop min abs(1 + T) at the tune ends, vtune 0.25 and 0.55 | 0.5 or more | 1.000, 0.530 | 1.000, 0.547 | 0.983, 0.543 | 0.983, 0.556 | 1.000, 0.571 | met |
+| residual output conductance, Q loop closed, tuned to 80 and 120 MHz (% of g) | -0.5 to 0.5 | 0.13, 0.10 | 0.21, 0.18 | 0.13, 0.09 | 0.14, 0.04 | 0.08, 0.03 | met |
+| g spread, 20 samples, sigma/mean (%) | 1.5 or less | 1.43 | 1.65 |  |  |  | out of reach |
+| residual spread, 20 samples, sigma (% of g) | 1.5 or less | 2.47 | 2.76 |  |  |  | out of reach |
+| common part of the residual, 20 samples, sigma (% of g) | printed | 0.80 | 0.87 |  |  |  | printed |
+| common-mode conductance over g | 0.95 or more | 1.063 | 1.000 | 1.000 | 1.144 | 1.166 | met |
+| common-mode loop gain through node 4 | 0.9 or less | 0.60 | 0.72 | 0.72 | 0.49 | 0.46 | met |
+| vreg ripple at 20 MHz, full scale (mV) | 5 or less | 2.09 | 1.65 | 1.73 | 2.39 | 2.27 | met |
+| vreg minus vregq at 20 MHz, full scale (mV) | 1 or less | 0.32 | 0.63 | 0.41 | 0.10 | 0.08 | met |
+| recovery from a latched replica at 1.71 V, tuned to 100 MHz (us) | 5 or less |  | 2.02 |  | 1.76 |  | met |
+| recovery from a latched replica at 1.71 V, vtune 0.55 V (us) | 5 or less | 1.38 | 1.96 | 1.72 | 1.25 | 1.09 | met |
+| Q loop phase margin at the tune ends, vtune 0.25 and 0.55 (deg) | 45 or more | none, 54.5 | none, 58.7 | 92.0, 52.8 | 94.5, 76.6 | none, 65.2 | pending at vtune 0.25 |
+| Q loop min abs(1 + T) at the tune ends, vtune 0.25 and 0.55 | 0.5 or more | 0.999, 0.624 | 0.999, 0.607 | 0.976, 0.599 | 0.972, 0.878 | 0.999, 0.782 | met |
 
 "none" means that the bench found no crossover or a wrong sign at its lowest frequency.
-The Q rail's third attempt (the note on Q rail sensing, and the design review's findings on the Q control window) widens the PMOS halves of the cross-coupled pair to 10.1 um, holds the sensing string's centre at the trip point, removes the replica's latched and middle states with a latch breaker, holds the rail difference with a 2 mA bleed through the series device, and gives the frequency-tuning master its own Q rail (`vregqm`, not loaded yet). Power at tt rose from 7.86 mW to 9.38 mW with it.
-The drawn core (`signoff run signoff/lpf_core.toml`) is DRC and LVS clean, 326.8 um x 129.0 um, with 384.1 fF per side at node 1 at tt against 435 fF.
+The g spread meets 1.5 % at tt and misses it at slow_cold, so the row stays out of reach.
+The cell runs every PMOS in fingers of 0.8 um to 0.95 um, where the kit's pfet_01v8 has a lower threshold, and its NMOS at 0.46 um, which lowers K at the same gate area (the transconductor note). Power at tt is 10.06 mW.
+The drawn core (`signoff run signoff/lpf_core.toml`) is DRC and LVS clean, 466.7 um x 124.3 um, with 404.6 fF per side at node 1 at tt against 435 fF.
 
-The design notes are in `doc/`: the transconductor and its length table (`doc/ota.rst`), the range switch (`doc/switch.rst`), the regulator (`doc/regulator.rst`), the start-up and power benches (`doc/startup.rst`), the Q rail (`doc/qtune.rst`), the drawn core (`doc/layout.rst`), the transconductor sizing study (`doc/sizing.rst`), the runs at the crossings of the corners (`doc/crossings.rst`), the Python model and its records (`doc/model.rst`), the datasheet (`doc/datasheet.md`), the design review (`doc/design_review.rst`), the out-of-reach records (`doc/records`) and one note for each design failure met so far, among them the Q loop at its off end in the middle of the tune input at slow_cold (`doc/failure_slow_cold_mid_tune.rst`) the stretch attempts (`doc/failure_stretch_dropout.rst`) and the replica resting in its unstable middle state (`doc/failure_replica_middle_state.rst`).
+The design notes are in `doc/`: the transconductor and its length table (`doc/ota.rst`), the range switch (`doc/switch.rst`), the regulator (`doc/regulator.rst`), the start-up and power benches (`doc/startup.rst`), the Q rail (`doc/qtune.rst`), the drawn core (`doc/layout.rst`), the transconductor sizing study (`doc/sizing.rst`), the runs at the crossings of the corners, made on the design of commit fe39a78 and not run again (`doc/crossings.rst`), the Python model and its records (`doc/model.rst`), the datasheet (`doc/datasheet.md`), the design review (`doc/design_review.rst`), the out-of-reach records (`doc/records`) and one note for each design failure met so far, among them the Q loop at its off end in the middle of the tune input at slow_cold (`doc/failure_slow_cold_mid_tune.rst`) the stretch attempts (`doc/failure_stretch_dropout.rst`) and the replica resting in its unstable middle state (`doc/failure_replica_middle_state.rst`).
 
 ## Set up and run
 

@@ -77,26 +77,31 @@ The source column follows the bench instead:
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | fast_cold | Margin | Worst at | Status | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `function_typical_passband` | -1 to 1 dB | -0.01625 |  |  |  |  | 0.9837 | tt | met | extracted core |
-| `function_typical_stopband` | at least 20 dB | 48.32 |  |  |  |  | 28.32 | tt | met | extracted core |
-| `function_passband` | -1 to 1 dB | -0.01625 | 0.08708 | 0.0579 | -0.1042 | -0.1753 | 0.8247 | fast_cold | met | extracted core |
-| `function_stopband` | at least 20 dB | 48.32 | 47.3 | 48.33 | 49.67 | 47.9 | 27.3 | slow_cold | met | extracted core |
-| `tune_fast_low` | at most 80 MHz | 0.1152 | 0.003176 | 0.1957 | 3.342 | 0.04253 | 76.66 | fast_hot slow=0 vtune=0.25 | met | extracted core |
-| `tune_fast_high` | at least 120 MHz | 372.3 | 133 | 310.9 | 596.5 | 482.9 | 13.03 | slow_cold slow=0 vtune=0.55 | met | extracted core |
-| `tune_slow_low` | at most 20 MHz | 0.2766 | 0.0008481 | 0.05265 | 0.9175 | 0.01153 | 19.08 | fast_hot slow=1 vtune=0.25 | met | extracted core |
-| `tune_slow_high` | at least 30 MHz | 97.85 | 35.73 | 79.15 | 154.7 | 129 | 5.727 | slow_cold slow=1 vtune=0.55 | met | extracted core |
-| `tune_fast_high_stretch` | at least 140 MHz | 372.3 | 133 | 310.9 | 596.5 | 482.9 | -6.971 | slow_cold slow=0 vtune=0.55 | stretch, missed | extracted core |
-| `passband_error` | at most 1 dB | 1.655 | 2.013 | 1.647 | 1.586 | 1.784 | -1.013 | slow_cold sample 9 | pending | extracted core |
-| `stopband_200mhz` | at least 20 dB | 25.11 | 24.7 | 24.69 | 25.74 | 25.75 | 4.689 | slow_hot | met | extracted core |
-| `thd_full_scale` | at most -34 dBc | -40.91 | -37.71 | -47.82 | -41.67 | -36.7 | 2.695 | fast_cold | met | extracted core |
-| `dynamic_range` | at least 48 dB |  |  | 49.45 |  |  | 1.448 | slow_hot | met | extracted core |
-| `dynamic_range_stretch` | at least 52 dB |  |  | 49.45 |  |  | -2.552 | slow_hot | stretch, missed | extracted core |
-| `regulator_phase_margin` | at least 45 deg | 89.46 | 77.64 | 92.42 | 93.67 | 81.18 | 32.64 | slow_cold slow=1 vtune=0.25 | met | extracted core |
-| `startup_rail` | at most 5 us | 0 | 0.06026 | 0.01848 | 0.8968 | 0 | 4.103 | fast_hot | met | extracted core |
-| `startup_operating_point` | at most 5 us | 0.5813 | 0.1568 | 0.1392 | 0.9639 | 0.8034 | 4.036 | fast_hot | met | extracted core |
-| `power` | at most 30 mW | 9.38 |  |  |  |  | 20.62 | tt | met | extracted core |
-| `q_loop_phase_margin` | at least 45 deg | 64.81 | 57 | 67.96 | 72.13 | 74.95 | 12 | slow_cold fc_mhz=120 | met | extracted core |
-| `model_cutoff_agreement` | at most 5 % | 0.001718 | 0.6269 | 0.4435 | 0.415 | 0.582 | 4.373 | slow_cold | met | model against extracted core |
+| `function_typical_passband` | -1 to 1 dB | -0.1251 |  |  |  |  | 0.8749 | tt | met | extracted core |
+| `function_typical_stopband` | at least 20 dB | 48.95 |  |  |  |  | 28.95 | tt | met | extracted core |
+| `function_passband` | -1 to 1 dB | -0.1251 | -0.09939 | -0.08086 | -0.1804 | -0.2088 | 0.7912 | fast_cold | met | extracted core |
+| `function_stopband` | at least 20 dB | 48.95 | 47.97 | 48.61 | 50.16 | 48.9 | 27.97 | slow_cold | met | extracted core |
+| `tune_fast_low` | at most 80 MHz | 0.1635 | 0.004281 | 8.383 | 8.099 | 0.05941 | 71.62 | slow_hot slow=0 vtune=0.25 | met | extracted core |
+| `tune_fast_high` | at least 120 MHz | 293.1 | 129.6 | 238.7 | 441.8 | 377.1 | 9.606 | slow_cold slow=0 vtune=0.55 | met | extracted core |
+| `tune_slow_low` | at most 20 MHz | 0.04307 | 0.001113 | 2.22 | 2.138 | 0.01571 | 17.78 | slow_hot slow=1 vtune=0.25 | met | extracted core |
+| `tune_slow_high` | at least 30 MHz | 75.31 | 33.7 | 59.46 | 112.7 | 98.84 | 3.696 | slow_cold slow=1 vtune=0.55 | met | extracted core |
+| `tune_fast_high_stretch` | at least 140 MHz | 293.1 | 129.6 | 238.7 | 441.8 | 377.1 | -10.39 | slow_cold slow=0 vtune=0.55 | stretch, missed | extracted core |
+| `passband_error` | at most 1 dB | 1.671 | 1.951 | 1.534 | 1.342 | 1.52 | -0.9507 | slow_cold sample 16 | pending | extracted core |
+| `stopband_200mhz` | at least 20 dB | 25.09 | 24.61 | 24.64 | 25.69 | 25.68 | 4.611 | slow_cold | met | extracted core |
+| `thd_full_scale` | at most -34 dBc | -44.54 | -46.5 | -47.46 | -40.56 | -38.89 | 4.889 | fast_cold | met | extracted core |
+| `dynamic_range` | at least 48 dB |  |  | 48.73 |  |  | 0.7296 | slow_hot | met | extracted core |
+| `dynamic_range_stretch` | at least 52 dB |  |  | 48.73 |  |  | -3.27 | slow_hot | stretch, missed | extracted core |
+| `regulator_phase_margin` | at least 45 deg | 73.39 | 73.75 | 92.71 | 95.19 | 78.44 | 28.39 | tt slow=0 vtune=0.25 | met | extracted core |
+| `startup_rail` | at most 5 us | 0 | 0.03654 | 0.01751 | 0.8755 | 0 | 4.125 | fast_hot | met | extracted core |
+| `startup_operating_point` | at most 5 us | 0.5592 | 0.1275 | 0.1295 | 0.9599 | 0.7959 | 4.04 | fast_hot | met | extracted core |
+| `power` | at most 30 mW | 10.06 |  |  |  |  | 19.94 | tt | met | extracted core |
+| `q_loop_phase_margin` | at least 45 deg | 67.55 | 60.93 | 68.79 | 80 | 80.17 | 15.93 | slow_cold fc_mhz=120 | met | extracted core |
+| `model_cutoff_agreement` | at most 5 % | 0.1014 | 0.3161 | 0.2513 | 0.03908 | 0.1195 | 4.684 | slow_cold | met | model against extracted core |
+
+The attenuation at 200 MHz is judged without mismatch in stopband_200mhz and over the 20-sample mismatch run of the passband row in stopband_200mhz_mismatch (Rows of our own).
+THD is judged without mismatch.
+Cell mismatch leaves the second harmonic uncancelled, so on a mismatched sample THD at full scale can be worse than -34 dBc.
+The row thd_full_scale tunes the fast range to 100 MHz and thd_full_scale_tune_ends to 80 MHz and 120 MHz.
 
 ### Rows of our own
 
@@ -104,60 +109,64 @@ These rows judge the transconductor, the common mode and the Q rail.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | fast_cold | Margin | Worst at | Status | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `ota_residual_conductance` | -0.5 to 0.5 % of g | -0.05474 | 0.1808 | -0.05469 | -0.166 | -0.1236 | 0.3192 | slow_cold fc_mhz=120 | met | extracted core |
-| `ota_g_spread` | at most 0.015 | 0.01817 | 0.02093 |  |  |  | -0.005926 | slow_cold, sigma/mean of 20 samples | pending | schematic cell |
-| `ota_residual_spread` | at most 1.5 % of g | 2.798 | 3.172 |  |  |  | -1.672 | slow_cold, sigma of 20 samples | pending | schematic cell |
-| `ota_common_mode_conductance` | at least 0.95 | 1.008 | 0.9582 | 0.9515 | 1.079 | 1.104 | 0.001503 | slow_hot | met | schematic cell |
-| `common_mode_loop_gain` | at most 0.9 | 0.6951 | 0.8329 | 0.8459 | 0.5644 | 0.5272 | 0.05405 | slow_hot | met | extracted core |
-| `regulator_ripple` | at most 5 mV | 2.622 | 2.203 | 2.341 | 2.892 | 2.649 | 2.108 | fast_hot | met | extracted core |
+| `thd_full_scale_tune_ends` | at most -34 dBc | -39.24 | -38.92 | -44.83 | -37.81 | -34.07 | 0.0718 | fast_cold fc_mhz=80 | met | extracted core |
+| `stopband_200mhz_mismatch` | at least 20 dB | 23.05 | 22.71 | 23.3 | 23.67 | 22.74 | 2.711 | slow_cold sample 7 | met | extracted core |
+| `ota_residual_conductance` | -0.5 to 0.5 % of g | 0.1341 | 0.2098 | 0.126 | 0.1403 | 0.08058 | 0.2902 | slow_cold fc_mhz=80 | met | extracted core |
+| `ota_g_spread` | at most 0.015 | 0.01427 | 0.01652 |  |  |  | -0.001517 | slow_cold, sigma/mean of 20 samples | pending | schematic cell |
+| `ota_residual_spread` | at most 1.5 % of g | 2.469 | 2.756 |  |  |  | -1.256 | slow_cold, sigma of 20 samples | pending | schematic cell |
+| `ota_common_mode_conductance` | at least 0.95 | 1.063 | 1 | 1 | 1.144 | 1.166 | 0.05023 | slow_cold | met | schematic cell |
+| `common_mode_loop_gain` | at most 0.9 | 0.5974 | 0.7207 | 0.718 | 0.4862 | 0.4613 | 0.1793 | slow_cold | met | extracted core |
+| `regulator_ripple` | at most 5 mV | 2.091 | 1.653 | 1.735 | 2.385 | 2.267 | 2.615 | fast_hot | met | extracted core |
 | `q_loop_margin_tune_ends` | at least 45 deg |  |  |  |  |  | no figure |  | pending, no figure (no margin exists at vtune 0.25 at tt, slow_cold and fast_cold, where the Q loop rests at its off end with the cells below threshold and the loop gain reads a wrong sign at 10 Hz, far under one in magnitude) | extracted core |
-| `q_loop_return_tune_ends` | at least 0.5 | 0.5298 | 0.5475 | 0.5428 | 0.5558 | 0.571 | 0.02982 | tt vtune=0.55 | met | extracted core |
-| `q_rail_latched_start_top` | at most 5 us | 1.391 | 2.03 | 1.728 | 1.026 | 1.033 | 2.97 | slow_cold vdd=1.71 vtune=0.55 | met | extracted core |
-| `q_rail_latched_start` | at most 5 us |  | 2.068 |  | 1.71 |  | 2.932 | slow_cold vdd=1.71 | met | extracted core |
-| `rail_difference_ripple` | at most 1 mV | 0.3925 | 0.7298 | 0.5737 | 0.2014 | 0.08751 | 0.2702 | slow_cold | met | extracted core |
+| `q_loop_return_tune_ends` | at least 0.5 | 0.6238 | 0.6065 | 0.5986 | 0.8779 | 0.7822 | 0.09857 | slow_hot vtune=0.55 | met | extracted core |
+| `q_rail_latched_start_top` | at most 5 us | 1.382 | 1.956 | 1.721 | 1.253 | 1.089 | 3.044 | slow_cold vdd=1.71 vtune=0.55 | met | extracted core |
+| `q_rail_latched_start` | at most 5 us |  | 2.021 |  | 1.76 |  | 2.979 | slow_cold vdd=1.71 | met | extracted core |
+| `rail_difference_ripple` | at most 1 mV | 0.3195 | 0.6263 | 0.408 | 0.1042 | 0.07722 | 0.3737 | slow_cold | met | extracted core |
 
 ### Row definitions
 
 | Row | Measured | Figure | Conditions |
 |---|---|---|---|
-| `function_typical_passband` | current gain of a half-scale 10 MHz tone, fast range, tuned to 100 MHz | `func.pass_gain_db` | tt only |
-| `function_typical_stopband` | attenuation of a half-scale 400 MHz tone, fast range, tuned to 100 MHz | `func.stop_atten_db` | tt only |
-| `function_passband` | current gain of a half-scale 10 MHz tone, fast range, tuned to 100 MHz | `func.pass_gain_db` | every corner |
-| `function_stopband` | attenuation of a half-scale 400 MHz tone, fast range, tuned to 100 MHz | `func.stop_atten_db` | every corner |
-| `tune_fast_low` | cutoff at the lowest tune input, fast range | `tune.fc_mhz` | at vtune = 0.25 and slow = 0 |
-| `tune_fast_high` | cutoff at the highest tune input, fast range | `tune.fc_mhz` | at vtune = 0.55 and slow = 0 |
-| `tune_slow_low` | cutoff at the lowest tune input, slow range | `tune.fc_mhz` | at vtune = 0.25 and slow = 1 |
-| `tune_slow_high` | cutoff at the highest tune input, slow range | `tune.fc_mhz` | at vtune = 0.55 and slow = 1 |
-| `tune_fast_high_stretch` | cutoff at the highest tune input, fast range | `tune.fc_mhz` | at vtune = 0.55 and slow = 0, stretch, gates nothing |
-| `passband_error` | largest deviation from the ideal Butterworth magnitude, DC to 80 MHz, DC gain included | `pass.err_db` | 20 mismatch samples, worst sample |
-| `stopband_200mhz` | attenuation at 200 MHz relative to the ideal DC gain | `pass.atten_200m_db` | every corner |
-| `thd_full_scale` | 100 uA peak differential at 10 MHz, fast range | `thd.thd_dbc` | every corner |
-| `dynamic_range` | full scale over output noise integrated to the cutoff, fast range | `noise.dr_db` | slow_hot only |
-| `dynamic_range_stretch` | full scale over output noise integrated to the cutoff, fast range | `noise.dr_db` | slow_hot only, stretch, gates nothing |
-| `regulator_phase_margin` | regulator loop with the filter as its load, both ends of the tune input, both ranges | `loop.pm_deg` | at vtune = 0.25, 0.55 and slow = 0, 1 |
-| `startup_rail` | regulated rail within 1% of final, from the supply reaching 1.71 V on a 10 us ramp, tuned to 100 MHz | `startup.vreg_settle_us` | every corner |
-| `startup_operating_point` | filter node common mode within 1% of final, from the supply reaching 1.71 V on a 10 us ramp, tuned to 100 MHz | `startup.op_settle_us` | every corner |
-| `power` | from the chip supply, fast range, tuned to 100 MHz | `power.p_mw` | tt only |
-| `q_loop_phase_margin` | Q loop cut at its control input, with the filter tuned to 80 MHz and to 120 MHz in the fast range as its load | `qloop.pm_deg` | at fc_mhz = 80, 120 |
-| `model_cutoff_agreement` | model cutoff against the transistor filter at the same tune input | `model.fc_err_pct` | every corner |
-| `ota_residual_conductance` | residual differential output conductance at 100 MHz of a probe cell on the filter's rails, Q loop closed, filter tuned to 80 MHz and to 120 MHz | `qloop.residual_pct` | at fc_mhz = 80, 120 |
-| `ota_g_spread` | one-sigma spread of cell g | `ota.g_ms` | 20 mismatch samples, sigma/mean, tt, slow_cold only |
-| `ota_residual_spread` | one-sigma spread of the residual output conductance | `ota.residual_pct` | 20 mismatch samples, sigma, tt, slow_cold only |
-| `ota_common_mode_conductance` | common-mode output conductance of one cell over g | `ota.gc_ratio` | every corner |
-| `common_mode_loop_gain` | DC common-mode loop gain of the ladder through node 4 | `cm.loop_gain` | every corner |
-| `regulator_ripple` | peak vreg ripple with a full-scale 10 MHz tone, tuned to 100 MHz | `thd.vreg_ripple_mv` | every corner |
-| `q_loop_margin_tune_ends` | Q loop, cut at the series gate, with the filter as its load, both ends of the tune input | `qloop.pm_deg` | at vtune = 0.25, 0.55 |
-| `q_loop_return_tune_ends` | smallest distance of the Q loop gain from the critical point, min \|1 + T\|, 10 Hz to 1 GHz, both ends of the tune input | `qloop.return_min` | at vtune = 0.25, 0.55 |
-| `q_rail_latched_start_top` | rails, replica and node common modes within 1% of final after a start from a replica latched either way, at the top of the tune input | `latch.recover_us` | at vtune = 0.55 and vdd = 1.71 |
-| `q_rail_latched_start` | rails, replica and node common modes within 1% of final after a start from a replica latched either way, tuned to 100 MHz | `latch.recover_us` | at vdd = 1.71, slow_cold, fast_hot only |
-| `rail_difference_ripple` | 20 MHz tone of vreg minus vregq with a full-scale 10 MHz input, tuned to 100 MHz | `thd.rail_difference_mv` | every corner |
+| `function_typical_passband` | current gain of a half-scale 10 MHz tone, fast range, tuned to 100 MHz | `func.pass_gain_db` | tt only, without mismatch |
+| `function_typical_stopband` | attenuation of a half-scale 400 MHz tone, fast range, tuned to 100 MHz | `func.stop_atten_db` | tt only, without mismatch |
+| `function_passband` | current gain of a half-scale 10 MHz tone, fast range, tuned to 100 MHz | `func.pass_gain_db` | every corner, without mismatch |
+| `function_stopband` | attenuation of a half-scale 400 MHz tone, fast range, tuned to 100 MHz | `func.stop_atten_db` | every corner, without mismatch |
+| `tune_fast_low` | cutoff at the lowest tune input, fast range | `tune.fc_mhz` | at vtune = 0.25 and slow = 0, every corner, without mismatch |
+| `tune_fast_high` | cutoff at the highest tune input, fast range | `tune.fc_mhz` | at vtune = 0.55 and slow = 0, every corner, without mismatch |
+| `tune_slow_low` | cutoff at the lowest tune input, slow range | `tune.fc_mhz` | at vtune = 0.25 and slow = 1, every corner, without mismatch |
+| `tune_slow_high` | cutoff at the highest tune input, slow range | `tune.fc_mhz` | at vtune = 0.55 and slow = 1, every corner, without mismatch |
+| `tune_fast_high_stretch` | cutoff at the highest tune input, fast range | `tune.fc_mhz` | at vtune = 0.55 and slow = 0, every corner, without mismatch, stretch, gates nothing |
+| `passband_error` | largest deviation from the ideal Butterworth magnitude, DC to 80 MHz, DC gain included | `pass.err_db` | every corner, 20 mismatch samples, worst sample |
+| `stopband_200mhz` | attenuation at 200 MHz relative to the ideal DC gain | `pass.atten_200m_db` | every corner, without mismatch |
+| `thd_full_scale` | 100 uA peak differential at 10 MHz, fast range | `thd.thd_dbc` | every corner, without mismatch |
+| `dynamic_range` | full scale over output noise integrated to the cutoff, fast range | `noise.dr_db` | slow_hot only, without mismatch |
+| `dynamic_range_stretch` | full scale over output noise integrated to the cutoff, fast range | `noise.dr_db` | slow_hot only, without mismatch, stretch, gates nothing |
+| `regulator_phase_margin` | regulator loop with the filter as its load, both ends of the tune input, both ranges | `loop.pm_deg` | at vtune = 0.25, 0.55 and slow = 0, 1, every corner, without mismatch |
+| `startup_rail` | regulated rail within 1% of final, from the supply reaching 1.71 V on a 10 us ramp, tuned to 100 MHz | `startup.vreg_settle_us` | every corner, without mismatch |
+| `startup_operating_point` | filter node common mode within 1% of final, from the supply reaching 1.71 V on a 10 us ramp, tuned to 100 MHz | `startup.op_settle_us` | every corner, without mismatch |
+| `power` | from the chip supply, fast range, tuned to 100 MHz | `power.p_mw` | tt only, without mismatch |
+| `q_loop_phase_margin` | Q loop cut at its control input, with the filter tuned to 80 MHz and to 120 MHz in the fast range as its load | `qloop.pm_deg` | at fc_mhz = 80, 120, every corner, without mismatch |
+| `model_cutoff_agreement` | model cutoff against the transistor filter at the same tune input | `model.fc_err_pct` | every corner, without mismatch |
+| `thd_full_scale_tune_ends` | 100 uA peak differential at 10 MHz, fast range tuned to 80 MHz and to 120 MHz | `thd.thd_dbc` | at fc_mhz = 80, 120, every corner, without mismatch |
+| `stopband_200mhz_mismatch` | attenuation at 200 MHz relative to the ideal DC gain, each mismatch sample tuned to 100 MHz | `pass.atten_200m_db` | every corner, 20 mismatch samples, worst sample |
+| `ota_residual_conductance` | residual differential output conductance at 100 MHz of a probe cell on the filter's rails, Q loop closed, filter tuned to 80 MHz and to 120 MHz | `qloop.residual_pct` | at fc_mhz = 80, 120, every corner, without mismatch |
+| `ota_g_spread` | one-sigma spread of cell g | `ota.g_ms` | tt, slow_cold only, 20 mismatch samples, sigma/mean |
+| `ota_residual_spread` | one-sigma spread of the residual output conductance | `ota.residual_pct` | tt, slow_cold only, 20 mismatch samples, sigma |
+| `ota_common_mode_conductance` | common-mode output conductance of one cell over g | `ota.gc_ratio` | every corner, without mismatch |
+| `common_mode_loop_gain` | DC common-mode loop gain of the ladder through node 4 | `cm.loop_gain` | every corner, without mismatch |
+| `regulator_ripple` | peak vreg ripple with a full-scale 10 MHz tone, tuned to 100 MHz | `thd.vreg_ripple_mv` | every corner, without mismatch |
+| `q_loop_margin_tune_ends` | Q loop, cut at the series gate, with the filter as its load, both ends of the tune input | `qloop.pm_deg` | at vtune = 0.25, 0.55, every corner, without mismatch |
+| `q_loop_return_tune_ends` | smallest distance of the Q loop gain from the critical point, min \|1 + T\|, 10 Hz to 1 GHz, both ends of the tune input | `qloop.return_min` | at vtune = 0.25, 0.55, every corner, without mismatch |
+| `q_rail_latched_start_top` | rails, replica and node common modes within 1% of final after a start from a replica latched either way, at the top of the tune input | `latch.recover_us` | at vtune = 0.55 and vdd = 1.71, every corner, without mismatch |
+| `q_rail_latched_start` | rails, replica and node common modes within 1% of final after a start from a replica latched either way, tuned to 100 MHz | `latch.recover_us` | at vdd = 1.71, slow_cold, fast_hot only, without mismatch |
+| `rail_difference_ripple` | 20 MHz tone of vreg minus vregq with a full-scale 10 MHz input, tuned to 100 MHz | `thd.rail_difference_mv` | every corner, without mismatch |
 
 ### Pending
 
-- `passband_error`: out of reach with this node 1, with the three records that the row names (attempts 2, 3 and 4 of the note on passband error under mismatch, pass bench, extracted core, 20 samples; the sizing study gives the analysis); best worst-of-20 1.53 dB tt, 2.08 dB slow_cold, 1.59 dB slow_hot, 1.44 dB fast_hot, against 1 dB; the design as it stands gives 1.66, 2.01, 1.65, 1.59 and 1.78 dB at tt, slow_cold, slow_hot, fast_hot and fast_cold, and 0.25, 0.25, 0.18, 0.30 and 0.37 dB without mismatch.
-- `ota_g_spread`: out of reach with node 1 all parasitic, with the three records that the row names (the note on transconductor mismatch spread, ota bench, 20 samples, schematic); best sigma/mean 1.39 % at tt and 1.68 % at slow_cold against 1.5 %, with the sizing study's w14_ln045 cell; the drawn cell with the widened pair gives 1.82 % and 2.09 %.
-- `ota_residual_spread`: out of reach with node 1 all parasitic, with the three records that the row names (the note on transconductor mismatch spread, ota bench, 20 samples, schematic); best sigma 1.79 % of g at tt and 2.01 % at slow_cold against 1.5 %, with the sizing study's w14_ln045 cell; the drawn cell with the widened pair and the third Q rail gives 2.80 % and 3.17 %, of which 0.81 % and 0.89 % are common to the cells of a sample.
-- `q_loop_margin_tune_ends`: no margin exists at vtune 0.25 at tt, slow_cold and fast_cold, where the Q loop rests at its off end with the cells below threshold and the loop gain reads a wrong sign at 10 Hz, far under one in magnitude; q_loop_return_tune_ends judges those points instead (min |1 + T| 0.9998 to 0.9999 there); met elsewhere, 96.2 deg at slow_hot and 109.8 deg at fast_hot at vtune 0.25, and 45.7 deg (fast_hot) to 53.8 deg (slow_cold) at vtune 0.55 (qloop, extracted core). The run reports: 3 of 10 runs gave no value: at tt vtune=0.25, no line 'pm_deg = number' was printed (only: return_min, return_min_mhz, vtune_v, vreg_v, drop_mv, gate_v, g_ms, residual_pct); see build/signoff/haalf/spec/qloop/tt_vtune_0.25/command.log.
+- `passband_error`: out of reach with this node 1, with the three records that the row names (attempts 2, 3 and 4 of the note on passband error under mismatch, pass bench, extracted core, 20 samples; the sizing study gives the analysis); best worst-of-20 1.53 dB tt, 2.08 dB slow_cold, 1.59 dB slow_hot, 1.44 dB fast_hot, against 1 dB; the design as it stands gives 1.67, 1.95, 1.53, 1.34 and 1.52 dB at tt, slow_cold, slow_hot, fast_hot and fast_cold, and 0.28, 0.28, 0.25, 0.34 and 0.33 dB without mismatch.
+- `ota_g_spread`: out of reach with node 1 all parasitic, with the three records that the row names (the note on transconductor mismatch spread, ota bench, 20 samples, schematic); best sigma/mean 1.39 % at tt and 1.68 % at slow_cold against 1.5 %, with the sizing study's w14_ln045 cell; the drawn cell with narrow PMOS fingers gives 1.43 % and 1.65 %.
+- `ota_residual_spread`: out of reach with node 1 all parasitic, with the three records that the row names (the note on transconductor mismatch spread, ota bench, 20 samples, schematic); best sigma 1.79 % of g at tt and 2.01 % at slow_cold against 1.5 %, with the sizing study's w14_ln045 cell; the drawn cell with narrow PMOS fingers and the third Q rail gives 2.47 % and 2.76 %, of which 0.80 % and 0.87 % are common to the cells of a sample.
+- `q_loop_margin_tune_ends`: no margin exists at vtune 0.25 at tt, slow_cold and fast_cold, where the Q loop rests at its off end with the cells below threshold and the loop gain reads a wrong sign at 10 Hz, far under one in magnitude; q_loop_return_tune_ends judges those points instead (min |1 + T| 0.9990 to 0.9992 there); met elsewhere, 92.0 deg at slow_hot and 94.5 deg at fast_hot at vtune 0.25, and 52.8 deg (slow_hot) to 76.6 deg (fast_hot) at vtune 0.55 (qloop, extracted core). The run reports: 3 of 10 runs gave no value: at tt vtune=0.25, no line 'pm_deg = number' was printed (only: return_min, return_min_mhz, vtune_v, vreg_v, drop_mv, gate_v, g_ms, residual_pct); see build/signoff/haalf/spec/qloop/tt_vtune_0.25/command.log.
 
 ## Tuning
 
@@ -168,11 +177,11 @@ The passband error here is the error of the filter without mismatch.
 
 | Corner | vtune (V) | 2.8 x vtune (V) | fc (MHz) | Passband error, no mismatch (dB) |
 |---|---|---|---|---|
-| tt | 0.4584 | 1.284 | 100.03 | 0.25 |
-| slow_cold | 0.5367 | 1.503 | 100.00 | 0.25 |
-| slow_hot | 0.4535 | 1.270 | 100.00 | 0.18 |
-| fast_hot | 0.3662 | 1.025 | 100.01 | 0.30 |
-| fast_cold | 0.4555 | 1.275 | 100.00 | 0.37 |
+| tt | 0.4564 | 1.278 | 100.01 | 0.28 |
+| slow_cold | 0.5348 | 1.498 | 100.17 | 0.28 |
+| slow_hot | 0.4553 | 1.275 | 100.05 | 0.25 |
+| fast_hot | 0.3670 | 1.028 | 100.02 | 0.34 |
+| fast_cold | 0.4524 | 1.267 | 100.13 | 0.33 |
 
 The rows tune_fast_low to tune_slow_high hold the ends of the tune input to the cutoffs that the specification asks for (80 MHz to 120 MHz in the fast range, 20 MHz to 30 MHz in the slow range).
 The whole curve of cutoff against vtune in both ranges is in the figure "Cutoff against vtune" below.
@@ -203,7 +212,7 @@ The pass bench of the sign-off run in `build/signoff/haalf/spec` (`signoff run s
 
 ![Output noise density at slow_hot, transistors](noise.png)
 
-The noise bench of the sign-off run in `build/signoff/haalf/spec` at slow_hot (extracted core, fast range tuned to 100 MHz at vtune 0.454 V), whose differential output current noise integrated to the marked cutoff of 100.0 MHz is 238 nA rms, a dynamic range of 49.4 dB.
+The noise bench of the sign-off run in `build/signoff/haalf/spec` at slow_hot (extracted core, fast range tuned to 100 MHz at vtune 0.455 V), whose differential output current noise integrated to the marked cutoff of 100.0 MHz is 259 nA rms, a dynamic range of 48.7 dB.
 
 ![The drawn core](lpf_core.png)
 
