@@ -85,9 +85,10 @@ Loop and margin
 The loop is the erramp bank, the series device, the 18 pF bypass from ``vregq`` to ``vreg`` with the bleed and the g3 and g6 load of the ladder and the replica as its load, and the replica's sensing path.
 The qloop bench cuts the loop at the series gate and combines voltage and current injection.
 It also prints min ``|1 + T|`` over 10 Hz to 1 GHz, which exists where the loop gain never reaches one, and the residual of a probe cell on the filter's own rails.
-With the filter tuned to 80 MHz and 120 MHz the margin is 57.0 deg to 84.5 deg at every corner, with the series gate between 0.35 V and 0.74 V, so the loop keeps control across the span.
-At the top of the tune input, where g is largest, the loop crosses at 11.3 MHz to 16.4 MHz with 45.7 deg (fast_hot) to 53.8 deg, and min ``|1 + T|`` is 0.530 to 0.571.
-At vtune = 0.25 V the cells are below threshold except at fast_hot and slow_hot, and at tt, slow_cold and fast_cold the loop rests at its off end with a gain far under one (min ``|1 + T|`` 0.9998 to 0.9999).
+With the filter tuned to 80 MHz and 120 MHz the margin is 60.9 deg to 84.6 deg at every corner, with the series gate between 0.35 V and 0.74 V, so the loop keeps control across the span.
+At the top of the tune input, where g is largest, the loop crosses at 2.2 MHz to 10.9 MHz with 52.8 deg (slow_hot) to 76.6 deg (fast_hot), and min ``|1 + T|`` is 0.599 to 0.878.
+At vtune = 0.25 V the cells are below threshold except at fast_hot and slow_hot, and at tt, slow_cold and fast_cold the loop rests at its off end with a gain far under one (min ``|1 + T|`` 0.9990 to 0.9992).
+These figures are from the qloop bench in the same ``make signoff`` run as the Results below.
 
 Rail bypass and ripple
 ----------------------

@@ -166,7 +166,7 @@ Supply is the chip's supply current at the operating point (``supply_ma``).
 At vtune = 0.55 V every point meets the 45 degree row, and the smallest margin is 61.7 degrees (slow_cold).
 The table above was run while the erramp's compensation node was named ``null``, which ngspice treats as a global node, so the regulator's compensation was joined to that of the four Q erramps.
 That join, not the regulator, made the small margins and the wrong sign at vtune = 0.25 V in the table.
-With the node renamed ``zero`` the regulator keeps 103.2 deg to 108.0 deg at vtune = 0.25 V and 92.1 deg to 100.0 deg at 0.55 V at every corner and in both ranges (run of every row on the unpatched design by ``signoff run signoff/haalf.toml --only faults``, extracted core), and the row is met.
+With the node renamed ``zero`` the present design keeps 73.4 deg to 126.3 deg at vtune = 0.25 V and 92.7 deg to 101.1 deg at 0.55 V at every corner and in both ranges (loop bench in ``make signoff`` on the design of commit 28c7ecd, extracted core), and the row is met.
 
 At fast_hot and 1.71 V the pass device is deep in triode at vtune = 0.55 V, so vreg stands 20 mV under 2.8 x vtune.
 This costs only tuning range at a point far above 100 MHz.
