@@ -14,10 +14,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from haalf import kit, measure, raw
 from haalf.testbench import Testbench
-from datasheet import DatasheetError, display, read_log
+from datasheet import RUN, DatasheetError, display, read_log
 
 ROOT = Path(__file__).resolve().parent.parent
-RUN = Path("build/signoff/haalf/spec")
 OUT = ROOT / "build" / "datasheet"
 DOC = ROOT / "doc"
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot", "fast_cold")
