@@ -47,7 +47,7 @@ Review of the plan
      - A 1 um2 gate gives 8 % spread of g, and 13 of 20 ladder samples exceed 1 dB.
      - high
      - Not met. The gates of g1 are 4.9 um2 (NMOS) and 2.1 um2 (PMOS), because a larger cell raises C1 and with it g, which costs the dynamic range (see D2).
-     - ota bench with 20 samples: g spread 2.28 % at tt and 2.61 % at slow_cold. passband_error at tt: 10 of 20 samples over 1 dB, worst 1.64 dB. Both pending.
+     - ota bench with 20 samples (``make signoff`` on commit 28c7ecd, schematic cell with narrow PMOS fingers): g spread 1.43 % at tt and 1.65 % at slow_cold. passband_error at tt, same run, extracted core: worst 1.67 dB. Both pending.
    * - R7
      - All cells at -2 % residual conductance give 1.00 dB of passband error.
      - medium
@@ -163,12 +163,12 @@ Figures are on the drawn cell (g1 14 um, g3 and g6 8.1 um, two fingers a device)
      - With 2.3 % sigma of g and residual, 10 of 20 tt samples exceed 1 dB of passband error, and node 1 caps the gate area.
      - high
      - haalf/ladder.py holds the node equations with per-cell g, residual, node capacitance, the common residual and the load. The sizing study (make sizing) ran 15 cells through it. No cell that fits node 1, the dynamic range and the headroom meets the row, and the drawn cell is kept.
-     - tests/test_ladder.py against the Butterworth answer. pass at every corner, 20 samples, in four recorded attempts, best 1.53 dB tt, 2.08 dB slow_cold, 1.59 dB slow_hot, 1.44 dB fast_hot, pending (the note on passband error under mismatch).
+     - tests/test_ladder.py against the Butterworth answer. pass at every corner, 20 samples, in four recorded attempts, best 1.53 dB tt, 2.08 dB slow_cold, 1.59 dB slow_hot, 1.44 dB fast_hot, pending (the note on passband error under mismatch). The present design (``make signoff`` on commit 28c7ecd, extracted core): 1.67, 1.95, 1.53, 1.34 and 1.52 dB, and 22.7 dB at worst at 200 MHz over the same samples (the note on attenuation at 200 MHz under mismatch).
    * - R16
      - Node 1 has no capacitor of its own, so drawn wiring there raises the tuned g and costs dynamic range.
      - medium
      - The node-1 cells sit at the input pins in the drawn core, and the node bench reads each node's capacitance on the extraction, so C2 to C4 were resized from the drawn nodes (make node_caps).
-     - nodes bench on the extracted core at tt: node 1 376.8 fF per side against the 354 fF estimate and the 435 fF limit. noise at slow_hot on the extracted core: 49.46 dB against 48 dB.
+     - nodes bench on the extracted core at tt (``make signoff`` on commit 28c7ecd): node 1 404.6 fF per side against the 435 fF limit. noise at slow_hot on the extracted core, same run: 48.73 dB against 48 dB.
    * - R17
      - The replica, over-cancelled before the loop acts, can latch against weak sensing resistors, and the Q loop has its own pole at the vregq bypass.
      - medium
@@ -183,12 +183,12 @@ Figures are on the drawn cell (g1 14 um, g3 and g6 8.1 um, two fingers a device)
      - DC sensing reads the replica's input offset over 2v and the erramp offset as residual, about 1.5 % of g with four replica cells.
      - high
      - N = 16 and 2v = 0.11 vreg, with four erramps. A second attempt with 32 cells, eight erramps and no dividers raised the common part, because its smaller sensing resistors lowered the sensing gain.
-     - ota at tt with the qtune devices in the 20-sample run: common part 1.09 % of g, pending against 0.5 %.
+     - ota at tt with the qtune devices in the 20-sample run (``make signoff`` on commit 28c7ecd, schematic): common part 0.80 % of g, pending against 0.5 %.
    * - R20
      - The replica's own mismatch is common to all eight cells and was missing from the mismatch table.
      - high
      - The qtune devices are in every mismatch run, the 0.5 % row is judged on the nominal residual with the loop closed, and the spread row carries the cell and the common part, which the ota bench also prints alone (common_pct).
-     - ota at tt, 20 samples: residual spread 2.01 % tt and 2.23 % slow_cold of g (common part 1.09 %), g spread 1.60 % tt and 1.89 % slow_cold, both pending.
+     - ota, 20 samples (``make signoff`` on commit 28c7ecd, schematic): residual spread 2.47 % tt and 2.76 % slow_cold of g (common part 0.80 % and 0.87 %), g spread 1.43 % tt and 1.65 % slow_cold, both pending.
    * - R21
      - A Q rail that can reach vdd has a latched second state with the ladder oscillating.
      - medium
@@ -245,13 +245,13 @@ Figures are from ``signoff run signoff/haalf.toml`` in ``.ci/run`` on a clean cl
    * - R31
      - At fast_hot's 80 MHz and 120 MHz rails the pair over-cancels by only 0.2 % to 0.7 % of g at vregq = vreg, less than the sensing's systematic error, so the Q loop sits at its on end and the locked Q row has no crossover.
      - high
-     - The pair is sized for a window with the PMOS halves of g3 and g6 only, 10.1 um against 8.1 um for the NMOS halves: 2.2 % of g over-cancelled at fast_cold's 80 MHz rail, the least over-cancelled point, and 12.6 % at slow_hot's top, the most (``make q_window``, plain schematic cell). The fingers (5.05 um) stay clear of the pfet_01v8 model bin edge at 5 um, where 9.8 um gave only 1.5 %.
-     - qloop at 80 and 120 MHz: 57.0 deg to 84.5 deg at every corner, series gate 0.35 V to 0.74 V, neither end. Residual with the loop closed at the filter's rails -0.17 % to +0.18 % of g.
+     - The pair is sized for a window with the PMOS halves of g3 and g6 only, 10 fingers of 0.95 um against 6.62 um at 0.46 um for the NMOS halves: 2.2 % of g over-cancelled at fast_cold's 80 MHz rail, the least over-cancelled point, and 10.5 % at slow_cold's top, the most (``make q_window``, plain schematic cell). The fingers stay inside the pfet_01v8 model bin from 0.55 um to 1 um.
+     - qloop at 80 and 120 MHz (``make signoff`` on commit 28c7ecd, extracted core): 60.9 deg to 84.6 deg at every corner, series gate 0.35 V to 0.74 V, neither end. Residual with the loop closed at the filter's rails +0.03 % to +0.21 % of g.
    * - R32
      - The latched-replica start ran only tuned to 100 MHz at slow_cold and fast_hot, not where the replica's drive is largest.
      - medium
      - The latch bench takes a tune voltage, and a row of our own runs it at vtune 0.55 V and 1.71 V at every corner. The sensing is not made stiffer. The latch breaker removes the latched state instead (R36).
-     - latch at vtune 0.55 V, 1.71 V: 1.39 us tt, 2.03 us slow_cold, 1.73 us slow_hot, 1.03 us fast_hot and fast_cold, against 5 us. An earlier breaker left no DC operating point at slow_hot and fast_hot there (commit 6b262e5).
+     - latch at vtune 0.55 V, 1.71 V (``make signoff`` on commit 28c7ecd, extracted core): 1.38 us tt, 1.96 us slow_cold, 1.72 us slow_hot, 1.25 us fast_hot and 1.09 us fast_cold, against 5 us. An earlier breaker left no DC operating point at slow_hot and fast_hot there (commit 6b262e5).
    * - R33
      - The master's four cells on the ladder's vregq would kick the ladder's Q rail at every update.
      - medium
@@ -261,22 +261,22 @@ Figures are from ``signoff run signoff/haalf.toml`` in ``.ci/run`` on a clean cl
      - ota_common_mode_conductance had no margin at slow_cold (0.9501), and a wider pair's NMOS halves would take it.
      - medium
      - Only the PMOS halves are widened, and the centred sensing keeps the residual near zero, so Gc = 2 (gm4 + gds) - r keeps its value.
-     - ota: gc_ratio 0.958 slow_cold and 0.952 slow_hot, the two lowest, against 0.95. cm: loop gain 0.53 to 0.85 against 0.9.
+     - ota (``make signoff`` on commit 28c7ecd, schematic): gc_ratio 1.000 at slow_cold and slow_hot, the two lowest, against 0.95. cm, same run: loop gain 0.46 to 0.72 against 0.9.
    * - R35
      - With the larger drops of the widened pair, vreg's ripple appears between the rails in a larger share and passes 1 mV.
      - low
      - The 20 MHz current of the pairs sees the series device's triode resistance, so a 2 mA bleed from vregq through a larger series device (m = 2700) lowers it, and the bypass stays 18 pF. A larger bypass (127 pF) left 1.17 mV at slow_cold, and 218 pF met it but cost the Q loop's margin at the top of the tune input. A 2.8 kohm load on vreg keeps the regulator's light-load margin, where the bleed leaves vreg.
-     - thd: rail_difference_mv 0.09 to 0.73 (slow_cold), vreg_ripple_mv 2.20 to 2.89, THD -36.7 dBc at worst (fast_cold). loop: 77.6 deg at worst. power 9.38 mW at tt.
+     - thd (``make signoff`` on commit 28c7ecd, extracted core): rail_difference_mv 0.08 to 0.63 (slow_cold), vreg_ripple_mv 1.65 to 2.39, THD -38.9 dBc at worst tuned to 100 MHz (fast_cold). loop: 73.4 deg at worst. power 10.06 mW at tt.
    * - R36
      - At ff, 1.89 V, -20 C, outside the four corners, the cell is under-cancelled at vregq = vreg, the Q loop cannot null it, and the passband error without mismatch is 1.05 dB.
      - high
      - The lock has the fifth corner fast_cold, copied into the project, and every row runs there. The window is set at fast_cold (R31). The sensing's latched state is removed by a latch breaker, not by a narrower pair: a clamp stage on the replica's outputs removes the unstable middle state, and a strong stage into the erramp inputs turns the series device off in the latched state.
-     - At fast_cold: residual -0.12 % and -0.06 % of g at 80 and 120 MHz, Q margin 84.5 and 75.0 deg, 10 MHz gain -0.18 dB, passband error without mismatch 0.37 dB, THD -36.7 dBc. A breaker steering the erramps alone could not separate the middle state from a replica held under-cancelled (the note on the replica resting in its unstable middle state).
+     - At fast_cold (``make signoff`` on commit 28c7ecd, extracted core): residual +0.08 % and +0.03 % of g at 80 and 120 MHz, Q margin 84.6 and 80.2 deg, 10 MHz gain -0.21 dB, passband error without mismatch 0.33 dB, THD -38.9 dBc tuned to 100 MHz and -34.07 dBc tuned to 80 MHz. A breaker steering the erramps alone could not separate the middle state from a replica held under-cancelled (the note on the replica resting in its unstable middle state).
    * - R37
      - Widening the pair on the first cut's sensing moves the sensing error at slow_cold to +1.74 % of g and Gc to 0.942, because the string pulls the replica's common mode off the trip point.
      - high
-     - The string's centre is held at the trip point by two trip cells with equal mirrored currents of 40 uA into its taps (2v = 80 mV, kept small because the split's own chord error grows with it), and 3 kohm sensing resistors give the gain. A null shift of 1.25 uA from the string current centres the remaining error.
-     - qloop residual at the filter's rails within +0.18 % of g at every corner across the span. ota (schematic, 0.631 mS): gc_ratio 0.952 to 1.104. Common part under mismatch 0.81 % of g at tt, 20 samples, against 0.5 % (pending with the spread rows).
+     - The string's centre is held at the trip point by two trip cells with equal mirrored currents of 40 uA into its taps (2v = 80 mV, kept small because the split's own chord error grows with it), and 3 kohm sensing resistors give the gain. A null shift of about 2.4 uA from the string current (0.2375 of its reference) centres the remaining error.
+     - qloop residual at the filter's rails +0.03 % to +0.21 % of g at every corner at 80 and 120 MHz (``make signoff`` on commit 28c7ecd, extracted core). ota (schematic, 0.663 mS, same run): gc_ratio 1.000 to 1.166. Common part under mismatch 0.80 % of g at tt, 20 samples, against 0.5 % (pending with the spread rows).
 
 Review of the narrow-finger cell
 --------------------------------
@@ -294,11 +294,11 @@ The cell change below (narrow PMOS fingers, NMOS at 0.46 um, the 880 um pass dev
    * - R38
      - THD -31.8 dBc at fast_cold, 80 MHz: NMOS near weak inversion at the cold corners' low rails.
      - high
-     - PMOS in sub-1 um fingers (Vtp 65 mV lower), NMOS at 0.46 um for lower K. thd at 80 MHz: -34.07 dBc worst.
+     - PMOS in sub-1 um fingers (Vtp 65 mV lower), NMOS at 0.46 um for lower K. thd at 80 MHz: -34.07 dBc worst (``make signoff`` on commit 28c7ecd, extracted).
    * - N1
      - The reach rests on the narrow model bin, which an extraction that merged the fingers would lose.
      - high
-     - Extraction keeps one device a finger, and cells/ota.spice now does the same. tune_fast_high 129.6 MHz at slow_cold, extracted.
+     - Extraction keeps one device a finger, and cells/ota.spice now does the same. tune_fast_high 129.6 MHz at slow_cold (``make signoff`` on commit 28c7ecd, extracted).
    * - N2
      - The planned frequency-tuning master adds about 5.6 mA on vreg, which the 880 um pass device cannot carry at ff, 1.71 V, 85 C, vtune 0.55 V.
      - medium

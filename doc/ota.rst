@@ -50,16 +50,15 @@ Every PMOS is drawn in narrow fingers, and every NMOS is nfet_01v8_lvt at 0.46 u
      - 6.4 / 0.15 um, 8 fingers of 0.8 um
      - diode loads, common-mode conductance with g3 and g6
 
-cells/ota.spice writes each PMOS finger as an instance of its own, as extraction gives them.
-The kit's threshold shift for the process corner and its model bin both follow the width of each instance, so a single instance of 14 um with nf = 16 would read a threshold about 37 mV away from the drawn fingers at the ss and ff corners.
-The layout script draws the fingers of one device side by side.
+cells/ota.spice writes each PMOS as one finger with m and mult equal to its finger count, which the kit's models simulate exactly as that many separate fingers, as extraction gives them; an instance of the whole width with nf does not (the note "Transconductor schematic not written as drawn").
+The layout script draws the m fingers of one device side by side.
 
 Linearity at the low end of the fast range
 ------------------------------------------
 
 THD at full scale is set by the cells' transconductance at the large swings of nodes 2 and 4 (about 170 mV peak differential, Iin over g).
 The ladder cancels the cell's nonlinearity at DC, but at 10 MHz the distorted voltages of nodes 2 and 4 reach the damping cell and the capacitors, so about a third of a cell's own distortion reaches the output.
-At the 80 MHz rail of the cold corners a cell with 7 um PMOS fingers and 0.35 um NMOS sat with its NMOS near weak inversion (gm/Id about 24 /V), and THD was -31.8 dBc at fast_cold.
+At the 80 MHz rail of the cold corners the earlier cell ran its NMOS near weak inversion (the note "THD at the low end of the fast range").
 The cell must run at a higher overdrive for its g, which means a lower K for the same node capacitance, and the headroom for it comes from the PMOS threshold.
 
 - In fingers of 0.65 um to 1 um the pfet_01v8 threshold at 0.15 um is about 65 mV lower than in fingers of 5 um to 7 um (0.820 V against 0.887 V at slow_cold, 0.664 V against 0.720 V at fast_cold, kit models at a 0.75 V gate).

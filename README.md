@@ -110,7 +110,7 @@ The g spread meets 1.5 % at tt and misses it at slow_cold, so the row stays out 
 The cell runs every PMOS in fingers of 0.8 um to 0.95 um, where the kit's pfet_01v8 has a lower threshold, and its NMOS at 0.46 um, which lowers K at the same gate area (the transconductor note). Power at tt is 10.06 mW.
 The drawn core (`signoff run signoff/lpf_core.toml`) is DRC and LVS clean, 466.7 um x 124.3 um, with 404.6 fF per side at node 1 at tt against 435 fF.
 
-The design notes are in `doc/`: the transconductor and its length table (`doc/ota.rst`), the range switch (`doc/switch.rst`), the regulator (`doc/regulator.rst`), the start-up and power benches (`doc/startup.rst`), the Q rail (`doc/qtune.rst`), the drawn core (`doc/layout.rst`), the transconductor sizing study (`doc/sizing.rst`), the runs at the crossings of the corners, made on the design of commit fe39a78 and not run again (`doc/crossings.rst`), the Python model and its records (`doc/model.rst`), the datasheet (`doc/datasheet.md`), the design review (`doc/design_review.rst`), the out-of-reach records (`doc/records`) and one note for each design failure met so far, among them the Q loop at its off end in the middle of the tune input at slow_cold (`doc/failure_slow_cold_mid_tune.rst`) the stretch attempts (`doc/failure_stretch_dropout.rst`) and the replica resting in its unstable middle state (`doc/failure_replica_middle_state.rst`).
+The design notes are in `doc/`: the transconductor and its length table (`doc/ota.rst`), the range switch (`doc/switch.rst`), the regulator (`doc/regulator.rst`), the start-up and power benches (`doc/startup.rst`), the Q rail (`doc/qtune.rst`), the drawn core (`doc/layout.rst`), the transconductor sizing study (`doc/sizing.rst`), the runs at the crossings of the corners, made on the design of commit fe39a78 and not run again (`doc/crossings.rst`), the Python model and its records (`doc/model.rst`), the datasheet (`doc/datasheet.md`), the design review (`doc/design_review.rst`), the out-of-reach records (`doc/records`) and one note for each design failure met so far, among them THD at the low end of the fast range (`doc/failure_thd_low_rail.rst`), the attenuation at 200 MHz under mismatch (`doc/failure_stopband_mismatch.rst`), the Q loop at its off end in the middle of the tune input at slow_cold (`doc/failure_slow_cold_mid_tune.rst`), the stretch attempts (`doc/failure_stretch_dropout.rst`) and the replica resting in its unstable middle state (`doc/failure_replica_middle_state.rst`).
 
 ## Set up and run
 
